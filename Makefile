@@ -1,0 +1,69 @@
+# ============================================================================
+# Makefile : build, simulate and sign off piccolo-drive
+# ============================================================================
+
+CELLS   := bias gm1 gm2 damp classab gm3 rfb
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KITCELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIG  ?= signoff/piccolo.toml
+BENCH   ?= powerup
+CORNER  ?= tt
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+CTRL     = build/ctrl/ctrl.spice
+
+# ----------------------------------------------------------------------------
+# Main job: build, then the power-up bench at tt
+# ----------------------------------------------------------------------------
+all: build
+	signoff sim $(CONFIG) powerup --corner tt
+
+build: $(NETLISTS) $(CTRL)
+
+# ----------------------------------------------------------------------------
+# Leaf cells from xschem
+# ----------------------------------------------------------------------------
+# xschem comments out the top .subckt and .ends, so they are restored here to
+# leave an ordinary subcircuit file.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/xschem/raw
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem/raw $<
+	test -s build/xschem/raw/$*.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end *$$/d' \
+	    build/xschem/raw/$*.spice > $@
+	grep -q '^\.subckt $* ' $@
+
+# ----------------------------------------------------------------------------
+# Control logic, synthesised to kit cells
+# ----------------------------------------------------------------------------
+CTRL_PORTS = VDD VSS CLK RST_N LC0 LC1 LINE SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3 RNG RNG_B
+
+build/ctrl/ctrl_yosys.spice: rtl/ctrl.sv syn/ctrl.tcl
+	@mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c syn/ctrl.tcl
+
+$(CTRL): build/ctrl/ctrl_yosys.spice syn/spice_fix.tcl
+	tclsh syn/spice_fix.tcl -kit $(KITCELLS) -cells build/ctrl/ctrl_cells.v \
+	    -in build/ctrl/ctrl_yosys.spice -out $@ -ports "$(CTRL_PORTS)"
+
+# ----------------------------------------------------------------------------
+# One bench at one corner, and the tests
+# ----------------------------------------------------------------------------
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+check-scripts:
+	tclsh tests/run.tcl
+
+test: build check-scripts
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+	@echo "== pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+.PHONY: all build sim check-scripts test clean

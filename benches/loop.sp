@@ -1,0 +1,54 @@
+* loop : phase margin of the driver's loop
+* ============================================================================
+* loop.sp : loop gain of the driver, opened at the feedback resistor
+* ============================================================================
+* Run through smallsignal.tcl, which settles ctrl first. The loop is opened
+* between OUT and rfb by a voltage injection. Rf with Rin is over 10 kohm and
+* OUT is under 1 kohm at every frequency of interest, so the single injection
+* reads the loop gain to within a few percent.
+
+.param line  = 0
+.param cload = 100p
+.param rload = {line ? 10k : 32}
+
+.include ../netlist/piccolo_drive.spice
+.include lib/host.spice
+
+* supplies and references
+vdd    vdd    0  {vdd}
+vhost  vhost  0  {vdd}
+vrefs  vrefs  0  {vdd / 2}
+rref   vrefs  vref  1k
+vcom   vcom   0  {vdd / 2}
+vins   ins    0  {vdd / 2}
+rins   ins    in  50
+
+* driver with the loop opened at rfb
+xamp   vdd 0 vref inn out clk rst_n lc0 lc1 line  piccolo_amp
+xrfb   0 in inn fb  rfb
+vinj   fb  out  dc 0  ac 1
+
+* load
+rl     out  vcom  {rload}
+cl     out  0     {cload}
+
+.control
+save v(out) v(fb)
+ac dec 40 10 1g
+let loop  = -v(out) / v(fb)
+let gain  = db(loop)
+let phase = 180 / pi * cph(loop)
+meas ac phase_dc find phase at=10
+meas ac phase_first find phase when gain=0 cross=1
+meas ac phase_last find phase when gain=0 cross=last
+let wrap = 360 * floor((phase_dc + 180) / 360)
+let pm_first = 180 + phase_first - wrap
+let pm_last  = 180 + phase_last - wrap
+if pm_first < pm_last
+  let pm_deg = pm_first
+else
+  let pm_deg = pm_last
+end
+print pm_deg
+.endc
+.end

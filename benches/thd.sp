@@ -1,0 +1,76 @@
+* thd : 1 kHz, 1.0 Vpp into 32 ohm
+* ============================================================================
+* thd.sp : harmonic distortion at 1 kHz into 32 ohm
+* ============================================================================
+* The tone starts once ctrl has settled and CLK has stopped. The harmonics up
+* to the ninth come from the fourth cycle by correlation with sine and cosine
+* at 1 kHz and its multiples, which are written out in the measures.
+
+.param line  = 0
+.param cload = 100p
+.param fsig  = 1k
+.param tone  = 20u
+.param t0    = {tone + 3 / fsig}
+.param t1    = {tone + 4 / fsig}
+
+.include ../netlist/piccolo_drive.spice
+.include lib/host.spice
+
+vdd    vdd    0  {vdd}
+vhost  vhost  0  {vdd}
+vrefs  vrefs  0  {vdd / 2}
+rref   vrefs  vref  1k
+vcom   vcom   0  {vdd / 2}
+vmid   mid    0  {vdd / 2}
+vsig   ins    mid  sin(0 0.5 {fsig} {tone})
+rins   ins    in  50
+
+xdut   vdd 0 vref in out clk rst_n lc0 lc1 line  piccolo_drive
+rl     out  vcom  32
+cl     out  0     {cload}
+
+.tran 0.1u {t1} {t0 - 20u} 0.1u
+vwin0  win0  0  {t0}
+vwin1  win1  0  {t1}
+
+.control
+set num_threads=1
+save v(out) v(vcom) v(win0) v(win1) v(vdd) v(xdut.xamp.seg0) v(xdut.xamp.seg1) v(xdut.xamp.seg2) v(xdut.xamp.seg3) v(xdut.xamp.rng) v(code0) v(code1) v(code2) v(code3) v(code_rng)
+run
+let t0 = v(win0)[0]
+let t1 = v(win1)[0]
+meas tran s1 integ par('(v(out) - v(vcom)) * sin(2 * pi * 1000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran c1 integ par('(v(out) - v(vcom)) * cos(2 * pi * 1000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran s2 integ par('(v(out) - v(vcom)) * sin(2 * pi * 2000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran c2 integ par('(v(out) - v(vcom)) * cos(2 * pi * 2000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran s3 integ par('(v(out) - v(vcom)) * sin(2 * pi * 3000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran c3 integ par('(v(out) - v(vcom)) * cos(2 * pi * 3000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran s4 integ par('(v(out) - v(vcom)) * sin(2 * pi * 4000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran c4 integ par('(v(out) - v(vcom)) * cos(2 * pi * 4000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran s5 integ par('(v(out) - v(vcom)) * sin(2 * pi * 5000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran c5 integ par('(v(out) - v(vcom)) * cos(2 * pi * 5000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran s6 integ par('(v(out) - v(vcom)) * sin(2 * pi * 6000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran c6 integ par('(v(out) - v(vcom)) * cos(2 * pi * 6000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran s7 integ par('(v(out) - v(vcom)) * sin(2 * pi * 7000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran c7 integ par('(v(out) - v(vcom)) * cos(2 * pi * 7000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran s8 integ par('(v(out) - v(vcom)) * sin(2 * pi * 8000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran c8 integ par('(v(out) - v(vcom)) * cos(2 * pi * 8000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran s9 integ par('(v(out) - v(vcom)) * sin(2 * pi * 9000 * time)') from=$&t0 to=$&t1 > /dev/null
+meas tran c9 integ par('(v(out) - v(vcom)) * cos(2 * pi * 9000 * time)') from=$&t0 to=$&t1 > /dev/null
+let fundamental = s1 * s1 + c1 * c1
+let harmonics = s2*s2 + c2*c2 + s3*s3 + c3*c3 + s4*s4 + c4*c4 + s5*s5 + c5*c5 + s6*s6 + c6*c6 + s7*s7 + c7*c7 + s8*s8 + c8*c8 + s9*s9 + c9*c9
+let thd_db = 10 * log10(harmonics / fundamental)
+let last = length(time) - 1
+let rail = v(vdd)[last]
+let code_miss = abs(v(xdut.xamp.seg0)[last] / rail - v(code0)[last])
+let code_miss = code_miss + abs(v(xdut.xamp.seg1)[last] / rail - v(code1)[last])
+let code_miss = code_miss + abs(v(xdut.xamp.seg2)[last] / rail - v(code2)[last])
+let code_miss = code_miss + abs(v(xdut.xamp.seg3)[last] / rail - v(code3)[last])
+let code_miss = code_miss + abs(v(xdut.xamp.rng)[last] / rail - v(code_rng)[last])
+if code_miss < 0.5
+  print thd_db
+else
+  echo "error: ctrl holds another code than the one requested"
+end
+.endc
+.end
