@@ -17,7 +17,7 @@ CTRL     = build/ctrl/ctrl.spice
 all: build
 	signoff sim $(CONFIG) powerup --corner tt
 
-build: $(NETLISTS) $(CTRL)
+build: $(NETLISTS) $(CTRL) build/bench/classab_open.spice
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -31,6 +31,16 @@ build/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end *$$/d' \
 	    build/xschem/raw/$*.spice > $@
 	grep -q '^\.subckt $* ' $@
+
+# classab with its selector stack opened, for the class-AB loop testbench only.
+# The stack's top node STK becomes STK_M at the selector device and STK_D at
+# the mirror diode.
+build/bench/classab_open.spice: build/xschem/classab.spice
+	@mkdir -p build/bench
+	sed -e 's/^\.subckt classab /.subckt classab_open STK_M STK_D /' -e 's/\bSTK\b/STK_D/g' \
+	    -e 's/^XMS2 STK_D /XMS2 STK_M /' -e 's/^\.ends.*/.ends classab_open/' $< > $@
+	grep -q '^XMS2 STK_M ' $@
+	test "$$(grep -c 'STK_D' $@)" -ge 3
 
 # ----------------------------------------------------------------------------
 # Control logic, synthesised to kit cells

@@ -4,19 +4,16 @@
 * ============================================================================
 * Run through smallsignal.tcl, which settles ctrl first. IN sits vshift below
 * mid-rail, so the driver holds OUT vshift above it into RL of the range.
-* The loop is opened in current mode at both sense nets: each gm3 replica
-* drain is held at classab's input voltage and its current is measured,
-* while classab is fed a copy of that current that is filtered to DC, plus
-* the test current. In the clocked settle the filter is fast, so the loop is
-* closed there. Only VCTL leads from classab's sense inputs back to the
-* replicas, so the loop gain is the sum of the two one-sided returns.
+* Every path of the class-AB loop passes the selector stack's top node, where
+* the loop is opened in current mode: the selector's drain is held at the
+* mirror diode's voltage and its current is measured, while the diode is fed
+* a copy of that current filtered to DC, plus the test current. In the
+* clocked settle the filter is fast, so the loop is closed there.
 
 .param line   = 0
 .param vshift = 0
 .param cload  = 100p
 .param rload  = {line ? 10k : 32}
-.param inj_p  = 1
-.param inj_n  = 0
 .param settle_run = 0
 .param hold  = {settle_run ? 1n : 1e6}
 
@@ -37,36 +34,24 @@ xctrl  vdd 0 clk rst_n lc0 lc1 line seg0 seg1 seg2 seg3 seg_b0 seg_b1 seg_b2 seg
 +      rng rng_b                                                ctrl
 xbias  vdd 0 rng rng_b ib_gm1 ib_gm2 ib_damp ib_ab              bias
 xcore  vdd 0 vref inn out seg0 seg1 seg2 seg3 seg_b0 seg_b1 seg_b2 seg_b3
-+      rng rng_b ib_gm1 ib_gm2 ib_damp ib_ab snsp_g snsp_c snsn_g snsn_c  core_open
++      rng rng_b ib_gm1 ib_gm2 ib_damp ib_ab stk_m stk_d      core_open
 xrfb   0 in inn out                                             rfb
 rl     out  vcom  {rload}
 cl     out  0     {cload}
 
-* pmos sense net opened
-vprobe_p  snsp_g  snsp_x  dc 0
-ecopy_p   snsp_x  0  snsp_c 0  1
-hcopy_p   ncopy_p 0  vprobe_p  1
-rcopy_p   ncopy_p nhold_p  1
-chold_p   nhold_p 0  {hold}
-gfeed_p   0 snsp_c  nhold_p 0  1
-iinj_p    0 snsp_c  dc 0 ac {inj_p}
-
-* nmos sense net opened
-vprobe_n  snsn_x  snsn_g  dc 0
-ecopy_n   snsn_x  0  snsn_c 0  1
-hcopy_n   ncopy_n 0  vprobe_n  1
-rcopy_n   ncopy_n nhold_n  1
-chold_n   nhold_n 0  {hold}
-gfeed_n   snsn_c 0  nhold_n 0  1
-iinj_n    snsn_c 0  dc 0 ac {inj_n}
+* stack opened
+vprobe  stk_x   stk_m  dc 0
+ecopy   stk_x   0  stk_d 0  1
+hcopy   ncopy   0  vprobe  1
+rcopy   ncopy   nhold  1
+chold   nhold   0  {hold}
+gfeed   stk_d   0  nhold 0  1
+iinj    stk_d   0  dc 0 ac 1
 
 .control
-save i(vprobe_p) i(vprobe_n)
+save i(vprobe)
 ac dec 40 10 1g
-alter iinj_p acmag=0
-alter iinj_n acmag=1
-ac dec 40 10 1g
-let loop  = -ac1.i(vprobe_p) - ac2.i(vprobe_n)
+let loop  = -i(vprobe)
 let gain  = db(loop)
 let phase = 180 / pi * cph(loop)
 meas ac phase_dc find phase at=10

@@ -33,51 +33,6 @@ proc need_env {name} {
 }
 
 # ----------------------------------------------------------------------------
-# Deck parts
-# ----------------------------------------------------------------------------
-# Returns {netlist control}: the deck less its title, .end and control block,
-# with its .include paths made absolute, and the lines of that control block.
-proc split_deck {path} {
-    if {![file readable $path]} {
-        fail "deck $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
-
-    set netlist {}
-    set control {}
-    set inside 0
-    foreach line [lrange $lines 1 end] {
-        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-        if {$word eq ".control"} {
-            set inside 1
-            continue
-        }
-        if {$word eq ".endc"} {
-            set inside 0
-            continue
-        }
-        if {$word eq ".end"} continue
-        if {!$inside && [regexp -nocase {^\s*(\.inc\w*)\s+["']?([^"'\s]+)["']?\s*$} $line -> card file]} {
-            if {[file pathtype $file] ne "absolute"} {
-                set file [file normalize [file join [file dirname $path] $file]]
-            }
-            set line "$card $file"
-        }
-        if {$inside} {
-            lappend control $line
-        } else {
-            lappend netlist $line
-        }
-    }
-    if {[llength $control] == 0} {
-        fail "deck $path has no .control block"
-    }
-    return [list [join $netlist "\n"] $control]
-}
-
-# ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------
 proc run_ngspice {deck log} {
@@ -113,11 +68,15 @@ if {[catch {settle::load_class [settle::number [env_or SIGNOFF_CLOAD 100p]]} cla
     fail $class
 }
 set line [env_or SIGNOFF_LINE 0]
-if {$line ni {0 1}} {
+if {![string is double -strict $line] || ($line != 0 && $line != 1)} {
     fail "line is '$line', not 0 or 1"
 }
+set line [expr {$line == 1}]
 
-lassign [split_deck $deck] netlist control
+if {[catch {settle::split_deck $deck} parts]} {
+    fail $parts
+}
+lassign $parts netlist control
 set includes ".include $header\n.include $cells"
 
 # settle
@@ -137,17 +96,8 @@ if {[catch {settle::read_raw $raw} state]} {
 }
 
 # control nets
-set probes [dict create]
-dict for {name value} $state {
-    if {[regexp {^v\((?:.*\.)?(seg[0-3]|rng)\)$} $name -> net]} {
-        if {[dict exists $probes $net]} {
-            fail "more than one node is named $net"
-        }
-        dict set probes $net [string range $name 2 end-1]
-    }
-}
-if {[dict size $probes] != 5} {
-    fail "found [dict size $probes] of the nets seg0..seg3 and rng in the settled state"
+if {[catch {settle::control_nets $state} probes]} {
+    fail $probes
 }
 
 # small-signal run
@@ -189,14 +139,9 @@ if {[catch {settle::check_code $levels $class $line $vdd} message]} {
 }
 
 # figures, each exactly once
-foreach name $wanted {
-    set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text]
-    if {[llength $found] != 2} {
-        fail "deck $deck printed $name [expr {[llength $found] / 2}] times, not once"
-    }
-    set value [lindex $found 1]
-    if {![string is double -strict $value]} {
-        fail "deck $deck printed $name as '$value'"
-    }
+if {[catch {settle::figures $text $wanted} values]} {
+    fail "deck $deck: $values"
+}
+dict for {name value} $values {
     puts "$name = $value"
 }

@@ -50,3 +50,27 @@ check_error code_half_level {settle::check_code $half 1 0 1.8} *seg1=0.850*
 set mixed [dict create v(xamp.xctrl.n3) 1.8 v(xamp.seg1) 1.8 v(xamp.seg_b1) 0 v(xamp.rng_b) 1.8 v(xamp.xcore.o2) 0.65 v(out) 0.9]
 check nodesets_ctrl {settle::nodesets $mixed {(^|\.)xctrl\.|(^|\.)(seg|seg_b)[0-3]$|(^|\.)rng(_b)?$}} ".nodeset v(xamp.xctrl.n3)=1.8\n.nodeset v(xamp.seg1)=1.8\n.nodeset v(xamp.seg_b1)=0\n.nodeset v(xamp.rng_b)=1.8"
 check_error nodesets_no_match {settle::nodesets [dict create v(out) 0.9] {xctrl\.}} {*no node voltage that matches*}
+
+# deck parts
+set parts [settle::split_deck [file join $cases deck_ok.sp]]
+check deck_include_made_absolute {lindex [split [lindex $parts 0] "\n"] 1} ".include [file join $cases lib host.spice]"
+check deck_include_kept_absolute {lindex [split [lindex $parts 0] "\n"] 2} ".include /abs/path/x.spice"
+check deck_title_dropped {lindex [split [lindex $parts 0] "\n"] 0} ".param cload = 100p"
+check deck_control {lindex $parts 1} [list "ac dec 10 1 1k" "print pm_deg"]
+check_error deck_missing      {settle::split_deck [file join $cases no_such.sp]}            *missing*
+check_error deck_open_control {settle::split_deck [file join $cases deck_open_control.sp]}  {*no .endc*}
+check_error deck_no_control   {settle::split_deck [file join $cases deck_no_control.sp]}    {*no .control*}
+
+# control nets
+set nets [dict create v(xamp.seg0) 0 v(xamp.seg1) 1.8 v(xamp.seg2) 0 v(xamp.seg3) 0 v(xamp.rng) 0 v(xamp.seg_b1) 0 v(xamp.rng_b) 1.8]
+check control_nets_found {dict get [settle::control_nets $nets] seg1} xamp.seg1
+check control_nets_rng {dict get [settle::control_nets $nets] rng} xamp.rng
+check_error control_nets_missing {settle::control_nets [dict remove $nets v(xamp.rng)]} {*no node named rng*}
+check_error control_nets_twice {settle::control_nets [dict merge $nets [dict create v(x2.seg0) 0]]} {*more than one node*}
+
+# figures
+set log "Doing analysis\nphase_dc            =  -1.2e+01\npm_deg = 6.0152e+01\nNote: done"
+check figures_value {dict get [settle::figures $log pm_deg] pm_deg} 6.0152e+01
+check_error figures_absent {settle::figures $log noise_uv} {*0 times*}
+check_error figures_twice {settle::figures "$log\npm_deg = 5" pm_deg} {*2 times*}
+check_error figures_garbled {settle::figures "pm_deg = 6.0x1" pm_deg} {*printed as*}

@@ -42,6 +42,54 @@ proc settle::number {word} {
 }
 
 # ----------------------------------------------------------------------------
+# Deck parts
+# ----------------------------------------------------------------------------
+# Returns {netlist control}: the deck less its title, .end and control block,
+# with its .include paths made absolute, and the lines of that control block.
+proc settle::split_deck {path} {
+    if {![file readable $path]} {
+        error "deck $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    set netlist {}
+    set control {}
+    set inside 0
+    foreach line [lrange $lines 1 end] {
+        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$word eq ".control"} {
+            set inside 1
+            continue
+        }
+        if {$word eq ".endc"} {
+            set inside 0
+            continue
+        }
+        if {$word eq ".end"} continue
+        if {!$inside && [regexp -nocase {^\s*(\.inc\w*)\s+["']?([^"'\s]+)["']?\s*$} $line -> card file]} {
+            if {[file pathtype $file] ne "absolute"} {
+                set file [file normalize [file join [file dirname $path] $file]]
+            }
+            set line "$card $file"
+        }
+        if {$inside} {
+            lappend control $line
+        } else {
+            lappend netlist $line
+        }
+    }
+    if {$inside} {
+        error "deck $path has a .control block with no .endc"
+    }
+    if {[llength $control] == 0} {
+        error "deck $path has no .control block"
+    }
+    return [list [join $netlist "\n"] $control]
+}
+
+# ----------------------------------------------------------------------------
 # ASCII raw file, last point
 # ----------------------------------------------------------------------------
 # Returns a dict of variable name to its value at the last stored point.
@@ -135,6 +183,50 @@ proc settle::nodesets {state {pattern .}} {
         error "the settled state holds no node voltage that matches $pattern"
     }
     return [join $lines "\n"]
+}
+
+# ----------------------------------------------------------------------------
+# Control nets in a settled state
+# ----------------------------------------------------------------------------
+# Returns a dict of seg0..seg3 and rng to the node that carries each, found by
+# the last part of the node's name. Each must be there exactly once.
+proc settle::control_nets {state} {
+    set probes [dict create]
+    dict for {name value} $state {
+        if {[regexp {^v\((?:.*\.)?(seg[0-3]|rng)\)$} $name -> net]} {
+            if {[dict exists $probes $net]} {
+                error "more than one node is named $net"
+            }
+            dict set probes $net [string range $name 2 end-1]
+        }
+    }
+    foreach net {seg0 seg1 seg2 seg3 rng} {
+        if {![dict exists $probes $net]} {
+            error "the settled state has no node named $net"
+        }
+    }
+    return $probes
+}
+
+# ----------------------------------------------------------------------------
+# Figures in ngspice output
+# ----------------------------------------------------------------------------
+# Returns a dict of each wanted name to its value, printed as "name = value".
+# Each must be printed exactly once, as a number.
+proc settle::figures {text wanted} {
+    set values [dict create]
+    foreach name $wanted {
+        set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text]
+        if {[llength $found] != 2} {
+            error "$name is printed [expr {[llength $found] / 2}] times, not once"
+        }
+        set value [lindex $found 1]
+        if {![string is double -strict $value]} {
+            error "$name is printed as '$value'"
+        }
+        dict set values $name $value
+    }
+    return $values
 }
 
 # ----------------------------------------------------------------------------

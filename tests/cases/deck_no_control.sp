@@ -1,0 +1,5 @@
+* title line
+.param cload = 100p
+.include lib/host.spice
+.include /abs/path/x.spice
+r1 a 0 1k
