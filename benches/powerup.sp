@@ -10,12 +10,14 @@
 .param tramp = 1m
 .param line  = 0
 .param cload = 100p
-.param trst  = {10u + tramp + 20u}
-.param tone  = {trst + 0.5m}
 .param fsig  = 1k
 
 .include ../netlist/piccolo_drive.spice
 .include lib/host.spice
+
+* after host.spice, whose own trst this replaces
+.param trst  = {10u + tramp + 20u}
+.param tone  = {trst + 0.5m}
 
 * supply ramp, host rail with it
 vdd    vdd_src  0  pwl(0 0 10u 0 {10u + tramp} {vdd})
@@ -42,8 +44,10 @@ save v(in) v(out) v(vcom) v(win0) v(win1) v(vdd) v(xdut.xamp.seg0) v(xdut.xamp.s
 run
 let t0 = v(win0)[0]
 let t1 = v(win1)[0]
-meas tran cross_io integ par('(v(out) - v(vcom)) * (v(in) - v(vcom))') from=$&t0 to=$&t1 > /dev/null
-meas tran power_i  integ par('(v(in) - v(vcom)) * (v(in) - v(vcom))') from=$&t0 to=$&t1 > /dev/null
+let product = (v(out) - v(vcom)) * (v(in) - v(vcom))
+let square  = (v(in) - v(vcom)) * (v(in) - v(vcom))
+meas tran cross_io integ product from=$&t0 to=$&t1 > /dev/null
+meas tran power_i  integ square  from=$&t0 to=$&t1 > /dev/null
 let gain = cross_io / power_i
 let last = length(time) - 1
 let rail = v(vdd)[last]

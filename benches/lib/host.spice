@@ -7,6 +7,8 @@
 * release, then stops low and ctrl holds.
 * The dc values are the settled state (RST_N high, CLK low), which .op, .ac
 * and .noise use, while a transient starts from the waveforms at time zero.
+* A testbench that releases RST_N later sets its own trst after including
+* this file, because the last .param wins.
 
 .param trst     = 0.5u
 .param tclk     = 100n
