@@ -43,7 +43,7 @@ proc run_ngspice {deck log} {
     set text [read $channel]
     close $channel
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|failed|singular matrix|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M|failed|aborted|singular matrix|timestep too small|no such vector} $line]} {
             fail "ngspice on $deck: [string trim $line]"
         }
     }

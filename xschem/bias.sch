@@ -26,7 +26,7 @@ C {devices/iopin.sym} -680 -380 0 0 {name=p7 lab=IB_DAMP}
 C {devices/iopin.sym} -680 -340 0 0 {name=p8 lab=IB_AB}
 
 C {sky130_fd_pr/pfet_01v8.sym} -400 -500 0 0 {name=M7
-W=0.42
+W=0.5
 L=20
 nf=1
 mult=1
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} -380 -530 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -380 -470 0 1 {name=l2 lab=START}
 C {devices/lab_pin.sym} -420 -500 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} -380 -500 0 1 {name=l4 lab=VDD}
-T {weak pull-up, under 1 uA} -460 -580 0 0 0.2 0.2 {}
+T {weak pull-up, under 1 uA; W of 0.42 at this L falls in a bin with negative Pclm at ss 85 C} -460 -580 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=M8
 W=5
