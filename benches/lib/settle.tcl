@@ -42,17 +42,25 @@ proc settle::number {word} {
 }
 
 # ----------------------------------------------------------------------------
+# Lines of a file
+# ----------------------------------------------------------------------------
+proc settle::read_lines {path what} {
+    if {![file readable $path]} {
+        error "$what $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
 # Deck parts
 # ----------------------------------------------------------------------------
 # Returns {netlist control}: the deck less its title, .end and control block,
 # with its .include paths made absolute, and the lines of that control block.
 proc settle::split_deck {path} {
-    if {![file readable $path]} {
-        error "deck $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [settle::read_lines $path deck]
 
     set netlist {}
     set control {}
@@ -94,12 +102,7 @@ proc settle::split_deck {path} {
 # ----------------------------------------------------------------------------
 # Returns a dict of variable name to its value at the last stored point.
 proc settle::read_raw {path} {
-    if {![file readable $path]} {
-        error "raw file $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [settle::read_lines $path "raw file"]
 
     set count -1
     set points -1

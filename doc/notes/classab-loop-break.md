@@ -16,3 +16,13 @@ classab's own netlist with STK split in two, and the testbench opens the loop
 there, a high-impedance drain against a diode. At tt the margin is 88 to
 102 degrees over both ranges and the three output levels (run: signoff sim
 signoff/piccolo.toml classab --corner tt, schematic).
+
+Still open: in the headphone range at ss_hot and ss_cold, with OUT 0.5 V off
+mid-rail, the loop has no crossover at all. The regulating amplifier steers
+only the gate of the pair's PMOS device, while VABN holds the NMOS side at a
+fixed level. When the NMOS output device is the one at its minimum current,
+VCTL has no authority over it and rails, so the loop has no gain. The cure is
+to steer both gates of the pair from the regulating amplifier, in opposite
+directions. In the line-out range the testbench's operating point can also
+lose ctrl's state (tt and ss_cold), which the code check reports. The
+classab_pm row stays open with these findings.
