@@ -13,8 +13,8 @@ C {ipin.sym} -300 -340 0 0 {name=p3 lab=O1}
 C {opin.sym} -300 -310 0 0 {name=p4 lab=O2}
 C {iopin.sym} -300 -280 0 0 {name=p5 lab=IB_GM2}
 
-T {input device, lvt, L of 2 um: the supply rejection at 1 kHz rests on it} 0 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M8 W=80 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {input device, lvt in weak inversion for gm per current, L 0.5 for gain} 0 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M8 W=80 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
