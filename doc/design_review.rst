@@ -86,10 +86,12 @@ and in signoff/piccolo.toml.
      - res_high_po and MIM high at the slow corners take GBW down and PSRR at
        20 kHz below 35 dB.
      - medium
-     - Cc1 was raised for the 10 nF case, which lowers GBW. The margin is
-       held by the second stage's gain. The output stage's own supply gain
-       is not simulated on its own.
-     - psrr_1k and psrr_20k at every corner.
+     - Not fixed yet. Cc1 was raised for the 10 nF case, which lowers GBW,
+       and psrr_1k misses at ss_hot. The supply reaches OUT mainly through
+       the imbalance between gm1's and gm2's response to VDD at O1, not
+       through the output stage.
+     - psrr_1k and psrr_20k at every corner; psrr_1k is open in
+       signoff/pending with its first attempt.
    * - R11
      - A configuration of kind models runs no DRC, LVS or extraction, so an
        open output unit fails nothing.

@@ -23,6 +23,7 @@ only the gate of the pair's PMOS device, while VABN holds the NMOS side at a
 fixed level. When the NMOS output device is the one at its minimum current,
 VCTL has no authority over it and rails, so the loop has no gain. The cure is
 to steer both gates of the pair from the regulating amplifier, in opposite
-directions. In the line-out range the testbench's operating point can also
-lose ctrl's state (tt and ss_cold), which the code check reports. The
-classab_pm row stays open with these findings.
+directions. The classab_pm row stays open with this finding. With gm2's
+input device at L of 2 um (since reverted) the line-out runs of this
+testbench also lost ctrl's state at their operating point, which the code
+check reported.
