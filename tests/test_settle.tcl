@@ -26,12 +26,12 @@ check_error class_negative {settle::load_class -1e-12} {*not a positive number*}
 check_error class_text     {settle::load_class open}   {*not a positive number*}
 
 # raw file, last point
-check raw_last_seg {dict get [settle::read_raw [file join $cases settle_ok.raw]] v(xdut.xamp.seg1)} 1.800000e+00
-check raw_last_out {dict get [settle::read_raw [file join $cases settle_ok.raw]] v(out)} 8.990000e-01
+check raw_last_seg {dict get [settle::read_raw [file join $cases settle_ok.rawtext]] v(xdut.xamp.seg1)} 1.800000e+00
+check raw_last_out {dict get [settle::read_raw [file join $cases settle_ok.rawtext]] v(out)} 8.990000e-01
 check_error raw_missing {settle::read_raw [file join $cases no_such.raw]}        *missing*
-check_error raw_cut     {settle::read_raw [file join $cases settle_cut.raw]}     {*ends inside point*}
-check_error raw_garbled {settle::read_raw [file join $cases settle_garbled.raw]} {*not a number*}
-check_error raw_complex {settle::read_raw [file join $cases settle_complex.raw]} *complex*
+check_error raw_cut     {settle::read_raw [file join $cases settle_cut.rawtext]}     {*ends inside point*}
+check_error raw_garbled {settle::read_raw [file join $cases settle_garbled.rawtext]} {*not a number*}
+check_error raw_complex {settle::read_raw [file join $cases settle_complex.rawtext]} *complex*
 
 # nodesets: node voltages only
 check nodesets_nodes {settle::nodesets [dict create time 1e-5 v(a) 0.5 i(vdd) -1e-3 v(m.x1.xm1.msky130_fd_pr__nfet_01v8#body) 0.1 v(x1.b) 1.8]} ".nodeset v(a)=0.5\n.nodeset v(x1.b)=1.8"
