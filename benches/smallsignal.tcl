@@ -114,9 +114,6 @@ puts $channel "* $deck after a clocked settle"
 puts $channel $netlist
 puts $channel $nodesets
 puts $channel $includes
-# The operating point is taken by ngspice's transient method from the
-# nodesets, with plain Newton, gmin and source stepping skipped: those start
-# from scratch when they fail, and the flops then lose their state.
 puts $channel ".control\nset num_threads=1\nop"
 dict for {net node} $probes {
     puts $channel "print v($node)"
