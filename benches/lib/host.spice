@@ -5,8 +5,9 @@
 * 2 ns edges through 100 ohm. RST_N is released at trst, and CLK runs at
 * 10 MHz (tclk, written into the waveform below) for nine edges after the
 * release, then stops low and ctrl holds.
-* The dc values are the settled state (RST_N high, CLK low), which .op, .ac
-* and .noise use, while a transient starts from the waveforms at time zero.
+* The dc values are the settled state (RST_N high, CLK low). ngspice takes
+* them for every operating point, a transient's included; the waveforms then
+* start with RST_N low, so a transient resets ctrl at its start.
 * A testbench that releases RST_N later sets its own trst after including
 * this file, because the last .param wins.
 
