@@ -17,7 +17,7 @@ CTRL     = build/ctrl/ctrl.spice
 all: build
 	signoff sim $(CONFIG) powerup --corner tt
 
-build: $(NETLISTS) $(CTRL) build/bench/classab_open.spice
+build: $(NETLISTS) $(CTRL) build/bench/core_open.spice
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -41,6 +41,15 @@ build/bench/classab_open.spice: build/xschem/classab.spice
 	    -e 's/^XMS2 STK_D /XMS2 STK_M /' -e 's/^\.ends.*/.ends classab_open/' $< > $@
 	grep -q '^XMS2 STK_M ' $@
 	test "$$(grep -c 'STK_D' $@)" -ge 3
+
+# core with classab_open in place of classab, both halves of STK as ports
+build/bench/core_open.spice: netlist/core.spice build/bench/classab_open.spice
+	@mkdir -p build/bench
+	sed -e 's/^\.subckt core /.subckt core_open STK_M STK_D /' \
+	    -e 's/^\(xclassab  *\)\(.*[^ ]\)  *classab *$$/\1STK_M STK_D \2 classab_open/' \
+	    -e 's/^\.ends core *$$/.ends core_open/' netlist/core.spice > $@
+	test "$$(grep -c '^xclassab  *STK_M STK_D .* classab_open$$' $@)" -eq 1
+	grep -q '^\.ends core_open$$' $@
 
 # ----------------------------------------------------------------------------
 # Control logic, synthesised to kit cells

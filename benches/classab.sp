@@ -2,13 +2,6 @@
 * ============================================================================
 * classab.sp : class-AB loop gain with OUT held off mid-rail
 * ============================================================================
-* Run through smallsignal.tcl, which settles ctrl first. IN sits vshift below
-* mid-rail, so the driver holds OUT vshift above it into RL of the range.
-* Every path of the class-AB loop passes the selector stack's top node, where
-* the loop is opened in current mode: the selector's drain is held at the
-* mirror diode's voltage and its current is measured, while the diode is fed
-* a copy of that current filtered to DC, plus the test current. In the
-* clocked settle the filter is fast, so the loop is closed there.
 
 .param line   = 0
 .param vshift = 0
@@ -18,7 +11,8 @@
 .param hold  = {settle_run ? 1n : 1e6}
 
 .include ../netlist/piccolo_drive.spice
-.include lib/core_open.spice
+.include ../build/bench/classab_open.spice
+.include ../build/bench/core_open.spice
 .include lib/host.spice
 
 vdd    vdd    0  {vdd}
@@ -26,6 +20,7 @@ vhost  vhost  0  {vdd}
 vrefs  vrefs  0  {vdd / 2}
 rref   vrefs  vref  1k
 vcom   vcom   0  {vdd / 2}
+* IN vshift below mid-rail holds OUT vshift above it
 vins   ins    0  {vdd / 2 - vshift}
 rins   ins    in  50
 
@@ -33,13 +28,17 @@ rins   ins    in  50
 xctrl  vdd 0 clk rst_n lc0 lc1 line seg0 seg1 seg2 seg3 seg_b0 seg_b1 seg_b2 seg_b3
 +      rng rng_b                                                ctrl
 xbias  vdd 0 rng rng_b ib_gm1 ib_gm2 ib_damp ib_ab              bias
-xcore  vdd 0 vref inn out seg0 seg1 seg2 seg3 seg_b0 seg_b1 seg_b2 seg_b3
-+      rng rng_b ib_gm1 ib_gm2 ib_damp ib_ab stk_m stk_d      core_open
+xcore  stk_m stk_d vdd 0 vref inn out seg0 seg1 seg2 seg3 seg_b0 seg_b1 seg_b2
++      seg_b3 rng rng_b ib_gm1 ib_gm2 ib_damp ib_ab              core_open
 xrfb   0 in inn out                                             rfb
 rl     out  vcom  {rload}
 cl     out  0     {cload}
 
 * stack opened
+* Every path of the class-AB loop passes the stack's top node. The selector's
+* drain is held at the mirror diode's voltage and its current measured, while
+* the diode gets a copy of that current filtered to DC plus the test current.
+* The filter is fast in the clocked settle, which closes the loop there.
 vprobe  stk_x   stk_m  dc 0
 ecopy   stk_x   0  stk_d 0  1
 hcopy   ncopy   0  vprobe  1
@@ -48,23 +47,12 @@ chold   nhold   0  {hold}
 gfeed   stk_d   0  nhold 0  1
 iinj    stk_d   0  dc 0 ac 1
 
+* loop.data, in the run folder, gives pm_deg
 .control
 save i(vprobe)
 ac dec 40 10 1g
 let loop  = -i(vprobe)
-let gain  = db(loop)
-let phase = 180 / pi * cph(loop)
-meas ac phase_dc find phase at=10
-meas ac phase_first find phase when gain=0 cross=1
-meas ac phase_last find phase when gain=0 cross=last
-let wrap = 360 * floor((phase_dc + 180) / 360)
-let pm_first = 180 + phase_first - wrap
-let pm_last  = 180 + phase_last - wrap
-if pm_first < pm_last
-  let pm_deg = pm_first
-else
-  let pm_deg = pm_last
-end
-print pm_deg
+set wr_singlescale
+wrdata loop.data loop
 .endc
 .end

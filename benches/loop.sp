@@ -2,10 +2,6 @@
 * ============================================================================
 * loop.sp : loop gain of the driver, opened at the feedback resistor
 * ============================================================================
-* Run through smallsignal.tcl, which settles ctrl first. The loop is opened
-* between OUT and rfb by a voltage injection. Rf with Rin is over 10 kohm and
-* OUT is under 1 kohm at every frequency of interest, so the single injection
-* reads the loop gain to within a few percent.
 
 .param line  = 0
 .param cload = 100p
@@ -25,6 +21,9 @@ vins   ins    0  {vdd / 2}
 rins   ins    in  50
 
 * driver with the loop opened at rfb
+* A single voltage injection reads the loop gain to within a few percent,
+* because Rf with Rin is over 10 kohm and OUT under 1 kohm at every frequency
+* of interest.
 xamp   vdd 0 vref inn out clk rst_n lc0 lc1 line  piccolo_amp
 xrfb   0 in inn fb  rfb
 vinj   fb  out  dc 0  ac 1
@@ -36,23 +35,12 @@ vinj   fb  out  dc 0  ac 1
 rl     out  vcom  {settle_run ? 32 : rload}
 cl     out  0     {settle_run ? 100p : cload}
 
+* loop.data, in the run folder, gives pm_deg and gm_db
 .control
 save v(out) v(fb)
 ac dec 40 10 1g
 let loop  = -v(out) / v(fb)
-let gain  = db(loop)
-let phase = 180 / pi * cph(loop)
-meas ac phase_dc find phase at=10
-meas ac phase_first find phase when gain=0 cross=1
-meas ac phase_last find phase when gain=0 cross=last
-let wrap = 360 * floor((phase_dc + 180) / 360)
-let pm_first = 180 + phase_first - wrap
-let pm_last  = 180 + phase_last - wrap
-if pm_first < pm_last
-  let pm_deg = pm_first
-else
-  let pm_deg = pm_last
-end
-print pm_deg
+set wr_singlescale
+wrdata loop.data loop
 .endc
 .end

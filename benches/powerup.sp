@@ -2,10 +2,6 @@
 * ============================================================================
 * powerup.sp : power-up and gain of the whole driver
 * ============================================================================
-* VDD ramps from 0 V in tramp. The host holds RST_N low until 20 us after the
-* ramp, clocks the default load class (100 pF, class 1, headphone) and stops
-* CLK. The tone starts 0.5 ms later and the gain is taken over its third and
-* fourth cycles, by correlation with the voltage at the IN pin.
 
 .param tramp = 1m
 .param line  = 0
@@ -34,6 +30,7 @@ xdut   vdd 0 vref in out clk rst_n lc0 lc1 line  piccolo_drive
 rl     out  vcom  32
 cl     out  0     {cload}
 
+* gain over the tone's third and fourth cycles, by correlation with the IN pin
 .tran 0.2u {tone + 4m} {tone + 1.5m} 0.2u
 vwin0  win0  0  {tone + 2m}
 vwin1  win1  0  {tone + 4m}

@@ -2,16 +2,9 @@
 # smallsignal.tcl : small-signal deck after a clocked settle
 # ============================================================================
 # usage: tclsh benches/smallsignal.tcl DECK FIGURE ...
-#
-# Run by the sign-off tool as a command bench, with SIGNOFF_HEADER,
-# SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and the row's parameters set.
-# The deck's netlist runs first as a transient that clocks the requested load
-# class and range into ctrl, then again with the deck's own .control block and
-# the settled node voltages as nodesets. The run fails unless the operating
-# point holds the requested code. The settle sets settle_run = 1, which a deck
-# can use to give its probes a short time constant there.
 
 source [file join [file dirname [info script]] lib settle.tcl]
+source [file join [file dirname [info script]] lib margins.tcl]
 
 proc fail {message} {
     puts "smallsignal: error: $message"
@@ -35,15 +28,16 @@ proc need_env {name} {
 # ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------
+# ngspice runs in the run folder, where a deck's own data files land.
 proc run_ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh [file dirname $deck] $deck >& $log} message]} {
         fail "ngspice failed on $deck: [string range $message 0 200]"
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|failed|aborted|singular matrix|timestep too small|no such vector} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M|failed|aborted|singular matrix|timestep too small|no such vector|redefinition} $line]} {
             fail "ngspice on $deck: [string trim $line]"
         }
     }
@@ -58,9 +52,9 @@ if {$argc < 2} {
 }
 set deck    [lindex $argv 0]
 set wanted  [lrange $argv 1 end]
-set header  [need_env SIGNOFF_HEADER]
-set cells   [need_env SIGNOFF_NETLIST]
-set folder  [need_env SIGNOFF_DIR]
+set header  [file normalize [need_env SIGNOFF_HEADER]]
+set cells   [file normalize [need_env SIGNOFF_NETLIST]]
+set folder  [file normalize [need_env SIGNOFF_DIR]]
 set vdd     [need_env SIGNOFF_VDD]
 
 # rows that state no load take the range's resistor with 100 pF and class 1
@@ -77,18 +71,23 @@ if {[catch {settle::split_deck $deck} parts]} {
     fail $parts
 }
 lassign $parts netlist control
-set includes ".include $header\n.include $cells"
+
+# The sign-off netlist comes first, because ngspice keeps the first definition
+# of a subcircuit, and the header last, so that the row's parameters replace
+# the deck's defaults. Any redefinition fails the run.
+proc deck_text {title netlist extra} {
+    global header cells
+    return "$title\n.include $cells\n$netlist\n$extra\n.include $header"
+}
 
 # settle
 set settle_deck [file join $folder settle.sp]
 set raw [file join $folder settle.raw]
 file delete -force $raw
 set channel [open $settle_deck w]
-puts $channel "* clocked settle of $deck"
-puts $channel $netlist
-puts $channel $includes
+puts $channel [deck_text "* clocked settle of $deck" $netlist ""]
 puts $channel ".param settle_run=1"
-puts $channel ".control\nset num_threads=1\nset filetype=ascii\ntran 2n 30u 29.98u 20n\nwrite $raw\n.endc\n.end"
+puts $channel ".control\nset num_threads=1\nset filetype=ascii\ntran 2n 10u 9.9u 100n\nwrite $raw\n.endc\n.end"
 close $channel
 run_ngspice $settle_deck [file join $folder settle.log]
 if {[catch {settle::read_raw $raw} state]} {
@@ -101,19 +100,18 @@ if {[catch {settle::control_nets $state} probes]} {
 }
 
 # small-signal run
-# Every node gets a nodeset. The settle runs long after CLK has stopped, so
-# that the analog nodes are close to their operating point too. Started far
-# from it, plain Newton fails, and the gmin stepping that follows loses the
-# flops' state.
+# Every node gets a nodeset, because plain Newton started far from the
+# operating point fails, and the gmin stepping that follows loses the flops'
+# state. Nodes that are still moving when the settle ends (the unselected
+# damping legs charge for about 10 us) converge from their nodesets.
 if {[catch {settle::nodesets $state} nodesets]} {
     fail $nodesets
 }
 set small_deck [file join $folder smallsignal.sp]
+set loop_data [file join $folder loop.data]
+file delete -force $loop_data
 set channel [open $small_deck w]
-puts $channel "* $deck after a clocked settle"
-puts $channel $netlist
-puts $channel $nodesets
-puts $channel $includes
+puts $channel [deck_text "* $deck after a clocked settle" $netlist $nodesets]
 puts $channel ".control\nset num_threads=1\nop"
 dict for {net node} $probes {
     puts $channel "print v($node)"
@@ -135,10 +133,35 @@ if {[catch {settle::check_code $levels $class $line $vdd} message]} {
     fail $message
 }
 
-# figures, each exactly once
-if {[catch {settle::figures $text $wanted} values]} {
+# figures
+# A deck that writes loop.data gets pm_deg and gm_db from it. Every other
+# figure must be printed by the deck exactly once.
+set computed [dict create]
+if {[file exists $loop_data]} {
+    if {[catch {margins::read_data $loop_data} points]} {
+        fail "deck $deck: $points"
+    }
+    foreach {name procedure} {pm_deg margins::phase_margin gm_db margins::gain_margin} {
+        if {$name ni $wanted} continue
+        if {[regexp -line "^$name\\s*=" $text]} {
+            fail "deck $deck prints $name, which its loop data gives"
+        }
+        if {[catch {$procedure $points} value]} {
+            fail "deck $deck, $name: $value"
+        }
+        dict set computed $name $value
+    }
+}
+set printed {}
+foreach name $wanted {
+    if {![dict exists $computed $name]} {
+        lappend printed $name
+    }
+}
+if {[catch {settle::figures $text $printed} values]} {
     fail "deck $deck: $values"
 }
-dict for {name value} $values {
-    puts "$name = $value"
+set values [dict merge $values $computed]
+foreach name $wanted {
+    puts "$name = [dict get $values $name]"
 }

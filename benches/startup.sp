@@ -35,14 +35,15 @@ erng_b  rng_b  0  vdd 0 1
 * ----------------------------------------------------------------------------
 xbias vdd 0 rng rng_b ib_gm1 ib_gm2 ib_damp ib_ab bias
 
+* each leg into its consumer's reference diode
 vgm1 load_gm1 ib_gm1 0
-xload_gm1  load_gm1 load_gm1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
+xload_gm1  load_gm1 load_gm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xload_gm2  ib_gm2   ib_gm2   vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
+xload_gm2  ib_gm2   ib_gm2   vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xload_damp ib_damp  ib_damp  vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
+xload_damp ib_damp  ib_damp  vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xload_ab   ib_ab    ib_ab    vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
+xload_ab   ib_ab    ib_ab    vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 .save v(vdd) i(vgm1)
