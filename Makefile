@@ -73,7 +73,37 @@ test: build check-scripts
 	@echo "== pending"
 	@cat signoff/pending
 
+# ----------------------------------------------------------------------------
+# Layout of the core, its LVS schematic and a picture
+# ----------------------------------------------------------------------------
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORECELLS = gm1 gm2 damp classab gm3
+
+layout: build/layout/core.gds build/lvs/core.spice
+
+# Magic writes each generated device next to the script's working folder,
+# where the script reads it back.
+build/layout/core.gds: layout/core.tcl layout/wires.tcl
+	@rm -rf build/layout/cells
+	@mkdir -p build/layout/cells
+	cd build/layout/cells && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/core.tcl > ../magic.log 2>&1
+	@grep -i 'error' build/layout/magic.log || true
+	@grep 'core size' build/layout/magic.log
+	test -s $@
+
+# netlist/core.spice less its estimated wiring, with the children it uses.
+build/lvs/core.spice: netlist/core.spice $(CORECELLS:%=build/xschem/%.spice)
+	@mkdir -p build/lvs
+	sed -e '/^xwires /d' netlist/core.spice > $@
+	cat $(CORECELLS:%=build/xschem/%.spice) >> $@
+	! grep -q '^xwires ' $@
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds $@
+
 clean:
 	rm -rf build
 
-.PHONY: all build sim check-scripts test clean
+.PHONY: all build sim check-scripts test layout layout-png clean
