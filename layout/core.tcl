@@ -3,6 +3,8 @@
 # ============================================================================
 # Run by Magic in batch from build/layout/cells (make layout). Sizes follow
 # the schematics: w is the total width and nf the fingers, as there.
+# CORE_BLOCKS in the environment draws only the blocks it names, for an LVS
+# run against a schematic of those blocks alone.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -47,7 +49,11 @@ proc strap {name which net y1 y2} {
     if {$which eq "even" || $which eq "odd"} {
         set index 0
         foreach stripe [stripes $name] {
-            if {($index % 2 == 0) == ($which eq "even")} { lappend xs [lindex $stripe 0] }
+            lassign $stripe x bottom top
+            if {$y1 < $bottom || $y2 > $top} {
+                error "$name: strap of $net at $y1 to $y2 leaves the stripe ($bottom to $top)"
+            }
+            if {($index % 2 == 0) == ($which eq "even")} { lappend xs $x }
             incr index
         }
     } else {

@@ -20,7 +20,7 @@ LAYERS = [
     (71, 20, 0xa0a0a0, "met4"),
 ]
 
-WIDTH = 1200
+WIDTH = 800
 HEIGHT = 1200
 
 

@@ -50,8 +50,8 @@ proc port_label {net x y layer} {
 # ----------------------------------------------------------------------------
 # Generated cells
 # ----------------------------------------------------------------------------
-# The generator's own cell is written to the scratch folder and read back,
-# so that contacts and rings are found where the generator put them.
+# The generator's own cell is written to the scratch folder and read back
+# once, so that contacts and rings are found where the generator put them.
 proc mag_rects {file} {
     set rects [dict create]
     set layer ""
@@ -90,8 +90,11 @@ proc generate {name device params x y} {
     magic::gencell sky130::$device $name {*}$params
     select cell $name
     set cell [instance list celldef]
-    writeall force $cell
-    set rects [mag_rects [file join $layout(scratch) $cell.mag]]
+    if {![info exists dev(cell,$cell)]} {
+        writeall force $cell
+        set dev(cell,$cell) [mag_rects [file join $layout(scratch) $cell.mag]]
+    }
+    set rects $dev(cell,$cell)
     lassign [rects_bbox $rects] bx1 by1 bx2 by2
     move to [um $x] [um $y]
     select clear
@@ -174,7 +177,7 @@ proc ring_left {name} {
 # ----------------------------------------------------------------------------
 # Rows and channels
 # ----------------------------------------------------------------------------
-# A row is filled left to right; row_end sets its height from the number of
+# A row is filled left to right. row_end sets its height from the number of
 # nets in each channel and draws the terminals, vias and track extents.
 proc row_begin {x y {width 150}} {
     global row
@@ -204,6 +207,9 @@ proc row_cursor {kind body} {
 proc mos {name model w l nf nets} {
     global row
     lassign $nets drain gate source body
+    if {$nf > 1 && $l < 0.26} {
+        error "$name: below 0.26 um the generator puts gate contacts on top, which a row cannot take"
+    }
     set kind [expr {[string match *pfet* $model] ? "p" : "n"}]
     set model sky130_fd_pr__$model
     row_cursor $kind $body
@@ -213,7 +219,7 @@ proc mos {name model w l nf nets} {
     dict set params nf $nf
     dict set params topc 0
     dict set params viagl 100
-    set box [generate $name $model $params $row(x) $row(y0)]
+    generate $name $model $params $row(x) $row(y0)
     row_fit $name
     lappend row(devices) [list $name mos $drain $gate $source $body]
 }
@@ -224,6 +230,9 @@ proc mos {name model w l nf nets} {
 proc res {name width length segments nets} {
     global row
     lassign $nets end_a end_b body
+    if {$segments % 2} {
+        error "$name: an odd number of segments leaves one end at the top"
+    }
     row_cursor r $body
     set device [format "sky130_fd_pr__res_high_po_%sp%02d" [expr {int($width)}] \
         [expr {int(round(($width - int($width)) * 100))}]]
@@ -231,7 +240,7 @@ proc res {name width length segments nets} {
     dict set params l [expr {double($length) / $segments}]
     dict set params nx $segments
     dict set params viagl 100
-    set box [generate $name $device $params $row(x) $row(y0)]
+    generate $name $device $params $row(x) $row(y0)
     row_fit $name
     lappend row(devices) [list $name res $end_a $end_b $body]
 }
