@@ -179,7 +179,7 @@ proc ring_left {name} {
 # ----------------------------------------------------------------------------
 # A row is filled left to right. row_end sets its height from the number of
 # nets in each channel and draws the terminals, vias and track extents.
-proc row_begin {x y {width 150}} {
+proc row_begin {x y {width 90}} {
     global row
     array unset row
     set row(width) $width
