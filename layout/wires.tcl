@@ -1,10 +1,10 @@
 # ============================================================================
 # wires.tcl : device placement, channels and spines for core.tcl
 # ============================================================================
-# Every coordinate here is in um. Devices are the kit's generated cells. Each
-# row of devices has a gate channel below it and a drain/source channel above
-# it: terminals rise or fall on metal1 to one metal2 track per net, and the
-# tracks of a net meet on its own metal3 spine in the spine field.
+# Every coordinate here is in um. Each row of devices has a gate channel
+# below it and a drain/source channel above it. Terminals rise or fall on
+# metal1 to one metal2 track per net, and the tracks of a net meet on its
+# metal3 spine in the spine field, right of the rows.
 
 set layout(pitch)   0.56    ;# metal2 track pitch
 set layout(track)   0.30    ;# metal2 track width
@@ -382,7 +382,7 @@ proc gate_bar {name track_y} {
 # ----------------------------------------------------------------------------
 # Resistor segments
 # ----------------------------------------------------------------------------
-# End contacts of each segment, left to right, as {x ybottom ytop}.
+# End contacts, left to right and bottom to top, as {x ybottom ytop width}.
 proc res_heads {name} {
     set list {}
     foreach r [layer_rects $name {xpolycontact}] {
