@@ -3,6 +3,7 @@
 # ============================================================================
 
 CELLS   := bias gm1 gm2 damp classab gm3 rfb
+CORECELLS = gm1 gm2 damp classab gm3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KITCELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG  ?= signoff/piccolo.toml
@@ -17,7 +18,8 @@ CTRL     = build/ctrl/ctrl.spice
 all: build
 	signoff sim $(CONFIG) powerup --corner tt
 
-build: $(NETLISTS) $(CTRL) build/bench/core_open.spice
+build: $(NETLISTS) $(CTRL) build/ctrl/ctrl_kit.spice build/bench/core_open.spice \
+       build/bench/core_schematic.spice layout
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -51,6 +53,11 @@ build/bench/core_open.spice: netlist/core.spice build/bench/classab_open.spice
 	test "$$(grep -c '^xclassab  *STK_M STK_D .* classab_open$$' $@)" -eq 1
 	grep -q '^\.ends core_open$$' $@
 
+# the core on the schematic, for the testbenches that stay there
+build/bench/core_schematic.spice: netlist/core.spice netlist/wires.spice $(CORECELLS:%=build/xschem/%.spice)
+	@mkdir -p build/bench
+	cat $(CORECELLS:%=build/xschem/%.spice) netlist/core.spice netlist/wires.spice > $@
+
 # ----------------------------------------------------------------------------
 # Control logic, synthesised to kit cells
 # ----------------------------------------------------------------------------
@@ -63,6 +70,14 @@ build/ctrl/ctrl_yosys.spice: rtl/ctrl.sv syn/ctrl.tcl
 $(CTRL): build/ctrl/ctrl_yosys.spice syn/spice_fix.tcl
 	tclsh syn/spice_fix.tcl -kit $(KITCELLS) -cells build/ctrl/ctrl_cells.v \
 	    -in build/ctrl/ctrl_yosys.spice -out $@ -ports "$(CTRL_PORTS)"
+
+# ctrl with the kit cells that it uses, for testbenches that list no ctrl
+build/ctrl/ctrl_kit.spice: $(CTRL)
+	awk 'FNR == NR { if ($$1 ~ /^X/) used[$$NF] = 1; next } \
+	     $$1 == ".subckt" { keep = ($$2 in used) } keep { print } $$1 == ".ends" { keep = 0 }' \
+	    $(CTRL) $(KITCELLS) > $@
+	cat $(CTRL) >> $@
+	test "$$(grep -c '^\.subckt sky130_fd_sc_hd__' $@)" -eq "$$(awk '$$1 ~ /^X/ { print $$NF }' $(CTRL) | sort -u | wc -l)"
 
 # ----------------------------------------------------------------------------
 # One bench at one corner, and the tests
@@ -86,7 +101,6 @@ test: build check-scripts
 # Layout of the core, its LVS schematic and a picture
 # ----------------------------------------------------------------------------
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORECELLS = gm1 gm2 damp classab gm3
 
 layout: build/layout/core.gds build/lvs/core.spice
 

@@ -10,7 +10,8 @@
 .param settle_run = 0
 .param hold  = {settle_run ? 1n : 1e6}
 
-.include ../netlist/piccolo_drive.spice
+* the core on the schematic, with the class-AB loop brought out
+.include ../build/bench/core_schematic.spice
 .include ../build/bench/classab_open.spice
 .include ../build/bench/core_open.spice
 .include lib/host.spice

@@ -11,6 +11,8 @@
 .param cload = 100p
 .param rload = {line ? 10k : 32}
 
+* the core on the schematic
+.include ../build/bench/core_schematic.spice
 .include ../netlist/piccolo_drive.spice
 .include lib/host.spice
 

@@ -1,7 +1,7 @@
 # ============================================================================
 # smallsignal.tcl : small-signal deck after a clocked settle
 # ============================================================================
-# usage: tclsh benches/smallsignal.tcl DECK FIGURE ...
+# usage: tclsh benches/smallsignal.tcl ?-with NETLIST ...? DECK FIGURE ...
 
 source [file join [file dirname [info script]] lib settle.tcl]
 source [file join [file dirname [info script]] lib margins.tcl]
@@ -47,8 +47,17 @@ proc run_ngspice {deck log} {
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-if {$argc < 2} {
-    fail "usage: tclsh benches/smallsignal.tcl DECK FIGURE ..."
+# netlists of cells that the configuration does not list
+set extra {}
+while {[lindex $argv 0] eq "-with"} {
+    if {[llength $argv] < 2 || ![file readable [lindex $argv 1]]} {
+        fail "-with needs a readable netlist, not '[lindex $argv 1]'"
+    }
+    lappend extra ".include [file normalize [lindex $argv 1]]"
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv] < 2} {
+    fail "usage: tclsh benches/smallsignal.tcl ?-with NETLIST ...? DECK FIGURE ..."
 }
 set deck    [lindex $argv 0]
 set wanted  [lrange $argv 1 end]
@@ -75,9 +84,9 @@ lassign $parts netlist control
 # The sign-off netlist comes first, because ngspice keeps the first definition
 # of a subcircuit, and the header last, so that the row's parameters replace
 # the deck's defaults. Any redefinition fails the run.
-proc deck_text {title netlist extra} {
-    global header cells
-    return "$title\n.include $cells\n$netlist\n$extra\n.include $header"
+proc deck_text {title netlist more} {
+    global header cells extra
+    return "$title\n.include $cells\n[join $extra \n]\n$netlist\n$more\n.include $header"
 }
 
 # settle

@@ -34,8 +34,8 @@ xcd2     OUT O2  sky130_fd_pr__cap_mim_m3_1 W=7  L=7  MF=1
 * ----------------------------------------------------------------------------
 * Estimated wiring
 * ----------------------------------------------------------------------------
-* The drawn core replaces this whole subcircuit with its extraction, and its
-* LVS schematic is built without this line.
+* Kept for the testbenches that stay on the schematic. The LVS schematic
+* drops this line, and the drawn core's extraction replaces it elsewhere.
 xwires   VSS INP INN O1 O2 GP OUT SNSP SNSN                    core_wires
 
 .ends core

@@ -1,12 +1,9 @@
 * ============================================================================
 * piccolo_drive.spice : top level of the piccolo-drive hard IP
 * ============================================================================
-* OUT and VREF sit at mid-rail. LC1 LC0 give the load class, LINE the range.
-* piccolo_amp is everything but the feedback resistors, so that a testbench
-* can open the loop between OUT and rfb.
-
-.include core.spice
-.include wires.spice
+* The cells come from the sign-off netlist, the core drawn and extracted.
+* piccolo_amp leaves out the feedback resistors, so that a testbench can open
+* the loop between OUT and rfb.
 
 .subckt piccolo_amp VDD VSS VREF INN OUT CLK RST_N LC0 LC1 LINE
 xctrl  VDD VSS CLK RST_N LC0 LC1 LINE SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3

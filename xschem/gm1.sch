@@ -52,7 +52,7 @@ C {lab_pin.sym} 620 -300 0 1 {name=l14 lab=TAIL}
 C {lab_pin.sym} 580 -300 0 0 {name=l15 lab=INP}
 C {lab_pin.sym} 620 -270 0 1 {name=l16 lab=FB}
 
-T {folding sinks, 49 um2 and 27 kohm degeneration hold their 1/f under the pair's} 400 -60 0 0 0.25 0.25 {}
+T {folding sinks, 49 um2 and 27 kohm degeneration hold their 1/f under the pair's, with resistors 1.41 um wide as the layout generator draws them} 400 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1 W=7 L=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -69,11 +69,11 @@ C {lab_pin.sym} 620 -30 0 1 {name=l21 lab=FB}
 C {lab_pin.sym} 580 0 0 0 {name=l22 lab=VBN}
 C {lab_pin.sym} 620 0 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 30 0 1 {name=l24 lab=SB}
-C {sky130_fd_pr/res_high_po.sym} 420 120 0 0 {name=R1 W=1 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 120 0 0 {name=R1 W=1.41 L=112.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 90 0 1 {name=l25 lab=SA}
 C {lab_pin.sym} 420 150 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 400 120 0 0 {name=l27 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 620 120 0 0 {name=R2 W=1 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 120 0 0 {name=R2 W=1.41 L=112.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 90 0 1 {name=l28 lab=SB}
 C {lab_pin.sym} 620 150 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 600 120 0 0 {name=l30 lab=VSS}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l35 lab=VBN}
 C {lab_pin.sym} 780 0 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 820 0 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 820 30 0 1 {name=l38 lab=SBX}
-C {sky130_fd_pr/res_high_po.sym} 820 120 0 0 {name=RB W=1 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 820 120 0 0 {name=RB W=1.41 L=112.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 820 90 0 1 {name=l39 lab=SBX}
 C {lab_pin.sym} 820 150 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 800 120 0 0 {name=l41 lab=VSS}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l54 lab=VCN}
 C {lab_pin.sym} 980 0 0 0 {name=l55 lab=VCN}
 C {lab_pin.sym} 1020 0 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 1020 30 0 1 {name=l57 lab=VCS}
-C {sky130_fd_pr/res_high_po.sym} 1020 120 0 0 {name=RC W=1 L=160 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1020 120 0 0 {name=RC W=1.41 L=225.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 90 0 1 {name=l58 lab=VCS}
 C {lab_pin.sym} 1020 150 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1000 120 0 0 {name=l60 lab=VSS}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 820 -630 0 1 {name=l81 lab=VCP}
 C {lab_pin.sym} 780 -600 0 0 {name=l82 lab=VBN}
 C {lab_pin.sym} 820 -600 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 -570 0 1 {name=l84 lab=SPX}
-C {sky130_fd_pr/res_high_po.sym} 1000 -600 0 0 {name=RP W=1 L=160 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -600 0 0 {name=RP W=1.41 L=225.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -630 0 1 {name=l85 lab=SPX}
 C {lab_pin.sym} 1000 -570 0 1 {name=l86 lab=VSS}
 C {lab_pin.sym} 980 -600 0 0 {name=l87 lab=VSS}
