@@ -85,6 +85,11 @@ build/ctrl/ctrl_kit.spice: $(CTRL)
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Outside CI: each block's shortest bench at the crossing corners
+crossings: build
+	tclsh crossings/run.tcl 6 > build/crossings.md
+	mv build/crossings.md doc/crossings.md
+
 check-scripts:
 	tclsh tests/run.tcl
 
@@ -129,4 +134,4 @@ doc/core_layout.png: build/layout/core.gds layout/picture.py
 clean:
 	rm -rf build
 
-.PHONY: all build sim check-scripts test layout layout-png clean
+.PHONY: all build sim crossings check-scripts test layout layout-png clean

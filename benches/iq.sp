@@ -2,10 +2,8 @@
 * ============================================================================
 * iq.sp : quiescent supply current with no signal
 * ============================================================================
-* The range's largest current is at load class 0, where damp runs its
-* largest setting, so the load is 10 pF with class 0 in both ranges and RL of
-* the range. The current is averaged once CLK has stopped.
 
+* 10 pF takes class 0, whose damping setting draws the most current
 .param line  = 0
 .param cload = 10p
 .param rload = {line ? 10k : 32}
@@ -28,8 +26,9 @@ cl     out  0     {cload}
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(xdut.xamp.seg0) v(xdut.xamp.seg1) v(xdut.xamp.seg2) v(xdut.xamp.seg3) v(xdut.xamp.rng) v(code0) v(code1) v(code2) v(code3) v(code_rng)
-tran 10n 60u 30u
-meas tran supply avg i(vdd) from=40u to=60u > /dev/null
+* averaged once CLK has stopped and the damping gate has charged
+tran 10n 30u 20u 100n
+meas tran supply avg i(vdd) from=20u to=30u > /dev/null
 let iq_ma = -supply * 1e3
 let last = length(time) - 1
 let rail = v(vdd)[last]

@@ -31,7 +31,7 @@ rl     out  vcom  32
 cl     out  0     {cload}
 
 * gain over the tone's third and fourth cycles, by correlation with the IN pin
-.tran 0.2u {tone + 4m} {tone + 1.5m} 0.2u
+.tran 1u {tone + 4m} {tone + 1.5m} 1u
 vwin0  win0  0  {tone + 2m}
 vwin1  win1  0  {tone + 4m}
 

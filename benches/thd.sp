@@ -29,7 +29,7 @@ xdut   vdd 0 vref in out clk rst_n lc0 lc1 line  piccolo_drive
 rl     out  vcom  32
 cl     out  0     {cload}
 
-.tran 0.1u {t1} {t0 - 20u} 0.1u
+.tran 0.5u {t1} {t0 - 20u} 0.5u
 vwin0  win0  0  {t0}
 vwin1  win1  0  {t1}
 
