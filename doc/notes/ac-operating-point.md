@@ -10,8 +10,9 @@ nodesets and starts from 0 V, which also gave the reset pattern.
 
 Fix: the host sources carry the settled levels as their dc values (RST_N
 high, CLK low). benches/smallsignal.tcl runs each small-signal deck after a
-clocked transient that lasts 30 us, long after CLK stops, so that the analog
-nodes settle as well, and hands every node voltage to the small-signal run as
-a nodeset. Newton then converges directly. The runner fails the run unless
-SEG and RNG at the operating point match the requested class and range, and
-the transient decks check the same at their last point.
+clocked transient that lasts well beyond the last CLK edge, so that the
+analog nodes settle as well (see the note on the length of the clocked
+settle), and hands every node voltage to the small-signal run as a nodeset.
+Newton then converges directly. The runner fails the run unless SEG and RNG
+at the operating point match the requested class and range, and the
+transient decks check the same at their last point.
