@@ -16,11 +16,17 @@ xdamp    VDD VSS O2 SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3
 +        RNG RNG_B IB_DAMP                                      damp
 xclassab STK_M STK_D VDD VSS O2 GP SNSP SNSN IB_AB              classab_open
 xgm3     VDD VSS GP O2 OUT SNSP SNSN                            gm3
-xcc1     O1 OUT  sky130_fd_pr__cap_mim_m3_1 W=46.5 L=46.5 MF=1
-xccl     CCX OUT  sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
+xcc1a    O1 OUT  sky130_fd_pr__cap_mim_m3_1 W=23.25 L=23.25 MF=1
+xcc1b    O1 OUT  sky130_fd_pr__cap_mim_m3_1 W=23.25 L=23.25 MF=1
+xcc1c    O1 OUT  sky130_fd_pr__cap_mim_m3_1 W=23.25 L=23.25 MF=1
+xcc1d    O1 OUT  sky130_fd_pr__cap_mim_m3_1 W=23.25 L=23.25 MF=1
+xccla    CCX OUT  sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcclb    CCX OUT  sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcclc    CCX OUT  sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xccld    CCX OUT  sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xswn     O1 RNG CCX VSS    sky130_fd_pr__nfet_01v8     W=2 L=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswp     O1 RNG_B CCX VDD  sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdn     CCX RNG_B VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcd2     OUT O2  sky130_fd_pr__cap_mim_m3_1 W=7  L=7  MF=1
+xcd2     OUT O2  sky130_fd_pr__cap_mim_m3_1 W=5  L=5  MF=1
 xwires   VSS INP INN O1 O2 GP OUT SNSP SNSN                     core_wires
 .ends core_open
