@@ -3,6 +3,7 @@
 # ============================================================================
 
 CELLS   := bias gm1 gm2 damp classab gm3 rfb
+CORECELLS = gm1 gm2 damp classab gm3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KITCELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG  ?= signoff/piccolo.toml
@@ -17,7 +18,8 @@ CTRL     = build/ctrl/ctrl.spice
 all: build
 	signoff sim $(CONFIG) powerup --corner tt
 
-build: $(NETLISTS) $(CTRL) build/bench/classab_open.spice
+build: $(NETLISTS) $(CTRL) build/ctrl/ctrl_kit.spice build/bench/core_open.spice \
+       build/bench/core_schematic.spice layout
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -42,6 +44,20 @@ build/bench/classab_open.spice: build/xschem/classab.spice
 	grep -q '^XMS2 STK_M ' $@
 	test "$$(grep -c 'STK_D' $@)" -ge 3
 
+# core with classab_open in place of classab, both halves of STK as ports
+build/bench/core_open.spice: netlist/core.spice build/bench/classab_open.spice
+	@mkdir -p build/bench
+	sed -e 's/^\.subckt core /.subckt core_open STK_M STK_D /' \
+	    -e 's/^\(xclassab  *\)\(.*[^ ]\)  *classab *$$/\1STK_M STK_D \2 classab_open/' \
+	    -e 's/^\.ends core *$$/.ends core_open/' netlist/core.spice > $@
+	test "$$(grep -c '^xclassab  *STK_M STK_D .* classab_open$$' $@)" -eq 1
+	grep -q '^\.ends core_open$$' $@
+
+# the core on the schematic, for the testbenches that stay there
+build/bench/core_schematic.spice: netlist/core.spice netlist/wires.spice $(CORECELLS:%=build/xschem/%.spice)
+	@mkdir -p build/bench
+	cat $(CORECELLS:%=build/xschem/%.spice) netlist/core.spice netlist/wires.spice > $@
+
 # ----------------------------------------------------------------------------
 # Control logic, synthesised to kit cells
 # ----------------------------------------------------------------------------
@@ -54,6 +70,14 @@ build/ctrl/ctrl_yosys.spice: rtl/ctrl.sv syn/ctrl.tcl
 $(CTRL): build/ctrl/ctrl_yosys.spice syn/spice_fix.tcl
 	tclsh syn/spice_fix.tcl -kit $(KITCELLS) -cells build/ctrl/ctrl_cells.v \
 	    -in build/ctrl/ctrl_yosys.spice -out $@ -ports "$(CTRL_PORTS)"
+
+# ctrl with the kit cells that it uses, for testbenches that list no ctrl
+build/ctrl/ctrl_kit.spice: $(CTRL)
+	awk 'FNR == NR { if ($$1 ~ /^X/) used[$$NF] = 1; next } \
+	     $$1 == ".subckt" { keep = ($$2 in used) } keep { print } $$1 == ".ends" { keep = 0 }' \
+	    $(CTRL) $(KITCELLS) > $@
+	cat $(CTRL) >> $@
+	test "$$(grep -c '^\.subckt sky130_fd_sc_hd__' $@)" -eq "$$(awk '$$1 ~ /^X/ { print $$NF }' $(CTRL) | sort -u | wc -l)"
 
 # ----------------------------------------------------------------------------
 # One bench at one corner, and the tests
@@ -73,7 +97,36 @@ test: build check-scripts
 	@echo "== pending"
 	@cat signoff/pending
 
+# ----------------------------------------------------------------------------
+# Layout of the core, its LVS schematic and a picture
+# ----------------------------------------------------------------------------
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds build/lvs/core.spice
+
+# Magic writes each generated device next to the script's working folder,
+# where the script reads it back.
+build/layout/core.gds: layout/core.tcl layout/wires.tcl
+	@rm -rf build/layout/cells
+	@mkdir -p build/layout/cells
+	cd build/layout/cells && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/core.tcl > ../magic.log 2>&1
+	@grep -i 'error' build/layout/magic.log || true
+	@grep 'core size' build/layout/magic.log
+	test -s $@
+
+# netlist/core.spice less its estimated wiring, with the children it uses.
+build/lvs/core.spice: netlist/core.spice $(CORECELLS:%=build/xschem/%.spice)
+	@mkdir -p build/lvs
+	sed -e '/^xwires /d' netlist/core.spice > $@
+	cat $(CORECELLS:%=build/xschem/%.spice) >> $@
+	! grep -q '^xwires ' $@
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds $@
+
 clean:
 	rm -rf build
 
-.PHONY: all build sim check-scripts test clean
+.PHONY: all build sim check-scripts test layout layout-png clean
