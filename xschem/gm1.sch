@@ -78,7 +78,7 @@ C {lab_pin.sym} 620 90 0 1 {name=l28 lab=SB}
 C {lab_pin.sym} 620 150 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 600 120 0 0 {name=l30 lab=VSS}
 
-T {sink bias, replica of a sink at the same current: 2x reference leaves 2.3 uA in each cascode} 800 -60 0 0 0.25 0.25 {}
+T {sink bias, replica of a sink at the same current: 2x reference leaves 2.3 to 2.9 uA in each cascode branch} 800 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=MPB W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

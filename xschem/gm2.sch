@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -400 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=O1}
 C {lab_pin.sym} 20 -370 0 1 {name=l4 lab=D8}
 
-T {1:4 mirror: Gm2 positive, at a fifth of the stage current in the M8 branch; short L keeps the D8 pole far above the loop} 0 -260 0 0 0.25 0.25 {}
+T {1:4 mirror: Gm2 positive with a fifth of the stage current in the M8 branch; small gates keep the D8 pole far above the loop} 0 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M7 W=4 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
