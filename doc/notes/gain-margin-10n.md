@@ -4,7 +4,7 @@ The phase margin reads 65 to 80 degrees at every load, but with 10 nF the
 gain margin was 5.0 to 8.9 dB, and 4.96 dB at tt in the headphone range with
 RL open. The loop gain stays within 4 dB of 0 dB from 2 to 6 MHz and then
 falls by 80 degrees of phase within an octave: the inner pair of gm2 and gm3,
-closed by Cc1, resonates near 7 MHz with a Q near 1.3, while the loop crosses
+closed by Cc1, resonates near 6 to 7 MHz with a Q near 1.3, while the loop crosses
 at 2.2 MHz. The gain margin is then close to 20 log(f0/fc) - 20 log(Q).
 
 ## 1 What the damping network does
@@ -28,7 +28,7 @@ their levels, on the schematic; they agree with `signoff sim` to 0.4 dB.
 
 The network changes the gain margin by 0.2 dB or less. Class 3's 3.2 uS is
 small against the loss that the output stage already puts on the pair, and
-class 0's 100 uS at 1 pF takes 2.4 degrees off the phase margin.
+class 0's 100 uS at 1 pF takes 2.4 to 3.6 degrees off the phase margin.
 
 ## 2 Attempts
 
