@@ -167,13 +167,19 @@ proc draw_gm3 {x y} {
 proc draw_gm2 {x y} {
     row_begin $x $y
     mos gm2_XMPD pfet_01v8_lvt 4   1   1 {IB_GM2 IB_GM2 VDD VDD}
-    mos gm2_XM8  pfet_01v8_lvt 80  0.5 8 {D8 O1 VDD VDD}
-    mos gm2_XMPS pfet_01v8_lvt 64  1   4 {O2 IB_GM2 VDD VDD}
+    # XM8 as four parallel devices, because the row takes no multi-finger
+    # device below 0.26 um
+    foreach part {A B C D} {
+        mos gm2_XM8$part pfet_01v8 10 0.15 1 {D8 O1 VDD VDD}
+    }
+    mos gm2_XMPS pfet_01v8_lvt 96  1    6 {O2 IB_GM2 VDD VDD}
     set y [row_end]
     row_begin $x $y
-    mos gm2_XM7  nfet_01v8     8   0.5 1 {D8 D8 VSS VSS}
-    mos gm2_XM7A nfet_01v8     8   0.5 1 {O2 D8 VSS VSS}
-    mos gm2_XM7B nfet_01v8     8   0.5 1 {O2 D8 VSS VSS}
+    mos gm2_XM7  nfet_01v8     4   0.25 1 {D8 D8 VSS VSS}
+    mos gm2_XM7A nfet_01v8     4   0.25 1 {O2 D8 VSS VSS}
+    mos gm2_XM7B nfet_01v8     4   0.25 1 {O2 D8 VSS VSS}
+    mos gm2_XM7C nfet_01v8     4   0.25 1 {O2 D8 VSS VSS}
+    mos gm2_XM7D nfet_01v8     4   0.25 1 {O2 D8 VSS VSS}
     return [row_end]
 }
 
@@ -209,7 +215,7 @@ proc draw_classab {x y} {
 # The input pair is split in halves placed A B B A between dummies, in a well
 # of its own at TAIL. Mirrors, cascodes and sinks are split the same way.
 # The degeneration resistors are 1.41 um wide with the schematic's number of
-# squares (80 squares, 112.8 um; 160 squares, 225.6 um), in series segments.
+# squares (80 squares, 112.8 um), in series segments.
 proc draw_gm1 {x y} {
     row_begin $x $y
     mos gm1_XMPDUM1 pfet_01v8_lvt 50  0.8 2 {TAIL TAIL TAIL TAIL}
@@ -222,25 +228,25 @@ proc draw_gm1 {x y} {
     row_begin $x $y
     mos gm1_XMPD    pfet_01v8_lvt 4    1   1 {IB_GM1 IB_GM1 VDD VDD}
     mos gm1_XMPT    pfet_01v8_lvt 11.2 1   1 {TAIL IB_GM1 VDD VDD}
-    mos gm1_XMPB    pfet_01v8_lvt 11.2 1   1 {VBN IB_GM1 VDD VDD}
+    mos gm1_XMPB    pfet_01v8_lvt 8    1   1 {VBN IB_GM1 VDD VDD}
     mos gm1_XMPC    pfet_01v8_lvt 2    1   1 {VCN IB_GM1 VDD VDD}
-    mos gm1_XMPP    pfet_01v8_lvt 1.5  4   1 {VCP VCP VDD VDD}
-    mos gm1_XMM1A   pfet_01v8_lvt 4    2   1 {MA CA VDD VDD}
-    mos gm1_XMM2A   pfet_01v8_lvt 4    2   1 {MB CA VDD VDD}
-    mos gm1_XMM2B   pfet_01v8_lvt 4    2   1 {MB CA VDD VDD}
-    mos gm1_XMM1B   pfet_01v8_lvt 4    2   1 {MA CA VDD VDD}
+    mos gm1_XMPP    pfet_01v8_lvt 2    3   1 {VCP VCP VDD VDD}
+    mos gm1_XMM1A   pfet_01v8_lvt 3    5   1 {MA CA VDD VDD}
+    mos gm1_XMM2A   pfet_01v8_lvt 3    5   1 {MB CA VDD VDD}
+    mos gm1_XMM2B   pfet_01v8_lvt 3    5   1 {MB CA VDD VDD}
+    mos gm1_XMM1B   pfet_01v8_lvt 3    5   1 {MA CA VDD VDD}
     mos gm1_XMM3A   pfet_01v8_lvt 4    0.5 1 {CA VCP MA VDD}
     mos gm1_XMM4A   pfet_01v8_lvt 4    0.5 1 {O1 VCP MB VDD}
     mos gm1_XMM4B   pfet_01v8_lvt 4    0.5 1 {O1 VCP MB VDD}
     mos gm1_XMM3B   pfet_01v8_lvt 4    0.5 1 {CA VCP MA VDD}
     set y [row_end]
     row_begin $x $y
-    mos gm1_XMN1A   nfet_01v8     3.5  7   1 {FA VBN SA VSS}
-    mos gm1_XMN2A   nfet_01v8     3.5  7   1 {FB VBN SB VSS}
-    mos gm1_XMN2B   nfet_01v8     3.5  7   1 {FB VBN SB VSS}
-    mos gm1_XMN1B   nfet_01v8     3.5  7   1 {FA VBN SA VSS}
-    mos gm1_XMNB    nfet_01v8     7    7   1 {VBN VBN SBX VSS}
-    mos gm1_XMNP    nfet_01v8     3.5  7   1 {VCP VBN SPX VSS}
+    mos gm1_XMN1A   nfet_01v8     5    5   1 {FA VBN SA VSS}
+    mos gm1_XMN2A   nfet_01v8     5    5   1 {FB VBN SB VSS}
+    mos gm1_XMN2B   nfet_01v8     5    5   1 {FB VBN SB VSS}
+    mos gm1_XMN1B   nfet_01v8     5    5   1 {FA VBN SA VSS}
+    mos gm1_XMNB    nfet_01v8     10   5   1 {VBN VBN SBX VSS}
+    mos gm1_XMNP    nfet_01v8     5    5   1 {VCP VBN SPX VSS}
     mos gm1_XMNC    nfet_01v8     1    8   1 {VCN VCN VCS VSS}
     mos gm1_XMC1A   nfet_01v8     5    0.5 1 {CA VCN FA VSS}
     mos gm1_XMC2A   nfet_01v8     5    0.5 1 {O1 VCN FB VSS}
@@ -251,7 +257,7 @@ proc draw_gm1 {x y} {
     res gm1_XR1 1.41 112.8 4 {VSS SA VSS}
     res gm1_XR2 1.41 112.8 4 {VSS SB VSS}
     res gm1_XRB 1.41 112.8 4 {VSS SBX VSS}
-    res gm1_XRC 1.41 225.6 8 {VSS VCS VSS}
+    res gm1_XRC 1.41 338.4 12 {VSS VCS VSS}
     res gm1_XRP 1.41 225.6 8 {VSS SPX VSS}
     return [row_end]
 }
@@ -316,14 +322,14 @@ proc draw_damp {x y} {
 # ----------------------------------------------------------------------------
 # Compensation
 # ----------------------------------------------------------------------------
-# Cc1 (46.5 um square) and the line-out capacitor (32 um square) are drawn
-# as units of equal total area, which LVS adds up.
+# Cc1 and the line-out capacitor are drawn as four units each, which LVS adds
+# up.
 proc draw_comp {x y} {
     cap cc1a 23.25 23.25 2 O1  OUT
     cap cc1b 23.25 23.25 2 O1  OUT
-    cap ccla 16    16    2 CCX OUT
-    cap cclb 16    16    2 CCX OUT
-    cap cd2  7     7     1 OUT O2
+    cap ccla 20    20    2 CCX OUT
+    cap cclb 20    20    2 CCX OUT
+    cap cd2  5     5     1 OUT O2
     row_begin $x $y
     mos comp_XSWN nfet_01v8     2 0.15 1 {O1 RNG CCX VSS}
     mos comp_XPDN nfet_01v8     1 0.15 1 {CCX RNG_B VSS VSS}
