@@ -122,3 +122,128 @@ and in signoff/piccolo.toml.
      - medium
      - The iq bench runs at 10 pF with class 0 in both ranges.
      - iq_headphone and iq_line rows.
+
+2 Review of the first circuit
+=============================
+
+The first whole circuit was reviewed from its netlists, benches and one
+clean-clone CI run, with loop gain and phase taken again at 96 points and an
+operating-point audit of every device. The table below gives each finding
+with its repair and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - psrr_1k at ss_hot was 57.0 dB, and psrr_20k had 1.3 dB of margin.
+     - high
+     - gm1's cascodes and sinks were brought into saturation, which removed
+       the residual supply injection at O1, so the rejection now equals the
+       loop gain. psrr_1k is 62.3 dB and psrr_20k 36.3 dB at ss_hot on the
+       schematic. Compensation that follows the load class was worked out
+       and not built.
+     - psrr_1k and psrr_20k at every corner, on the extracted core.
+   * - R13
+     - The class-AB loop had no crossover at the slow corners with OUT
+       0.5 V off mid-rail.
+     - high
+     - CLASSAB_R13
+     - classab_pm at every corner, both ranges and three output levels
+       (schematic).
+   * - R14
+     - Offset was -14.3 mV at ss_cold line-out against 15 mV.
+     - medium
+     - gm1's PMOS mirror, the largest contributor (3.19 mV of output sigma
+       each), is 6/5 um at a low gm per current (0.89 mV each). The worst
+       corner is 8.3 mV on the schematic.
+     - offset row, 30 samples, four corners, both ranges (schematic).
+   * - R15
+     - The quiescent current under mismatch was unknown.
+     - medium
+     - A row of the project's own.
+     - iq_headphone_mismatch, 30 samples at tt, mean + 3 sigma at most
+       1.2 mA.
+   * - R16
+     - The startup bench loaded the bias legs with pfet_01v8 diodes.
+     - low
+     - Each leg drives a pfet_01v8_lvt diode of 4/1 um, as its consumer does.
+     - startup row.
+   * - R17
+     - benches/lib/core_open.spice was a hand copy of the core.
+     - medium
+     - The build derives core_open from netlist/core.spice, as classab_open
+       is derived from classab.
+     - the Makefile's checks on the derived file, classab_pm.
+   * - R18
+     - CI took 37.6 min and 276 core-minutes, mostly in the 30 us clocked
+       settle and the planted fault's 128 pm runs.
+     - high
+     - The settle runs 10 us after a five-cycle burst at a 100 ns step, so
+       a loop run takes 10.5 s of CPU instead of 33 s, with the same pm at
+       24 tt points. The planted fault runs pm_decade_tops (8 loads a
+       corner). Transient steps were widened where the figure did not move.
+     - the CI run's time, stated in the README.
+   * - R19
+     - The gain margin at 10 nF was 5.0 to 8.9 dB.
+     - high
+     - Not met. Damping at O2 moves the margin by 0.4 dB at most, because
+       the inner pair's loss lies in the PMOS path through the class-AB
+       pair. gm2 was raised 1.6 times. The extracted core gives 4.2 to
+       9.3 dB at 4.7 and 10 nF. Compensation switched with the load class,
+       or damping at GP, is the next step and changes the architecture.
+     - gm and gm_headphone_unloaded, the project's own rows, pending with
+       their attempts.
+   * - R20
+     - gm1's output cascode, folding sinks and cascode bias sink were in
+       triode.
+     - high
+     - gm2's input is a pfet_01v8 of 40/0.15 um, which sets O1 0.69 to
+       0.92 V below VDD, and gm1 was re-biased around it. Every device of
+       gm1 and gm2 keeps 108 mV or more.
+     - saturation row, 50 mV, every corner, both ranges, four settings
+       (schematic).
+   * - R21
+     - The NMOS sense replica ran at 63 to 143 mV of Vds, and the
+       quiescent current moved 4.2 times across the corners.
+     - high
+     - CLASSAB_R21
+     - iq rows, the quiescent currents in the README, saturation row.
+   * - R22
+     - The small-signal runner wrote the deck's netlist ahead of the
+       sign-off netlist, so an extraction would have been ignored.
+     - high
+     - The sign-off netlist is included first, and any redefinition of a
+       subcircuit fails the run.
+     - every small-signal run.
+   * - R23
+     - In kind analog a bench cell without a layout fails a binding row.
+     - high
+     - The core configuration's loop bench lists the core alone and
+       includes the built netlists of bias, rfb and ctrl itself.
+     - signoff/core.toml, pm row.
+   * - R24
+     - gmd_reversed changed only the schematic.
+     - high
+     - The patch also reverses the segment order in layout/core.tcl, and
+       its build remakes the layout.
+     - the planted fault on pm_decade_tops.
+   * - R25
+     - classab_pm, noise and offset would have lost their cells once the
+       core's children left the list.
+     - medium
+     - These benches include the schematic core and its children
+       themselves, list no core, and are marked as schematic.
+     - classab_pm, noise, offset and saturation rows.
+   * - R26
+     - The kit's generators draw res_high_po only at a few widths and MIM
+       capacitors only up to 30 um.
+     - medium
+     - gm1's resistors are 1.41 um wide with the same squares, and Cc1 and
+       the line-out capacitor are four units each.
+     - lvs of the core configuration.
