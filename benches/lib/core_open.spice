@@ -14,8 +14,8 @@ xgm1     VDD VSS INP INN O1 IB_GM1                              gm1
 xgm2     VDD VSS O1 O2 IB_GM2                                   gm2
 xdamp    VDD VSS O2 SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3
 +        RNG RNG_B IB_DAMP                                      damp
-xclassab STK_M STK_D VDD VSS O2 GP SNSP SNSN IB_AB              classab_open
-xgm3     VDD VSS GP O2 OUT SNSP SNSN                            gm3
+xclassab STK_M STK_D VDD VSS O2 GP SNSP SNSN IB_AB CASN CASP    classab_open
+xgm3     VDD VSS GP O2 OUT SNSP SNSN CASN CASP                  gm3
 xcc1     O1 OUT  sky130_fd_pr__cap_mim_m3_1 W=46.5 L=46.5 MF=1
 xccl     CCX OUT  sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 xswn     O1 RNG CCX VSS    sky130_fd_pr__nfet_01v8     W=2 L=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
