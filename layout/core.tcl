@@ -118,7 +118,7 @@ proc draw_gm3 {x y} {
     for {set i 0} {$i < 20} {incr i} {
         if {$i == 10} {
             lappend pmos {gm3_XMPS pfet_01v8 6.4 0.15 1}
-            lappend nmos {gm3_XMNS nfet_01v8 2.4 0.15 1}
+            lappend nmos {gm3_XMNS nfet_01v8 6 0.15 1}
         }
         lappend pmos [list gm3_XMP$i pfet_01v8 32 0.15 4]
         lappend nmos [list gm3_XMN$i nfet_01v8 12 0.15 2]
@@ -138,9 +138,9 @@ proc draw_gm3 {x y} {
     }
 
     # Sense replicas
-    strap gm3_XMPS odd  SNSP [expr {$yp - 3.0}] [expr {$yp - 2.2}]
+    strap gm3_XMPS odd  PXD  [expr {$yp - 3.0}] [expr {$yp - 2.2}]
     strap gm3_XMPS even VDD  [expr {$yp + 1.2}] [expr {$yp + 3.0}]
-    strap gm3_XMNS odd  SNSN [expr {$yn - 1.1}] [expr {$yn - 0.6}]
+    strap gm3_XMNS odd  NXD  [expr {$yn - 1.1}] [expr {$yn - 0.6}]
     strap gm3_XMNS even VSS  [expr {$yn - 0.2}] [expr {$yn + 1.1}]
 
     # Well taps at both ends of each row
@@ -186,26 +186,53 @@ proc draw_gm2 {x y} {
 # ----------------------------------------------------------------------------
 # classab: floating class-AB control
 # ----------------------------------------------------------------------------
-# XMABP sits in its own well at GP, at the end of the PMOS row.
+# Each PMOS with its own body (GY, PXD, OUT) gets a well of its own in the
+# row. Devices under 0.26 um with several fingers are drawn as parallel
+# single-finger devices.
+proc parallel {name model w l count nets} {
+    for {set i 0} {$i < $count} {incr i} {
+        mos $name$i $model [expr {double($w) / $count}] $l 1 $nets
+    }
+}
+
 proc draw_classab {x y} {
-    cap classab_XCAB 20 20 1 VCTL VSS
+    cap classab_XCLS1 30 30 1 GY GP
+    cap classab_XCLS2 30 30 1 GY GP
+    cap classab_XCOY  30 30 1 GY O2
+    cap classab_XCAB  30 30 1 VDD VCTL
     row_begin $x $y
-    mos classab_XMPD  pfet_01v8_lvt 4   1    1 {IB_AB IB_AB VDD VDD}
-    mos classab_XMPT  pfet_01v8_lvt 32  1    2 {GP IB_AB VDD VDD}
-    mos classab_XMPV  pfet_01v8_lvt 4   1    1 {VABN IB_AB VDD VDD}
-    mos classab_XMPR  pfet_01v8_lvt 0.8 1    1 {NR IB_AB VDD VDD}
-    mos classab_XMRD  pfet_01v8_lvt 2   1    1 {STK STK VDD VDD}
-    mos classab_XMRM  pfet_01v8_lvt 2   1    1 {VCTL STK VDD VDD}
-    mos classab_XMABP pfet_01v8_lvt 60  0.35 4 {O2 VCTL GP GP}
+    mos classab_XMPD   pfet_01v8_lvt 16  1    2  {IB_AB IB_AB VDD VDD}
+    mos classab_XMPT   pfet_01v8_lvt 256 1    16 {GY IB_AB VDD VDD}
+    mos classab_XMBC   pfet_01v8_lvt 16  1    2  {CASN IB_AB VDD VDD}
+    mos classab_XMPR   pfet_01v8_lvt 16  1    2  {NB IB_AB VDD VDD}
+    mos classab_XMCT1  pfet_01v8_lvt 64  2    8  {VABN VCTL VDD VDD}
+    mos classab_XMCT2  pfet_01v8_lvt 64  2    8  {CTLN VCTL VDD VDD}
+    mos classab_XMDN   pfet_01v8_lvt 40  1    10 {SNSN SNSN VDD VDD}
+    mos classab_XMCY   pfet_01v8_lvt 16  1    4  {VN SNSN VDD VDD}
+    mos classab_XMRD   pfet_01v8_lvt 4   2    1  {STK STK VDD VDD}
+    mos classab_XMRM   pfet_01v8_lvt 4   2    1  {VCTL STK VDD VDD}
+    parallel classab_XMRP pfet_01v8 128 0.15 16 {VABP VABP VDD VDD}
+    mos classab_XMABP  pfet_01v8_lvt 86  0.5  6  {O2 VABP GY GY}
+    mos classab_XMD    pfet_01v8_lvt 172 0.5  12 {GP GP GY GY}
+    mos gm3_XMCP       pfet_01v8_lvt 8   0.5  1  {SNSP CASP PXD PXD}
+    mos gm3_XMCPR      pfet_01v8_lvt 8   0.5  1  {CASP CASP OUT OUT}
     set y [row_end]
     row_begin $x $y
-    mos classab_XMABN nfet_01v8_lvt 10  0.5  1 {GP VABN O2 VSS}
-    mos classab_XMDV1 nfet_01v8_lvt 6   0.5  1 {VABN VABN NV VSS}
-    mos classab_XMDV2 nfet_01v8     2.4 0.15 1 {NV NV VSS VSS}
-    mos classab_XMDP  nfet_01v8     2.4 0.15 1 {SNSP SNSP VSS VSS}
-    mos classab_XMS2  nfet_01v8     2.4 0.15 1 {STK SNSP SNSN VSS}
-    mos classab_XMNR  nfet_01v8     2   1    1 {NR NR VSS VSS}
-    mos classab_XMNM  nfet_01v8     2   1    1 {VCTL NR VSS VSS}
+    mos classab_XMNR   nfet_01v8     20  2    4  {NB NB VSS VSS}
+    mos classab_XMSK   nfet_01v8     160 2    32 {GP NB VSS VSS}
+    mos classab_XMBP   nfet_01v8     20  2    4  {CASP NB VSS VSS}
+    mos classab_XMNM   nfet_01v8     8   2    2  {VCTL NB VSS VSS}
+    mos classab_XMCD   nfet_01v8     8   2    2  {CTLN CTLN VSS VSS}
+    mos classab_XMCM   nfet_01v8     8   2    2  {VABP CTLN VSS VSS}
+    mos classab_XMABN  nfet_01v8_lvt 10  0.5  1  {GY VABN O2 VSS}
+    parallel classab_XMRN1 nfet_01v8 12 0.15 2 {NV NV VSS VSS}
+    mos classab_XMRN2  nfet_01v8_lvt 12  0.5  2  {VABN VABN NV VSS}
+    mos classab_XMDN2  nfet_01v8_lvt 16  1    4  {VN VN VSS VSS}
+    mos classab_XMDP   nfet_01v8_lvt 16  1    4  {SNSP SNSP VSS VSS}
+    mos classab_XMS1   nfet_01v8_lvt 16  1    4  {MID VN VSS VSS}
+    mos classab_XMS2   nfet_01v8_lvt 16  1    4  {STK SNSP MID VSS}
+    mos gm3_XMCN       nfet_01v8_lvt 40  0.5  4  {SNSN CASN NXD VSS}
+    mos gm3_XMCNR      nfet_01v8_lvt 16  0.5  2  {CASN CASN OUT VSS}
     return [row_end]
 }
 

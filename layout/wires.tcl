@@ -89,6 +89,12 @@ proc generate {name device params x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::$device $name {*}$params
     select cell $name
+
+    # The generator names a cell by a 30-bit hash of its parameters, and a
+    # later device whose hash collides is drawn into the same cell. Every
+    # device's cell is renamed after its instance, so that none is reused.
+    cellname rename [instance list celldef] ${device}_$name
+    select cell $name
     set cell [instance list celldef]
     if {![info exists dev(cell,$cell)]} {
         writeall force $cell

@@ -27,6 +27,8 @@ check sat_stack_drain     {left m.xdut.xamp.xcore.xdamp.xmla3_4.msky 3 0} 0
 check sat_headphone_leg   {left m.xdut.xamp.xcore.xdamp.xmlb1.msky 1 0} 0
 check sat_line_leg        {left m.xdut.xamp.xcore.xdamp.xmlb1.msky 1 1} 1
 check sat_gm1_kept        {left m.xdut.xamp.xcore.xgm1.xmm4.msky 1 1} 0
+check sat_selector_lower  {left m.xdut.xamp.xcore.xclassab.xms1.msky 1 0} 1
+check sat_selector_upper  {left m.xdut.xamp.xcore.xclassab.xms2.msky 1 0} 0
 
 # headroom at a known operating point
 # The NMOS sits in triode and the PMOS diode in saturation, so the smallest

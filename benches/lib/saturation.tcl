@@ -101,8 +101,9 @@ proc saturation::transistors {cells} {
 # ----------------------------------------------------------------------------
 # Devices left out
 # ----------------------------------------------------------------------------
-# Switches, logic, start-up devices and the legs that the load class or the
-# range leaves unselected are not biased in saturation. Patterns match the
+# Switches, logic, start-up devices, the legs that the load class or the
+# range leaves unselected, the source-side devices of series stacks and the
+# lower device of classab's minimum selector are not biased in saturation. Patterns match the
 # device path, class is the load class and line the range.
 proc saturation::left_out {class line} {
     set patterns {
@@ -113,6 +114,7 @@ proc saturation::left_out {class line} {
         {\.xdamp\.xm(la|lb|pa|pb)2_1\.}
         {\.xdamp\.xm(la|lb|pa|pb)3_[1-3]\.}
         {\.xgm3\.xm[pn]\[}
+        {\.xclassab\.xms1\.}
     }
     foreach other {0 1 2 3} {
         if {$other != $class} {
