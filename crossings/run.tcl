@@ -31,7 +31,7 @@ puts "sign-off corners, by `make crossings` (crossings/run.tcl with"
 puts "crossings/crossings.toml, which adds these corners to signoff/piccolo.toml)."
 puts "The core is simulated as extracted except in the saturation and classab"
 puts "testbenches, which stay on the schematic. Every line below is printed by"
-puts "`signoff sim`, failures included."
+puts "`signoff sim`, failures included. Mismatch is off (--samples 0)."
 puts ""
 puts "| corner | conditions |"
 puts "|---|---|"
@@ -44,11 +44,11 @@ foreach {bench block points} $benches {
     puts ""
     puts "## $section $bench ($block)"
     puts ""
-    puts "Command: `signoff sim $config $bench --corner CORNER -j $cores $points`"
+    puts "Command: `signoff sim $config $bench --corner CORNER -j $cores --samples 0 $points`"
     puts ""
     puts "```"
     foreach {corner about} $corners {
-        set command [list signoff sim $config $bench --corner $corner -j $cores --out build/crossings/$corner.$bench {*}$points]
+        set command [list signoff sim $config $bench --corner $corner -j $cores --samples 0 --out build/crossings/$corner.$bench {*}$points]
         set status [catch {exec {*}$command 2>@1} output]
         foreach line [split $output "\n"] {
             if {[regexp {^(Not a sign-off|Schematic of|Extracted)} $line]} continue

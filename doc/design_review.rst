@@ -153,7 +153,12 @@ with its repair and the row or run that covers it.
      - The class-AB loop had no crossover at the slow corners with OUT
        0.5 V off mid-rail.
      - high
-     - CLASSAB_R13
+     - The control is a folded mesh: a series minimum selector passes the
+       smaller of the two sense currents, and the regulating amplifier
+       drives both gates of the floating pair through translinear stacks.
+       classab_pm is 60.1 to 89.8 degrees over the four corners, both
+       ranges and the three output levels, and the smaller output current
+       stays regulated at 213 to 304 uA with OUT 0.5 V off mid-rail.
      - classab_pm at every corner, both ranges and three output levels
        (schematic).
    * - R14
@@ -212,7 +217,10 @@ with its repair and the row or run that covers it.
      - The NMOS sense replica ran at 63 to 143 mV of Vds, and the
        quiescent current moved 4.2 times across the corners.
      - high
-     - CLASSAB_R21
+     - Each sense replica's drain is held one gate-source voltage from OUT by
+       a cascode referred to OUT. The supply current at rest is 0.672 to
+       0.945 mA in the headphone range (1.41 times) and 0.228 to 0.332 mA
+       in line-out (1.46 times) over the four corners.
      - iq rows, the quiescent currents in the README, saturation row.
    * - R22
      - The small-signal runner wrote the deck's netlist ahead of the

@@ -12,8 +12,11 @@ follows the load-capacitance-aware compensation of V. Dhanasekaran, "Baseband
 analog circuits in deep-submicron CMOS technologies targeted for mobile
 multimedia", Ph.D. dissertation, Texas A&M University, 2008, chapter III.
 
-This is the first whole circuit. Every block is transistors at schematic
-level, and the core is not drawn yet.
+The amplifier core is drawn in Magic from the kit's device generators and
+signed off as extracted, with DRC and LVS, and every transistor row of the
+specification simulates that extraction, except noise, offset and the
+class-AB loop, which the specification or their testbench keep on the
+schematic.
 
 ## 1 Block diagram
 
@@ -34,44 +37,7 @@ bias (beta multiplier, start-up, legs scaled by RNG) feeds every stage.
 CLK, RST_N, LC1 LC0, LINE --> ctrl (sky130_fd_sc_hd) --> SEG[3:0], RNG
 ```
 
-## 2 Results
-
-The table below gives every row of the specification at the four sign-off
-corners: tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C)
-and ff_cold (1.98 V, -20 C), with slow passives at the slow corners and fast
-ones at the fast corner. Every figure comes from the schematic (transistors
-with junction areas and estimated wiring, no layout) in the CI run of this
-tree, `signoff run signoff/piccolo.toml` as `make test` calls it. Where a row
-sweeps loads or levels, the cell gives the worst value at that corner.
-
-| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
-|---|---|---|---|---|---|---|
-| function_tt: gain after power-up (V/V) | -1.01 to -0.99 | -0.9999 | | | | met |
-| function: gain after power-up (V/V) | -1.01 to -0.99 | -0.9999 | -0.9998 | -1.0000 | -0.9999 | met |
-| pm: loop phase margin, 1 pF to 10 nF, RL of the range (deg) | 45 min | 74.9 | 65.7 | 74.6 | 79.6 | met |
-| pm_headphone_unloaded: RL open and 10 kohm (deg) | 45 min | 76.5 | 71.7 | 77.4 | 80.2 | met |
-| classab_pm: class-AB loop margin (deg) | 45 min | 88.6 | no crossover | no crossover | 88.5 | open |
-| startup: settling after the ramp (us) | 0 to 50 | 0.11 | 0.16 | 0.18 | 0.09 | met |
-| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | -93.7 | -94.1 | -103.0 | -96.6 | met |
-| thd_stretch (dB), stretch | -75 max | -93.7 | | | | met |
-| psrr_1k (dB) | 60 min | 61.7 | 57.0 | 61.6 | 66.2 | open |
-| psrr_20k (dB) | 35 min | 39.4 | 36.3 | 37.0 | 42.6 | met |
-| psrr_1m (dB), stretch | 20 min | 6.3 | 4.0 | 4.5 | 9.1 | missed |
-| noise, 20 Hz to 20 kHz (uVrms) | 20 max | 16.2 | 17.7 | 17.2 | 15.4 | met |
-| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | -11.3, 12.8 | -11.5, 13.6 | -14.3, 13.0 | -10.8, 12.4 | met |
-| iq_headphone, 10 pF, class 0 (mA) | 1.2 max | 0.934 | | | | met |
-| iq_line, 10 pF, class 0 (mA) | 0.4 max | 0.371 | | | | met |
-| model_ugb, logic and flow rows | | | | | | not built |
-
-Where a row has two ranges, the cell gives the worse of the two. The
-class-AB loop has no crossover in the headphone range at the slow corners
-with OUT 0.5 V off mid-rail, where the loop saturates (doc/notes).
-
-The rows that are not met, and the parts that are not built, are listed in
-signoff/pending, so that run ends in SIGNOFF OPEN. The planted fault
-gmd_reversed, which wires the damping settings in reverse order, fails the
-pm row there, as it must.
-
+RESULTS_SECTION
 ## 3 Pins
 
 The top cell piccolo_drive has the ports below.
@@ -97,28 +63,42 @@ the setting holds. SEG and RNG change only when two successive synchronised
 samples agree, so LC bits that change one CLK period apart never select the
 intermediate class.
 
-## 4 Build and test
+## 4 Layout
+
+The core (gm1, gm2, damp, classab, gm3 and the compensation capacitors)
+measures LAYOUT_SIZE um and is drawn by layout/core.tcl, which Magic runs in
+batch (`make layout`, which writes build/layout/core.gds). Every device
+comes from the kit's generators. gm1's input pair is split A B B A between
+dummies in a well of its own, and its mirrors, cascodes and sinks are split
+the same way. gm3 is two rows of 20 units with the sense replicas in the
+middle of each row. Cc1 and the line-out capacitor are four MIM units each.
+The script declares each device's nets, gives each net one metal-2 track in
+the channel of its row and one metal-3 spine in a field beside the rows, and
+labels every port. `make layout-png` draws the picture below.
+
+![core layout](doc/core_layout.png)
+
+## 5 Build and test
 
 The project needs the tested sign-off command `signoff`, which is installed on
 the project's machines. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. It also needs ngspice, xschem, Yosys, Tcl and the SKY130 PDK under
-$PDK_ROOT.
+signed off. It also needs ngspice, xschem, Yosys, Magic, Netgen, KLayout, Tcl
+and the SKY130 PDK under $PDK_ROOT.
 
 Two commands do everything on a fresh machine:
 
-    make          # build the netlists and ctrl, run the power-up bench at tt
+    make          # build the netlists, ctrl and the layout, run the power-up bench at tt
     make test     # the tests, then signoff run on each configuration in signoff/
 
-`make sim BENCH=loop CORNER=tt` runs one bench at one corner while designing.
-.ci/run installs the Debian packages that the build uses and calls
-`make test`. The whole CI run of section 2 took 31 minutes on 8 cores,
-against an aim of 30 minutes. Most of it goes to the 256 phase-margin runs,
-the 240 offset samples and the planted fault, which runs the phase-margin
-row again at every corner.
+`make sim BENCH=loop CORNER=tt` runs one bench at one corner while designing,
+and `make crossings` runs each block's shortest bench at corners that cross
+the sign-off corners, outside CI, into doc/crossings.md. .ci/run installs the
+Debian packages that the build uses and calls `make test`. CI_TIME_SENTENCE
 
-## 5 Open items
+## 6 Open items
 
 Every row, part and planted fault that is not met or not built yet is listed
 in signoff/pending with its reason and best figure, and CI prints that list.
 The design review and its coverage are in doc/design_review.rst, and each
-design failure met on the way has a note in doc/notes/.
+design failure met on the way has a note in doc/notes/. The runs at the
+crossing corners are recorded in doc/crossings.md.

@@ -34,7 +34,7 @@ class 0's 100 uS at 1 pF takes 2.4 to 3.6 degrees off the phase margin.
 
 The table below gives each change tried at tt, headphone, 10 nF with RL open.
 Rows marked "new" were tried on an earlier cut of the re-biased gm1 and gm2
-of gm1-headroom.md, where the same case starts at 8.2 dB and 73.1 degrees;
+of the note on the headroom of gm1, where the same case starts at 8.2 dB and 73.1 degrees;
 the others on the circuit before.
 
 | change | gm (dB) | pm (deg) | kept |
@@ -86,6 +86,6 @@ case (RL open and 10 kohm), from `signoff sim signoff/piccolo.toml loop
 
 At 4.7 nF the gain margin is 11.2 dB or more. Seven points stay under 10 dB,
 all at 10 nF in the headphone range. With gm1 / Cc1 held for the supply
-rejection (supply-rejection.md), the remaining decibels need either damping
+rejection (see the note on supply rejection), the remaining decibels need either damping
 on the PMOS path, as the chapter's damping stage has for each output device,
 or a larger Cc for class 3 alone.

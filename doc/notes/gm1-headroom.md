@@ -7,7 +7,7 @@ this was 0.48 V at tt, so O1 sat at 1.32 V and gm1's pmos cascode XMM4 had
 11.7 uA) needed 0.31 V of Vdsat above a degeneration drop of 0.31 V, and the
 cascode gate bias left them 0.18 V, so they were in triode at every corner.
 The first stage's gain then rested on plain devices, which also cost supply
-rejection (see supply-rejection.md).
+rejection (see the note on supply rejection at 1 kHz).
 
 ## 1 Design
 

@@ -21,7 +21,7 @@ ss_cold below 45 degrees, and the line-out operating point of the noise and
 offset testbenches lost ctrl's state. It was reverted.
 
 Attempt 2: gm1 re-biased so that its cascodes and sinks are saturated
-(gm1-headroom.md). Ripple on gm1's supply alone or on gm2's alone had given
+(see the note on the headroom of gm1). Ripple on gm1's supply alone or on gm2's alone had given
 about 39 dB each, nearly cancelling, because the cascode XMM4 in triode tied
 O1 to VDD and the sinks in triode loaded it to VSS. With both cascodes
 working, the first term falls below the second, and the rejection is the loop
@@ -44,7 +44,7 @@ at their levels).
 
 Both rows now meet the specification (60 dB and 35 dB) at every corner.
 psrr_20k stays at the loop gain, 36.3 dB at ss_hot, so more rejection needs a
-higher gm1 / Cc1. Cc1 is held by the gain margin at 10 nF (gain-margin-10n.md),
+higher gm1 / Cc1. Cc1 is held by the gain margin at 10 nF (see the note on the gain margin at 10 nF),
 and every class shares it, so the 100 pF case of these rows pays for the
 10 nF one. A larger Cc for class 3 alone, or a Miller current taken into gm1's
 cascode node so that O1 can follow VDD without charging Cc1, would lift both
