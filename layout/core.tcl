@@ -205,8 +205,8 @@ proc draw_classab {x y} {
     mos classab_XMPT   pfet_01v8_lvt 256 1    16 {GY IB_AB VDD VDD}
     mos classab_XMBC   pfet_01v8_lvt 16  1    2  {CASN IB_AB VDD VDD}
     mos classab_XMPR   pfet_01v8_lvt 16  1    2  {NB IB_AB VDD VDD}
-    mos classab_XMCT1  pfet_01v8_lvt 64  2    8  {VABN VCTL VDD VDD}
-    mos classab_XMCT2  pfet_01v8_lvt 64  2    8  {CTLN VCTL VDD VDD}
+    mos classab_XMCT1  pfet_01v8_lvt 96  2    12 {VABN VCTL VDD VDD}
+    mos classab_XMCT2  pfet_01v8_lvt 96  2    12 {CTLN VCTL VDD VDD}
     mos classab_XMDN   pfet_01v8_lvt 40  1    10 {SNSN SNSN VDD VDD}
     mos classab_XMCY   pfet_01v8_lvt 16  1    4  {VN SNSN VDD VDD}
     mos classab_XMRD   pfet_01v8_lvt 4   2    1  {STK STK VDD VDD}
@@ -221,7 +221,7 @@ proc draw_classab {x y} {
     mos classab_XMNR   nfet_01v8     20  2    4  {NB NB VSS VSS}
     mos classab_XMSK   nfet_01v8     160 2    32 {GP NB VSS VSS}
     mos classab_XMBP   nfet_01v8     20  2    4  {CASP NB VSS VSS}
-    mos classab_XMNM   nfet_01v8     8   2    2  {VCTL NB VSS VSS}
+    mos classab_XMNM   nfet_01v8     9   2    2  {VCTL NB VSS VSS}
     mos classab_XMCD   nfet_01v8     8   2    2  {CTLN CTLN VSS VSS}
     mos classab_XMCM   nfet_01v8     8   2    2  {VABP CTLN VSS VSS}
     mos classab_XMABN  nfet_01v8_lvt 10  0.5  1  {GY VABN O2 VSS}

@@ -81,7 +81,7 @@ C {lab_pin.sym} 1180 -700 0 0 {name=l26 lab=NB}
 C {lab_pin.sym} 1220 -700 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1220 -670 0 1 {name=l28 lab=VSS}
 T {MBP: PMOS cascode reference in gm3, 5 uA} 1180 -775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -700 0 0 {name=MNM W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -700 0 0 {name=MNM W=9 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1620 -730 0 1 {name=l29 lab=VCTL}
 C {lab_pin.sym} 1580 -700 0 0 {name=l30 lab=NB}
 C {lab_pin.sym} 1620 -700 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1620 -670 0 1 {name=l32 lab=VSS}
-T {MNM: 0.4 unit: 2 uA reference, sets the array at 500 uA} 1580 -775 0 0 0.2 0.2 {}
+T {MNM: 0.45 unit: 2.25 uA reference, for the 10 nF loop margin} 1580 -775 0 0 0.2 0.2 {}
 T {floating pair between GY and GN (O2); GP one PMOS diode below GY} 0 -540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MABN W=10 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -158,7 +158,7 @@ C {lab_pin.sym} 780 -100 0 0 {name=l60 lab=VABP}
 C {lab_pin.sym} 820 -100 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 820 -70 0 1 {name=l62 lab=VABP}
 T {MRP: 16 fingers of the PMOS array, 1/5; wide so VABP stays fast at nA} 780 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MCT1 W=64 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MCT1 W=96 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,8 +166,8 @@ C {lab_pin.sym} 1220 -130 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1180 -100 0 0 {name=l64 lab=VCTL}
 C {lab_pin.sym} 1220 -100 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1220 -70 0 1 {name=l66 lab=VABN}
-T {MCT1: control current to the NMOS stack; L of 2 so its copy MCT2 holds the ratio at any drain voltage} 1180 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -100 0 0 {name=MCT2 W=64 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {MCT1: control current to the NMOS stack; L of 2 so its copy MCT2 holds the ratio at any drain voltage, W of 96 for 50 mV of headroom at ss_cold} 1180 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -100 0 0 {name=MCT2 W=96 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
