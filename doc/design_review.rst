@@ -145,9 +145,9 @@ with its repair and the row or run that covers it.
      - high
      - gm1's cascodes and sinks were brought into saturation, which removed
        the residual supply injection at O1, so the rejection now equals the
-       loop gain. psrr_1k is 62.3 dB and psrr_20k 36.3 dB at ss_hot on the
-       schematic. Compensation that follows the load class was worked out
-       and not built.
+       loop gain. In the CI run psrr_1k is 61.7 dB and psrr_20k 35.7 dB at
+       ss_hot on the extracted core, the worst corner. Compensation that
+       follows the load class was worked out and not built.
      - psrr_1k and psrr_20k at every corner, on the extracted core.
    * - R13
      - The class-AB loop had no crossover at the slow corners with OUT
@@ -156,9 +156,9 @@ with its repair and the row or run that covers it.
      - The control is a folded mesh: a series minimum selector passes the
        smaller of the two sense currents, and the regulating amplifier
        drives both gates of the floating pair through translinear stacks.
-       classab_pm is 60.1 to 89.8 degrees over the four corners, both
+       classab_pm is 62.2 degrees or more over the four corners, both
        ranges and the three output levels, and the smaller output current
-       stays regulated at 213 to 304 uA with OUT 0.5 V off mid-rail.
+       stays regulated at 251 to 369 uA with OUT 0.5 V off mid-rail.
      - classab_pm at every corner, both ranges and three output levels
        (schematic).
    * - R14
@@ -193,14 +193,17 @@ with its repair and the row or run that covers it.
        a loop run takes 10.5 s of CPU instead of 33 s, with the same pm at
        24 tt points. The planted fault runs pm_decade_tops (8 loads a
        corner). Transient steps were widened where the figure did not move.
+       The drawn core's extraction doubles a loop run's cost again, and the
+       CI run took 37.1 min and 265 core-minutes, which stays open.
      - the CI run's time, stated in the README.
    * - R19
      - The gain margin at 10 nF was 5.0 to 8.9 dB.
      - high
      - Not met. Damping at O2 moves the margin by 0.4 dB at most, because
        the inner pair's loss lies in the PMOS path through the class-AB
-       pair. gm2 was raised 1.6 times. The extracted core gives 4.2 to
-       9.3 dB at 4.7 and 10 nF. Compensation switched with the load class,
+       pair. gm2 was raised 1.6 times and the class-AB quiescent current
+       set for the 10 nF margin. The extracted core gives 5.5 to 8.9 dB at
+       10 nF in the CI run. Compensation switched with the load class,
        or damping at GP, is the next step and changes the architecture.
      - gm and gm_headphone_unloaded, the project's own rows, pending with
        their attempts.
@@ -218,8 +221,8 @@ with its repair and the row or run that covers it.
        quiescent current moved 4.2 times across the corners.
      - high
      - Each sense replica's drain is held one gate-source voltage from OUT by
-       a cascode referred to OUT. The supply current at rest is 0.672 to
-       0.945 mA in the headphone range (1.41 times) and 0.228 to 0.332 mA
+       a cascode referred to OUT. The supply current at rest is 0.747 to
+       1.052 mA in the headphone range (1.41 times) and 0.246 to 0.358 mA
        in line-out (1.46 times) over the four corners.
      - iq rows, the quiescent currents in the README, saturation row.
    * - R22

@@ -37,7 +37,66 @@ bias (beta multiplier, start-up, legs scaled by RNG) feeds every stage.
 CLK, RST_N, LC1 LC0, LINE --> ctrl (sky130_fd_sc_hd) --> SEG[3:0], RNG
 ```
 
-RESULTS_SECTION
+## 2 Results
+
+The table below gives every row of the specification, and the rows of the
+project's own, at the four sign-off corners: tt (1.80 V, 27 C), ss_hot
+(1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C), with
+slow passives at the slow corners and fast ones at the fast corner. Every
+figure comes from the clean-clone CI run of this tree, `signoff run
+signoff/piccolo.toml` as `make test` calls it. The source column says
+whether the core was simulated as extracted from its layout (with the bias
+cell, rfb and ctrl as schematics) or on the schematic with junction areas
+and estimated wiring. Where a row sweeps loads, ranges or levels, the cell
+gives the worst value at that corner.
+
+| row | limit | source | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|---|
+| function_tt: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 | | | | met |
+| function: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 | -0.99997 | -0.99998 | -0.99998 | met |
+| pm: loop phase margin, 1 pF to 10 nF, RL of the range (deg) | 45 min | extracted | 50.1 | 49.5 | 67.2 | 49.0 | met |
+| pm_headphone_unloaded: RL open and 10 kohm (deg) | 45 min | extracted | 51.2 | 49.4 | 65.8 | 49.5 | met |
+| pm_decade_tops: top of each decade (deg) | 45 min | extracted | 50.1 | 49.5 | 67.2 | 49.0 | met |
+| gm: gain margin, loads of pm (dB) | 10 min | extracted | 7.1 | 8.9 | 7.2 | 6.6 | missed |
+| gm_headphone_unloaded (dB) | 10 min | extracted | 5.5 | 7.2 | 5.5 | 5.5 | missed |
+| classab_pm: class-AB loop margin (deg) | 45 min | schematic | 74.0 | 76.4 | 75.9 | 62.2 | met |
+| startup: settling after the ramp (us) | 0 to 50 | schematic | 0.11 | 0.16 | 0.17 | 0.09 | met |
+| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -101.7 | -95.5 | -102.7 | -104.7 | met |
+| thd_stretch (dB), stretch | -75 max | extracted | -101.7 | | | | met |
+| psrr_1k (dB) | 60 min | extracted | 64.3 | 61.7 | 62.5 | 66.6 | met |
+| psrr_20k (dB) | 35 min | extracted | 38.4 | 35.7 | 36.5 | 41.1 | met |
+| psrr_1m (dB), stretch | 20 min | extracted | 5.1 | 3.4 | 3.8 | 7.4 | missed |
+| noise, 20 Hz to 20 kHz (uVrms) | 20 max | schematic | 12.3 | 13.8 | 12.3 | 11.2 | met |
+| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -8.03, 7.79 | -8.09, 7.89 | -8.30, 7.86 | -7.93, 7.74 | met |
+| saturation: smallest Vds - Vdsat (mV) | 50 min | schematic | 130.9 | 97.3 | 69.0 | 126.4 | met |
+| iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.883 | | | | met |
+| iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.294 | | | | met |
+| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.098 | | | | met |
+| model_ugb, logic and flow rows | | | | | | | not built |
+
+Where a row has two ranges, the cell gives the worse of the two. The pm
+rows are least at 10 nF, in line-out and with RL open. The gain margin
+misses 10 dB at 4.7 and 10 nF only, and stays pending with its attempts.
+The supply current at rest spreads 1.41 times across the corners in the
+headphone range and 1.46 times in line-out, as the table below gives (iq
+testbench, 10 pF, class 0, extracted core; tt from the CI run, the other
+corners from signoff sim of the same testbench).
+
+| range | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| headphone (mA) | 0.883 | 0.748 | 0.747 | 1.052 |
+| line-out (mA) | 0.294 | 0.246 | 0.247 | 0.358 |
+
+The same run ends `signoff run signoff/core.toml`, the drawn core alone, in
+SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, and the pm
+row at 1 pF and 10 nF in both ranges on the extraction at tt, ss_hot and
+ff_cold. `signoff run signoff/piccolo.toml` ends in SIGNOFF OPEN, because
+the rows and parts in signoff/pending are not met or not built. Both planted
+faults are caught: gmd_reversed, which wires the damping settings in reverse
+order in the schematic and the layout, fails pm_decade_tops, and
+open_output_unit, which leaves one PMOS output unit's drain unconnected in
+the layout, fails the core configuration's lvs.
+
 ## 3 Pins
 
 The top cell piccolo_drive has the ports below.
@@ -55,9 +114,9 @@ The top cell piccolo_drive has the ports below.
 
 After reset the driver runs class 3 in the headphone range. Class 3's
 setting keeps the highest margin over the whole load range. With the
-settings reversed, so that a 1 pF load gets class 3's setting and a 10 nF
-load class 0's, the margin at tt was 83 degrees at 1 pF and 5 to 18 degrees
-at 10 nF (signoff sim of the loop bench on a patched copy, schematic). CLK must give 4
+settings reversed, so that a 10 nF load gets class 0's setting, the loop
+fails pm_decade_tops, which the planted fault gmd_reversed shows in every
+CI run. CLK must give 4
 rising edges after the last change of LC or LINE, after which it may stop and
 the setting holds. SEG and RNG change only when two successive synchronised
 samples agree, so LC bits that change one CLK period apart never select the
@@ -66,7 +125,7 @@ intermediate class.
 ## 4 Layout
 
 The core (gm1, gm2, damp, classab, gm3 and the compensation capacitors)
-measures LAYOUT_SIZE um and is drawn by layout/core.tcl, which Magic runs in
+measures 242.7 by 505.4 um and is drawn by layout/core.tcl, which Magic runs in
 batch (`make layout`, which writes build/layout/core.gds). Every device
 comes from the kit's generators. gm1's input pair is split A B B A between
 dummies in a well of its own, and its mirrors, cascodes and sinks are split
@@ -93,7 +152,12 @@ Two commands do everything on a fresh machine:
 `make sim BENCH=loop CORNER=tt` runs one bench at one corner while designing,
 and `make crossings` runs each block's shortest bench at corners that cross
 the sign-off corners, outside CI, into doc/crossings.md. .ci/run installs the
-Debian packages that the build uses and calls `make test`. CI_TIME_SENTENCE
+Debian packages that the build uses and calls `make test`. The whole
+CI run of section 2, on a clean clone with an empty HOME, took 37.1 minutes
+on 8 cores and 265 core-minutes of user time, against an aim of 30 minutes
+and 150 core-minutes, so its time is listed as open. Most of it goes to the
+256 loop runs on the extracted core, the planted fault's 32, and the 240
+offset samples.
 
 ## 6 Open items
 

@@ -27,21 +27,34 @@ CLS2, lets GP sit below GN at full drive.
 
 ## 2 Results
 
+The reference is 0.45 of a bias unit (MNM, 2.25 uA at tt), which sets the
+smaller output current at full drive near 100 times the reference and the
+quiescent current of each array near 200 times. At 0.4 of a unit the 10 nF
+load with RL open had 44.6 degrees at ss_hot on the extracted core, and at
+0.5 the headphone supply current under mismatch reached 1.21 mA (mean + 3
+sigma of 30 samples at tt), so 0.45 sits between. MCT1 and MCT2 are 96/2 um,
+because at 64/2 um MCT1 kept only 48 mV of Vds - Vdsat at ss_cold.
+
 The table below gives the output arrays' currents in the headphone range
 with OUT held 0.5 V below, at, and 0.5 V above mid-rail into 32 ohm, as 20
 times the current of one unit, at the operating point of the classab
-testbench (signoff sim signoff/piccolo.toml classab, schematic core, ngspice
-`show` on unit 0 of each array). The reference sets 500 uA.
+testbench in the CI run (signoff run signoff/piccolo.toml, schematic core,
+ngspice `show` on unit 0 of each array).
 
 | corner | -0.5 V: PMOS (smaller) | 0 V: PMOS, NMOS | +0.5 V: NMOS (smaller) | classab pm, both ranges (deg) |
 |---|---|---|---|---|
-| tt | 259 uA | 401 uA, 405 uA | 246 uA | 74.0 to 86.2 |
-| ss_hot | 214 uA | 343 uA, 338 uA | 213 uA | 76.4 to 89.6 |
-| ss_cold | 276 uA | 341 uA, 340 uA | 243 uA | 76.1 to 89.8 |
-| ff_cold | 304 uA | 483 uA, 479 uA | 290 uA | 60.1 to 80.5 |
+| tt | 311 uA | 482 uA, 478 uA | 290 uA | 74.0 and more |
+| ss_hot | 256 uA | 408 uA, 403 uA | 251 uA | 76.4 and more |
+| ss_cold | 329 uA | 404 uA, 403 uA | 286 uA | 75.9 and more |
+| ff_cold | 369 uA | 578 uA, 573 uA | 342 uA | 62.2 and more |
 
 The smaller current is regulated on both sides at every corner, and falls to
-about 60 % of the quiescent value at full drive. The supply current of the whole driver
-at rest (iq testbench, 10 pF, class 0, extracted core) is 0.672 to 0.945 mA
-in the headphone range and 0.228 to 0.332 mA in line-out over the four
-corners, a spread of 1.41 and 1.46 times.
+about 60 % of the quiescent value at full drive. The supply current of the
+whole driver at rest (iq testbench, 10 pF, class 0, extracted core) is given
+below (signoff sim signoff/piccolo.toml iq at each corner, and the CI run at
+tt).
+
+| range | tt | ss_hot | ss_cold | ff_cold | spread |
+|---|---|---|---|---|---|
+| headphone (mA) | 0.883 | 0.748 | 0.747 | 1.052 | 1.41 times |
+| line-out (mA) | 0.294 | 0.246 | 0.247 | 0.358 | 1.46 times |

@@ -17,13 +17,8 @@ there, a high-impedance drain against a diode. At tt the margin is 88 to
 102 degrees over both ranges and the three output levels (run: signoff sim
 signoff/piccolo.toml classab --corner tt, schematic).
 
-Still open: in the headphone range at ss_hot and ss_cold, with OUT 0.5 V off
-mid-rail, the loop has no crossover at all. The regulating amplifier steers
-only the gate of the pair's PMOS device, while VABN holds the NMOS side at a
-fixed level. When the NMOS output device is the one at its minimum current,
-VCTL has no authority over it and rails, so the loop has no gain. The cure is
-to steer both gates of the pair from the regulating amplifier, in opposite
-directions. The classab_pm row stays open with this finding. With gm2's
-input device at L of 2 um (since reverted) the line-out runs of this
-testbench also lost ctrl's state at their operating point, which the code
-check reported.
+The first control then had no crossover in the headphone range at ss_hot
+and ss_cold with OUT 0.5 V off mid-rail, because the regulating amplifier
+steered only the pair's PMOS gate. The folded-mesh control that replaced it
+(see the note on the class-AB control of the output array) still closes its
+loop through STK, so the testbench opens it at the same node.

@@ -10,12 +10,12 @@ loop --corner tt, extracted core). The 32 ohm load's own damping kept the pm
 row at 76.6 degrees there, so only the unloaded case showed it.
 
 With gm2 at 1.6 times its former transconductance and the class-AB control
-of the note on that control, the same case reads 63 to 72 degrees at the
-four corners, and pm and classab_pm are met everywhere. The gain margin of
-the extracted core at 4.7 and 10 nF is still 4.2 to 9.3 dB (tt, ss_hot,
-ss_cold and ff_cold, both ranges and the unloaded headphone case), against
-10 dB on the schematic with the same circuit (see the note on the gain
-margin at 10 nF for the attempts). The long metal-2 tracks of the first
-layout, which run every net to a spine field, add capacitance at O2 and GP.
-Compensation that follows the load class, damping at GP and a compact
-layout of the output stage's gate nets are the candidates left.
+of the note on that control, the CI run of this tree gives pm of 49.0 degrees
+or more at every load and corner on the extracted core (the least at 10 nF in
+line-out and with RL open), and the gain margin at 10 nF is 5.5 to 8.9 dB
+against 10 dB on the project's own rows. The schematic with estimated wiring
+gave 8.6 to 11 dB with the same gm1 and gm2. The long metal-2 tracks of the
+first layout, which run every net to a spine field, add capacitance at O2
+and GP. Compensation that follows the load class, damping at GP and a
+compact layout of the output stage's gate nets are the candidates left (see
+the note on the gain margin at 10 nF for the attempts).
