@@ -26,11 +26,13 @@ set deck   [lindex $argv 0]
 set folder [file normalize [need_env SIGNOFF_DIR]]
 set cells  [file normalize [need_env SIGNOFF_NETLIST]]
 
-# rows that state no load take 100 pF and class 1
-if {[catch {settle::load_class [settle::number [expr {[info exists env(SIGNOFF_CLOAD)] ? $env(SIGNOFF_CLOAD) : "100p"}]]} class]} {
-    fail $class
+# the same request as the code check in smallsignal.tcl
+set cload [expr {[info exists env(SIGNOFF_CLOAD)] ? $env(SIGNOFF_CLOAD) : ""}]
+set line  [expr {[info exists env(SIGNOFF_LINE)] ? $env(SIGNOFF_LINE) : ""}]
+if {[catch {settle::request $cload $line} request]} {
+    fail $request
 }
-set line [expr {[info exists env(SIGNOFF_LINE)] && $env(SIGNOFF_LINE) == 1}]
+lassign $request class line
 
 # devices of the deck's own netlist and of the sign-off cells
 if {[catch {settle::split_deck $deck} parts]} {

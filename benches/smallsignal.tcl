@@ -66,15 +66,10 @@ set cells   [file normalize [need_env SIGNOFF_NETLIST]]
 set folder  [file normalize [need_env SIGNOFF_DIR]]
 set vdd     [need_env SIGNOFF_VDD]
 
-# rows that state no load take the range's resistor with 100 pF and class 1
-if {[catch {settle::load_class [settle::number [env_or SIGNOFF_CLOAD 100p]]} class]} {
-    fail $class
+if {[catch {settle::request [env_or SIGNOFF_CLOAD ""] [env_or SIGNOFF_LINE ""]} request]} {
+    fail $request
 }
-set line [env_or SIGNOFF_LINE 0]
-if {![string is double -strict $line] || ($line != 0 && $line != 1)} {
-    fail "line is '$line', not 0 or 1"
-}
-set line [expr {$line == 1}]
+lassign $request class line
 
 if {[catch {settle::split_deck $deck} parts]} {
     fail $parts

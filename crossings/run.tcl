@@ -21,7 +21,7 @@ set benches {
     saturation "every biased device" {--at line=0,1}
     classab    classab              {}
     loop       "gm1, gm2, damp, gm3" {--at cload=1p,10n}
-    iq         "gm3 and ctrl"       {--at line=0,1}
+    iq         "gm3 and ctrl"       {}
 }
 
 puts "# piccolo-drive at the crossing corners"

@@ -25,6 +25,14 @@ check class_10n   {settle::load_class 1e-8}    3
 check_error class_negative {settle::load_class -1e-12} {*not a positive number*}
 check_error class_text     {settle::load_class open}   {*not a positive number*}
 
+# request of a run
+check request_default   {settle::request "" ""}     {1 0}
+check request_line      {settle::request 10n 1.0}   {3 1}
+check request_class0    {settle::request 1p 0}      {0 0}
+check_error request_line_garbled {settle::request 100p 2}    {*not 0 or 1*}
+check_error request_line_text    {settle::request 100p yes}  {*not 0 or 1*}
+check_error request_cload_text   {settle::request open 0}    {*not a SPICE number*}
+
 # raw file, last point
 check raw_last_seg {dict get [settle::read_raw [file join $cases settle_ok.rawtext]] v(xdut.xamp.seg1)} 1.800000e+00
 check raw_last_out {dict get [settle::read_raw [file join $cases settle_ok.rawtext]] v(out)} 8.990000e-01

@@ -26,6 +26,25 @@ proc settle::load_class {farads} {
 }
 
 # ----------------------------------------------------------------------------
+# Load class and range of a run
+# ----------------------------------------------------------------------------
+# From the row's cload and line, empty where the row states none: 100 pF
+# (class 1) and the headphone range. Returns {class line}, line 0 or 1.
+proc settle::request {cload line} {
+    if {$cload eq ""} {
+        set cload 100p
+    }
+    set class [settle::load_class [settle::number $cload]]
+    if {$line eq ""} {
+        set line 0
+    }
+    if {![string is double -strict $line] || ($line != 0 && $line != 1)} {
+        error "line is '$line', not 0 or 1"
+    }
+    return [list $class [expr {$line == 1}]]
+}
+
+# ----------------------------------------------------------------------------
 # SPICE numbers
 # ----------------------------------------------------------------------------
 proc settle::number {word} {
