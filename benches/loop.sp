@@ -6,7 +6,6 @@
 .param line  = 0
 .param cload = 100p
 .param rload = {line ? 10k : 32}
-.param settle_run = 0
 
 .include ../netlist/piccolo_drive.spice
 .include lib/host.spice
@@ -29,11 +28,8 @@ xrfb   0 in inn fb  rfb
 vinj   fb  out  dc 0  ac 1
 
 * load
-* The clocked settle runs with 32 ohm and 100 pF, where every setting is
-* stable, so that a loop that rings at the load under test still leaves the
-* operating point for the nodesets. The DC point is the same with either.
-rl     out  vcom  {settle_run ? 32 : rload}
-cl     out  0     {settle_run ? 100p : cload}
+rl     out  vcom  {rload}
+cl     out  0     {cload}
 
 * loop.data, in the run folder, gives pm_deg and gm_db
 .control

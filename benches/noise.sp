@@ -2,7 +2,7 @@
 * ============================================================================
 * noise.sp : integrated output noise, unweighted
 * ============================================================================
-* Run through smallsignal.tcl, which settles ctrl first. Rin and Rf are in
+* Run through held.tcl, which settles ctrl first. Rin and Rf are in
 * the netlist, so their noise is counted. The sparse solver stays, because
 * KLU breaks .noise.
 

@@ -2,7 +2,7 @@
 * ============================================================================
 * offset.sp : output offset against mid-rail
 * ============================================================================
-* Run through smallsignal.tcl, which settles ctrl first and takes the
+* Run through held.tcl, which settles ctrl first and takes the
 * operating point. IN and VCOM sit at the clean mid-rail level and VREF
 * reaches the driver through its 1 kohm, which carries no current, so OUT
 * minus VCOM is the driver's own offset.

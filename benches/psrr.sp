@@ -2,7 +2,7 @@
 * ============================================================================
 * psrr.sp : supply rejection into 32 ohm and 100 pF
 * ============================================================================
-* Run through smallsignal.tcl, which settles ctrl first. The ripple is on VDD
+* Run through held.tcl, which settles ctrl first. The ripple is on VDD
 * alone. VREF, VCOM, IN and the host rail are clean.
 
 .param line  = 0

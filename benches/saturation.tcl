@@ -26,7 +26,7 @@ set deck   [lindex $argv 0]
 set folder [file normalize [need_env SIGNOFF_DIR]]
 set cells  [file normalize [need_env SIGNOFF_NETLIST]]
 
-# the same request as the code check in smallsignal.tcl
+# the same request as the code check in held.tcl
 set cload [expr {[info exists env(SIGNOFF_CLOAD)] ? $env(SIGNOFF_CLOAD) : ""}]
 set line  [expr {[info exists env(SIGNOFF_LINE)] ? $env(SIGNOFF_LINE) : ""}]
 if {[catch {settle::request $cload $line} request]} {
@@ -53,6 +53,6 @@ puts $channel [saturation::script $devices]
 close $channel
 
 # operating point after the clocked settle
-if {[catch {exec tclsh [file join $here smallsignal.tcl] $deck margin_mv >@ stdout 2>@ stderr}]} {
+if {[catch {exec tclsh [file join $here held.tcl] $deck margin_mv >@ stdout 2>@ stderr}]} {
     exit 1
 }

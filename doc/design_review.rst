@@ -102,12 +102,12 @@ and in signoff/piccolo.toml.
      - .ac and .noise solve their own operating point, in which ctrl holds
        the reset code, so 128 pm runs could all use class 3 headphone.
      - high
-     - Small-signal benches run through benches/smallsignal.tcl, which
-       settles ctrl in a clocked transient, passes the node voltages as
-       nodesets and fails the run unless SEG and RNG match the request.
-       Transient benches check the code at their last point.
-     - loop, classab, psrr, noise and offset benches; unit tests of the
-       runner's library in tests/.
+     - Small-signal benches, iq and thd run through benches/held.tcl,
+       which settles ctrl in a clocked transient, fails the run unless SEG
+       and RNG match the request, and holds ctrl's outputs at those levels
+       for the deck.
+     - loop, classab, psrr, noise, offset, iq and thd benches; unit tests
+       of the runner's library in tests/.
    * - C2
      - Bits of LC synchronised separately can leave an intermediate class
        held once CLK stops.

@@ -45,6 +45,6 @@ xcd2     OUT O2  sky130_fd_pr__cap_mim_m3_1 W=5  L=5  MF=1
 * ----------------------------------------------------------------------------
 * Kept for the testbenches that stay on the schematic. The LVS schematic
 * drops this line, and the drawn core's extraction replaces it elsewhere.
-xwires   VSS INP INN O1 O2 GP OUT SNSP SNSN                    core_wires
+xwires   VSS INP INN O1 O2 GP OUT SNSP SNSN CASN CASP          core_wires
 
 .ends core

@@ -41,10 +41,6 @@ check_error raw_cut     {settle::read_raw [file join $cases settle_cut.rawtext]}
 check_error raw_garbled {settle::read_raw [file join $cases settle_garbled.rawtext]} {*not a number*}
 check_error raw_complex {settle::read_raw [file join $cases settle_complex.rawtext]} *complex*
 
-# nodesets: node voltages only
-check nodesets_nodes {settle::nodesets [dict create time 1e-5 v(a) 0.5 i(vdd) -1e-3 v(m.x1.xm1.msky130_fd_pr__nfet_01v8#body) 0.1 v(x1.b) 1.8]} ".nodeset v(a)=0.5\n.nodeset v(x1.b)=1.8"
-check_error nodesets_none {settle::nodesets [dict create time 1e-5 i(vdd) -1e-3]} {*no node voltage*}
-
 # code at the operating point
 set class1 [dict create seg0 0.0 seg1 1.8 seg2 0.0 seg3 0.0 rng 0.0]
 check code_class1 {settle::check_code $class1 1 0 1.8} ok
@@ -53,11 +49,6 @@ check_error code_swapped_range {settle::check_code $class1 1 1 1.8} *rng=*
 check_error code_missing {settle::check_code [dict create seg0 0 seg1 1.8] 1 0 1.8} {*no level for*}
 set half [dict create seg0 0.0 seg1 0.85 seg2 0.0 seg3 0.0 rng 0.0]
 check_error code_half_level {settle::check_code $half 1 0 1.8} *seg1=0.850*
-
-# nodesets on ctrl alone
-set mixed [dict create v(xamp.xctrl.n3) 1.8 v(xamp.seg1) 1.8 v(xamp.seg_b1) 0 v(xamp.rng_b) 1.8 v(xamp.xcore.o2) 0.65 v(out) 0.9]
-check nodesets_ctrl {settle::nodesets $mixed {(^|\.)xctrl\.|(^|\.)(seg|seg_b)[0-3]$|(^|\.)rng(_b)?$}} ".nodeset v(xamp.xctrl.n3)=1.8\n.nodeset v(xamp.seg1)=1.8\n.nodeset v(xamp.seg_b1)=0\n.nodeset v(xamp.rng_b)=1.8"
-check_error nodesets_no_match {settle::nodesets [dict create v(out) 0.9] {xctrl\.}} {*no node voltage that matches*}
 
 # deck parts
 set parts [settle::split_deck [file join $cases deck_ok.sp]]
@@ -69,12 +60,58 @@ check_error deck_missing      {settle::split_deck [file join $cases no_such.sp]}
 check_error deck_open_control {settle::split_deck [file join $cases deck_open_control.sp]}  {*no .endc*}
 check_error deck_no_control   {settle::split_deck [file join $cases deck_no_control.sp]}    {*no .control*}
 
-# control nets
-set nets [dict create v(xamp.seg0) 0 v(xamp.seg1) 1.8 v(xamp.seg2) 0 v(xamp.seg3) 0 v(xamp.rng) 0 v(xamp.seg_b1) 0 v(xamp.rng_b) 1.8]
+# control nets and their levels
+set nets [dict create v(xamp.seg0) 0 v(xamp.seg1) 1.8 v(xamp.seg2) 0 v(xamp.seg3) 0 v(xamp.rng) 0 \
+    v(xamp.seg_b0) 1.8 v(xamp.seg_b1) 0 v(xamp.seg_b2) 1.8 v(xamp.seg_b3) 1.8 v(xamp.rng_b) 1.8 \
+    v(xamp.xctrl.n3) 0.9 v(out) 0.9]
 check control_nets_found {dict get [settle::control_nets $nets] seg1} xamp.seg1
 check control_nets_rng {dict get [settle::control_nets $nets] rng} xamp.rng
+check control_nets_rng_b {dict get [settle::control_nets $nets] rng_b} xamp.rng_b
+check control_nets_count {dict size [settle::control_nets $nets]} 10
+check levels_seg_b1 {dict get [settle::levels $nets] seg_b1} 0
+check levels_seg1 {dict get [settle::levels $nets] seg1} 1.8
 check_error control_nets_missing {settle::control_nets [dict remove $nets v(xamp.rng)]} {*no node named rng*}
+check_error control_nets_missing_b {settle::control_nets [dict remove $nets v(xamp.seg_b2)]} {*no node named seg_b2*}
 check_error control_nets_twice {settle::control_nets [dict merge $nets [dict create v(x2.seg0) 0]]} {*more than one node*}
+
+# instance cards
+check cards_joined {settle::cards "x1 a b\n+ c cell\nr1 a 0 1k"} [list "x1 a b  c cell" "r1 a 0 1k"]
+check cell_of_instance {settle::cell_of "XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15"} sky130_fd_pr__nfet_01v8
+check cell_of_plain {settle::cell_of "xctrl a b CTRL"} ctrl
+check cell_of_other {settle::cell_of "r1 a 0 1k"} ""
+
+# a netlist file in the deck's text
+set drive_path [file join $cases drive_ok.spice]
+set drive_text [join [settle::read_lines $drive_path netlist] "\n"]
+set deck_net ".param a = 1\n.include $drive_path\nxdut a b drive"
+check inline_replaced {regexp -line {^\.include} [settle::inline $deck_net $drive_path TEXT]} 0
+check inline_text {lindex [split [settle::inline $deck_net $drive_path TEXT] "\n"] 2} TEXT
+check inline_absent {settle::inline ".param a = 1" $drive_path TEXT} ".param a = 1"
+check_error inline_twice {settle::inline "$deck_net\n.include $drive_path" $drive_path TEXT} {*2 times*}
+
+# ctrl alone: the analog cells leave the subcircuit that holds ctrl
+set alone [settle::ctrl_alone $drive_text]
+check alone_ctrl_kept {llength [lsearch -all -regexp [settle::cards $alone] {ctrl$}]} 1
+check alone_core_dropped {llength [lsearch -all -regexp [settle::cards $alone] {\m(core|bias)$}]} 0
+check alone_rfb_kept {llength [lsearch -all -regexp [settle::cards $alone] {\mrfb$}]} 1
+check_error alone_no_ctrl {settle::ctrl_alone ".subckt a x\nxb x bias\n.ends a"} {*no subcircuit holds ctrl*}
+check_error alone_no_ends {settle::ctrl_alone ".subckt a x\nxc x ctrl"} {*no .ends*}
+
+# ctrl held at its settled levels
+set ports [settle::ctrl_ports [list [file join $cases ctrl_ok.spice]]]
+check ctrl_ports_order {lrange $ports 0 2} {VDD VSS CLK}
+check ctrl_ports_count {llength $ports} 17
+check_error ctrl_ports_twice {settle::ctrl_ports [list [file join $cases ctrl_ok.spice] [file join $cases ctrl_ok.spice]]} {*2 definitions*}
+check_error ctrl_ports_none {settle::ctrl_ports [list $drive_path]} {*0 definitions*}
+set held [settle::held $drive_text $ports [settle::levels $nets] 1.8]
+check held_instance {llength [lsearch -all -regexp [settle::cards $held] {^x.* ctrl_held$}]} 1
+check held_no_ctrl {llength [lsearch -all -regexp [settle::cards $held] {\mctrl$}]} 0
+check held_source_seg1 {lsearch -inline [split $held "\n"] "vheld_seg1 *"} "vheld_seg1 SEG1 VDD dc 0.0"
+check held_source_rng_b {lsearch -inline [split $held "\n"] "vheld_rng_b *"} "vheld_rng_b RNG_B VDD dc 0.0"
+check held_low_from_vss {lsearch -inline [split $held "\n"] "vheld_seg0 *"} "vheld_seg0 SEG0 VSS dc 0"
+check held_no_input_source {lsearch -inline [split $held "\n"] "vheld_clk *"} ""
+check_error held_missing_level {settle::held $drive_text $ports [dict remove [settle::levels $nets] seg3] 1.8} {*no port seg3*}
+check_error held_no_ctrl {settle::held ".subckt a x\nxb x bias\n.ends a" $ports [settle::levels $nets] 1.8} {*no instance of ctrl*}
 
 # figures
 set log "Doing analysis\nphase_dc            =  -1.2e+01\npm_deg = 6.0152e+01\nNote: done"
@@ -82,3 +119,10 @@ check figures_value {dict get [settle::figures $log pm_deg] pm_deg} 6.0152e+01
 check_error figures_absent {settle::figures $log noise_uv} {*0 times*}
 check_error figures_twice {settle::figures "$log\npm_deg = 5" pm_deg} {*2 times*}
 check_error figures_garbled {settle::figures "pm_deg = 6.0x1" pm_deg} {*printed as*}
+
+# a deck's own parameter
+check deck_param_value {settle::deck_param ".param line  = 0\n.param cload = 10p\nrl out 0 32" cload} 10p
+check deck_param_absent {settle::deck_param ".param line = 0" cload} ""
+check deck_param_other_name {settle::deck_param ".param cloads = 1n" cload} ""
+check_error deck_param_twice {settle::deck_param ".param cload = 10p\n.param cload = 1n" cload} {*2 times*}
+check_error deck_param_expression {settle::deck_param ".param cload = {c0 * 2}" cload} {*expression*}

@@ -3,8 +3,10 @@
 # ============================================================================
 # ngspice solves a fresh operating point for .ac and .noise, in which CLK
 # never toggles, so the control flops would hold whatever state the solver
-# lands in. These procedures take the node voltages from the end of a clocked
-# transient and hand them to the small-signal run as nodesets.
+# lands in. ctrl is settled by a clocked transient of its own, and the
+# small-signal run holds its outputs at the levels where that transient ends.
+# ngspice's set-up time grows with the square of the kit transistors in a
+# deck, so the extracted core and ctrl's 546 never share one.
 
 namespace eval settle {}
 
@@ -42,6 +44,26 @@ proc settle::request {cload line} {
         error "line is '$line', not 0 or 1"
     }
     return [list $class [expr {$line == 1}]]
+}
+
+# ----------------------------------------------------------------------------
+# A deck's own value of a parameter
+# ----------------------------------------------------------------------------
+# From a line ".param name = value" of the deck's netlist, or "" where there
+# is none. A value in braces is an expression, which is refused.
+proc settle::deck_param {netlist name} {
+    set found [regexp -all -inline -line -nocase "^\\s*\\.param\\s+$name\\s*=\\s*(.*\\S)\\s*\$" $netlist]
+    if {[llength $found] == 0} {
+        return ""
+    }
+    if {[llength $found] > 2} {
+        error "the deck sets $name [expr {[llength $found] / 2}] times"
+    }
+    set value [lindex $found 1]
+    if {[string match "\{*" $value]} {
+        error "the deck sets $name by an expression"
+    }
+    return $value
 }
 
 # ----------------------------------------------------------------------------
@@ -188,46 +210,207 @@ proc settle::read_raw {path} {
 }
 
 # ----------------------------------------------------------------------------
-# Nodesets
-# ----------------------------------------------------------------------------
-# Node voltages whose node matches pattern. Branch currents, the time axis
-# and the nodes inside device models (m.X...#body), which a netlist cannot
-# name, are left out.
-proc settle::nodesets {state {pattern .}} {
-    set lines {}
-    dict for {name value} $state {
-        if {[regexp {^v\(m\.[^()]*#[^()]*\)$} $name]} continue
-        if {[regexp {^v\(([^()]+)\)$} $name -> node] && [regexp -- $pattern $node]} {
-            lappend lines ".nodeset v($node)=$value"
-        }
-    }
-    if {[llength $lines] == 0} {
-        error "the settled state holds no node voltage that matches $pattern"
-    }
-    return [join $lines "\n"]
-}
-
-# ----------------------------------------------------------------------------
 # Control nets in a settled state
 # ----------------------------------------------------------------------------
-# Returns a dict of seg0..seg3 and rng to the node that carries each, found by
-# the last part of the node's name. Each must be there exactly once.
+# ctrl's outputs, each found by the last part of its node's name.
+set ::settle::outputs {seg0 seg1 seg2 seg3 seg_b0 seg_b1 seg_b2 seg_b3 rng rng_b}
+
+# Returns a dict of each output to the node that carries it, which must be
+# there exactly once.
 proc settle::control_nets {state} {
     set probes [dict create]
     dict for {name value} $state {
-        if {[regexp {^v\((?:.*\.)?(seg[0-3]|rng)\)$} $name -> net]} {
+        if {[regexp {^v\((?:.*\.)?(seg[0-3]|seg_b[0-3]|rng|rng_b)\)$} $name -> net]} {
             if {[dict exists $probes $net]} {
                 error "more than one node is named $net"
             }
             dict set probes $net [string range $name 2 end-1]
         }
     }
-    foreach net {seg0 seg1 seg2 seg3 rng} {
+    foreach net $::settle::outputs {
         if {![dict exists $probes $net]} {
             error "the settled state has no node named $net"
         }
     }
     return $probes
+}
+
+# Returns a dict of each output to its settled level.
+proc settle::levels {state} {
+    set levels [dict create]
+    dict for {net node} [settle::control_nets $state] {
+        dict set levels $net [dict get $state v($node)]
+    }
+    return $levels
+}
+
+# ----------------------------------------------------------------------------
+# Netlist text, instance by instance
+# ----------------------------------------------------------------------------
+# Continuation lines are joined to their card.
+proc settle::cards {text} {
+    set cards {}
+    foreach line [split $text "\n"] {
+        if {[string match +* $line] && [llength $cards]} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    return $cards
+}
+
+# The cell that an instance card names, or "" for any other card.
+proc settle::cell_of {card} {
+    set words [regexp -all -inline {[^\s]+} $card]
+    if {![string match -nocase x* [lindex $words 0]]} {
+        return ""
+    }
+    foreach word [lreverse $words] {
+        if {![string match *=* $word]} {
+            return [string tolower $word]
+        }
+    }
+    return ""
+}
+
+# ----------------------------------------------------------------------------
+# A netlist file in a deck's text
+# ----------------------------------------------------------------------------
+# Replaces the deck's one .include of path by text. A deck that does not
+# include path is returned as it is.
+proc settle::inline {netlist path text} {
+    set path [file normalize $path]
+    set out {}
+    set found 0
+    foreach line [split $netlist "\n"] {
+        if {[regexp -nocase {^\s*\.inc\w*\s+(\S+)\s*$} $line -> file] && [file normalize $file] eq $path} {
+            incr found
+            lappend out "* $path, as this run uses it" $text
+        } else {
+            lappend out $line
+        }
+    }
+    if {$found > 1} {
+        error "the deck includes $path $found times"
+    }
+    return [join $out "\n"]
+}
+
+# ----------------------------------------------------------------------------
+# ctrl alone
+# ----------------------------------------------------------------------------
+# In each subcircuit that holds ctrl, every other instance is dropped, so that
+# the driver settles its logic without the analog cells around it.
+proc settle::ctrl_alone {text} {
+    set out {}
+    set block {}
+    set inside 0
+    set kept 0
+    foreach card [settle::cards $text] {
+        set word [string tolower [lindex [regexp -all -inline {\S+} $card] 0]]
+        if {$word eq ".subckt"} {
+            set inside 1
+            set block [list $card]
+            continue
+        }
+        if {!$inside} {
+            lappend out $card
+            continue
+        }
+        lappend block $card
+        if {$word ne ".ends"} continue
+        set inside 0
+        set cells [lmap c $block {settle::cell_of $c}]
+        if {"ctrl" ni $cells} {
+            lappend out {*}$block
+            continue
+        }
+        foreach c $block cell $cells {
+            if {$cell eq "" || $cell eq "ctrl"} {
+                lappend out $c
+            }
+        }
+        incr kept
+    }
+    if {$inside} {
+        error "a subcircuit has no .ends"
+    }
+    if {$kept == 0} {
+        error "no subcircuit holds ctrl"
+    }
+    return [join $out "\n"]
+}
+
+# ----------------------------------------------------------------------------
+# ctrl held
+# ----------------------------------------------------------------------------
+# The ports of ctrl, from the one .subckt ctrl among the files at paths.
+proc settle::ctrl_ports {paths} {
+    set found {}
+    foreach path $paths {
+        set text [join [settle::read_lines $path netlist] "\n"]
+        foreach card [settle::cards $text] {
+            set words [regexp -all -inline {\S+} $card]
+            if {[string tolower [lindex $words 0]] eq ".subckt" && [string tolower [lindex $words 1]] eq "ctrl"} {
+                lappend found [lmap w [lrange $words 2 end] {if {[string match *=* $w]} continue; set w}]
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] definitions of ctrl, not one"
+    }
+    return [lindex $found 0]
+}
+
+# Every instance of ctrl becomes ctrl_held, a subcircuit with ctrl's ports
+# whose outputs are sources at the settled levels and whose inputs are open.
+# A high output is held from VDD and a low one from VSS, as a CMOS output
+# sits on its rail, so that supply ripple reaches the switches' gates.
+proc settle::held {text ports levels vdd} {
+    set out {}
+    set count 0
+    foreach card [settle::cards $text] {
+        if {[settle::cell_of $card] eq "ctrl"} {
+            if {![regsub -nocase {\mctrl(\s*)$} $card {ctrl_held\1} card]} {
+                error "the instance '$card' does not end in its cell"
+            }
+            incr count
+        }
+        lappend out $card
+    }
+    if {$count == 0} {
+        error "no instance of ctrl to hold"
+    }
+    lappend out ".subckt ctrl_held $ports"
+    set rails [dict create]
+    foreach port $ports {
+        dict set rails [string tolower $port] $port
+    }
+    foreach rail {vdd vss} {
+        if {![dict exists $rails $rail]} {
+            error "ctrl has no port [string toupper $rail]"
+        }
+    }
+    set held {}
+    foreach port $ports {
+        set net [string tolower $port]
+        if {![dict exists $levels $net]} continue
+        set level [dict get $levels $net]
+        if {$level > $vdd / 2.0} {
+            lappend out "vheld_$net $port [dict get $rails vdd] dc [expr {$level - $vdd}]"
+        } else {
+            lappend out "vheld_$net $port [dict get $rails vss] dc $level"
+        }
+        lappend held $net
+    }
+    foreach net $::settle::outputs {
+        if {$net ni $held} {
+            error "ctrl has no port $net to hold"
+        }
+    }
+    lappend out ".ends ctrl_held"
+    return [join $out "\n"]
 }
 
 # ----------------------------------------------------------------------------

@@ -1,13 +1,13 @@
 # ============================================================================
-# smallsignal.tcl : small-signal deck after a clocked settle
+# held.tcl : small-signal deck after a clocked settle
 # ============================================================================
-# usage: tclsh benches/smallsignal.tcl ?-with NETLIST ...? DECK FIGURE ...
+# usage: tclsh benches/held.tcl ?-with NETLIST ...? DECK FIGURE ...
 
 source [file join [file dirname [info script]] lib settle.tcl]
 source [file join [file dirname [info script]] lib margins.tcl]
 
 proc fail {message} {
-    puts "smallsignal: error: $message"
+    puts "held: error: $message"
     exit 1
 }
 
@@ -49,15 +49,17 @@ proc run_ngspice {deck log} {
 # ----------------------------------------------------------------------------
 # netlists of cells that the configuration does not list
 set extra {}
+set extra_files {}
 while {[lindex $argv 0] eq "-with"} {
     if {[llength $argv] < 2 || ![file readable [lindex $argv 1]]} {
         fail "-with needs a readable netlist, not '[lindex $argv 1]'"
     }
     lappend extra ".include [file normalize [lindex $argv 1]]"
+    lappend extra_files [file normalize [lindex $argv 1]]
     set argv [lrange $argv 2 end]
 }
 if {[llength $argv] < 2} {
-    fail "usage: tclsh benches/smallsignal.tcl ?-with NETLIST ...? DECK FIGURE ..."
+    fail "usage: tclsh benches/held.tcl ?-with NETLIST ...? DECK FIGURE ..."
 }
 set deck    [lindex $argv 0]
 set wanted  [lrange $argv 1 end]
@@ -65,16 +67,18 @@ set header  [file normalize [need_env SIGNOFF_HEADER]]
 set cells   [file normalize [need_env SIGNOFF_NETLIST]]
 set folder  [file normalize [need_env SIGNOFF_DIR]]
 set vdd     [need_env SIGNOFF_VDD]
+set drive   [file normalize [file join [file dirname [info script]] .. netlist piccolo_drive.spice]]
 
-if {[catch {settle::request [env_or SIGNOFF_CLOAD ""] [env_or SIGNOFF_LINE ""]} request]} {
-    fail $request
+# The row's load, or else the deck's own, sets the class that ctrl must hold.
+if {[catch {
+    lassign [settle::split_deck $deck] netlist control
+    set cload [env_or SIGNOFF_CLOAD [settle::deck_param $netlist cload]]
+    lassign [settle::request $cload [env_or SIGNOFF_LINE ""]] class line
+    set drive_text [join [settle::read_lines $drive netlist] "\n"]
+    set ports [settle::ctrl_ports [concat [list $cells] $extra_files]]
+} message]} {
+    fail $message
 }
-lassign $request class line
-
-if {[catch {settle::split_deck $deck} parts]} {
-    fail $parts
-}
-lassign $parts netlist control
 
 # The sign-off netlist comes first, because ngspice keeps the first definition
 # of a subcircuit, and the header last, so that the row's parameters replace
@@ -84,58 +88,41 @@ proc deck_text {title netlist more} {
     return "$title\n.include $cells\n[join $extra \n]\n$netlist\n$more\n.include $header"
 }
 
-# settle
+# settle: the driver's ctrl alone, clocked from reset
+# The host's burst of clocks ends at 0.7 us.
+if {[catch {settle::inline $netlist $drive [settle::ctrl_alone $drive_text]} settle_netlist]} {
+    fail $settle_netlist
+}
 set settle_deck [file join $folder settle.sp]
 set raw [file join $folder settle.raw]
 file delete -force $raw
 set channel [open $settle_deck w]
-puts $channel [deck_text "* clocked settle of $deck" $netlist ""]
+puts $channel [deck_text "* clocked settle of ctrl for $deck" $settle_netlist ""]
 puts $channel ".param settle_run=1"
-puts $channel ".control\nset num_threads=1\nset filetype=ascii\ntran 2n 10u 9.9u 100n\nwrite $raw\n.endc\n.end"
+puts $channel ".control\nset num_threads=1\nset filetype=ascii\ntran 2n 2u 1.9u 100n\nwrite $raw\n.endc\n.end"
 close $channel
 run_ngspice $settle_deck [file join $folder settle.log]
-if {[catch {settle::read_raw $raw} state]} {
-    fail $state
+if {[catch {
+    set levels [settle::levels [settle::read_raw $raw]]
+    settle::check_code $levels $class $line $vdd
+} message]} {
+    fail $message
 }
 
-# control nets
-if {[catch {settle::control_nets $state} probes]} {
-    fail $probes
+# the deck with ctrl's outputs held where the settle left them
+if {[catch {settle::held [settle::inline $netlist $drive $drive_text] $ports $levels $vdd} held_netlist]} {
+    fail $held_netlist
 }
-
-# small-signal run
-# Every node gets a nodeset, because plain Newton started far from the
-# operating point fails, and the gmin stepping that follows loses the flops'
-# state. Nodes that are still moving when the settle ends (the unselected
-# damping legs charge for about 10 us) converge from their nodesets.
-if {[catch {settle::nodesets $state} nodesets]} {
-    fail $nodesets
-}
-set small_deck [file join $folder smallsignal.sp]
+set held_deck [file join $folder held.sp]
 set loop_data [file join $folder loop.data]
 file delete -force $loop_data
-set channel [open $small_deck w]
-puts $channel [deck_text "* $deck after a clocked settle" $netlist $nodesets]
+set channel [open $held_deck w]
+puts $channel [deck_text "* $deck with ctrl held" $held_netlist ""]
 puts $channel ".control\nset num_threads=1\nop"
-dict for {net node} $probes {
-    puts $channel "print v($node)"
-}
 puts $channel [join $control "\n"]
 puts $channel ".endc\n.end"
 close $channel
-set text [run_ngspice $small_deck [file join $folder smallsignal.log]]
-
-# code at the operating point
-set levels [dict create]
-dict for {net node} $probes {
-    if {![regexp -line "^v\\([string map {. \\.} $node]\\) = (\\S+)" $text -> value]} {
-        fail "the operating point does not give v($node)"
-    }
-    dict set levels $net $value
-}
-if {[catch {settle::check_code $levels $class $line $vdd} message]} {
-    fail $message
-}
+set text [run_ngspice $held_deck [file join $folder held.log]]
 
 # figures
 # A deck that writes loop.data gets pm_deg and gm_db from it. Every other

@@ -9,10 +9,10 @@ every flop to 0. ngspice's transient operating point (optran) ignores
 nodesets and starts from 0 V, which also gave the reset pattern.
 
 Fix: the host sources carry the settled levels as their dc values (RST_N
-high, CLK low). benches/smallsignal.tcl runs each small-signal deck after a
-clocked transient that lasts well beyond the last CLK edge, so that the
-analog nodes settle as well (see the note on the length of the clocked
-settle), and hands every node voltage to the small-signal run as a nodeset.
-Newton then converges directly. The runner fails the run unless SEG and RNG
-at the operating point match the requested class and range, and the
-transient decks check the same at their last point.
+high, CLK low). benches/held.tcl settles ctrl in a clocked transient of its
+own and fails the run unless SEG and RNG at its end match the requested
+class and range. The deck then runs with ctrl's outputs held at those levels
+by sources, so the solver has no flop to lose (see the note on set-up
+time). The earlier fix handed every node voltage of a clocked transient of
+the whole driver to the small-signal run as nodesets, which converged but
+doubled each run's set-up.
