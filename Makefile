@@ -8,6 +8,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KITCELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG  ?= signoff/piccolo.toml
 BENCH   ?= powerup
+CROSSING_JOBS ?= 6
 CORNER  ?= tt
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CTRL     = build/ctrl/ctrl.spice
@@ -87,7 +88,7 @@ sim: build
 
 # Outside CI: each block's shortest bench at the crossing corners
 crossings: build
-	tclsh crossings/run.tcl 6 > build/crossings.md
+	tclsh crossings/run.tcl $(CROSSING_JOBS) > build/crossings.md
 	mv build/crossings.md doc/crossings.md
 
 check-scripts:

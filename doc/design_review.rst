@@ -193,8 +193,12 @@ with its repair and the row or run that covers it.
        a loop run takes 10.5 s of CPU instead of 33 s, with the same pm at
        24 tt points. The planted fault runs pm_decade_tops (8 loads a
        corner). Transient steps were widened where the figure did not move.
-       The drawn core's extraction doubles a loop run's cost again, and the
-       CI run took 37.1 min and 265 core-minutes, which stays open.
+       The drawn core's extraction doubled a loop run's cost again (37.1
+       min and 265 core-minutes), because ngspice's set-up grows with the
+       square of the kit transistors in a deck. ctrl is now settled alone
+       and held by sources for the deck, so a loop run takes 8.7 s of CPU
+       on the extracted core with pm unchanged to 0.0001 degree, and the
+       CI run took 13.9 min and 97 core-minutes.
      - the CI run's time, stated in the README.
    * - R19
      - The gain margin at 10 nF was 5.0 to 8.9 dB.

@@ -67,11 +67,11 @@ gives the worst value at that corner.
 | psrr_20k (dB) | 35 min | extracted | 38.4 | 35.7 | 36.5 | 41.1 | met |
 | psrr_1m (dB), stretch | 20 min | extracted | 5.1 | 3.4 | 3.8 | 7.4 | missed |
 | noise, 20 Hz to 20 kHz (uVrms) | 20 max | schematic | 12.3 | 13.8 | 12.3 | 11.2 | met |
-| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -8.03, 7.79 | -8.09, 7.89 | -8.30, 7.86 | -7.93, 7.74 | met |
+| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -6.10, 7.70 | -6.16, 7.83 | -6.49, 7.96 | -5.97, 7.60 | met |
 | saturation: smallest Vds - Vdsat (mV) | 50 min | schematic | 130.9 | 97.3 | 69.0 | 126.4 | met |
 | iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.883 | | | | met |
 | iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.294 | | | | met |
-| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.098 | | | | met |
+| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.080 | | | | met |
 | model_ugb, logic and flow rows | | | | | | | not built |
 
 Where a row has two ranges, the cell gives the worse of the two. The pm
@@ -116,9 +116,8 @@ After reset the driver runs class 3 in the headphone range. Class 3's
 setting keeps the highest margin over the whole load range. With the
 settings reversed, so that a 10 nF load gets class 0's setting, the loop
 fails pm_decade_tops, which the planted fault gmd_reversed shows in every
-CI run. CLK must give 4
-rising edges after the last change of LC or LINE, after which it may stop and
-the setting holds. SEG and RNG change only when two successive synchronised
+CI run. CLK must give 4 rising edges after the last change of LC or LINE,
+after which it may stop and the setting holds. SEG and RNG change only when two successive synchronised
 samples agree, so LC bits that change one CLK period apart never select the
 intermediate class.
 
@@ -152,12 +151,14 @@ Two commands do everything on a fresh machine:
 `make sim BENCH=loop CORNER=tt` runs one bench at one corner while designing,
 and `make crossings` runs each block's shortest bench at corners that cross
 the sign-off corners, outside CI, into doc/crossings.md. .ci/run installs the
-Debian packages that the build uses and calls `make test`. The whole
-CI run of section 2, on a clean clone with an empty HOME, took 37.1 minutes
-on 8 cores and 265 core-minutes of user time, against an aim of 30 minutes
-and 150 core-minutes, so its time is listed as open. Most of it goes to the
-256 loop runs on the extracted core, the planted fault's 32, and the 240
-offset samples.
+Debian packages that the build uses and calls `make test`. The whole CI run
+of section 2, on a clean clone with an empty HOME, took 13.9 minutes on 8
+cores and 97 core-minutes of user time (5 more of system time), within the
+aim of 30 minutes and 150 core-minutes. Most of it goes to the 256 loop runs
+on the extracted core and the 240 offset samples. The testbenches that need
+ctrl's code but not its switching settle ctrl alone and then hold its
+outputs, because ngspice's set-up time grows with the square of the kit
+transistors in a deck (doc/notes/setup-time.md).
 
 ## 6 Open items
 
