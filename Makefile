@@ -129,10 +129,16 @@ build/lvs/core.spice: netlist/core.spice $(CORECELLS:%=build/xschem/%.spice)
 
 layout-png: doc/core_layout.png
 
+# ----------------------------------------------------------------------------
+# Datasheet plots, from signoff sim runs at tt and ff_cold (needs ImageMagick)
+# ----------------------------------------------------------------------------
+plots: build
+	tclsh plots/plots.tcl doc/plots
+
 doc/core_layout.png: build/layout/core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds $@
 
 clean:
 	rm -rf build
 
-.PHONY: all build sim crossings check-scripts test layout layout-png clean
+.PHONY: all build sim crossings check-scripts test layout layout-png plots clean

@@ -29,6 +29,9 @@ cl     out  0     {cload}
 
 .control
 noise v(out) vins dec 40 20 20k
+set wr_singlescale
+setplot noise1
+wrdata noise.data onoise_spectrum
 setplot noise2
 let noise_uv = onoise_total * 1e6
 print noise_uv

@@ -26,6 +26,8 @@ cl     out  0     {cload}
 .control
 save v(out)
 ac dec 20 100 10meg
+set wr_singlescale
+wrdata psrr.data v(out)
 let ripple = db(v(out))
 meas ac ripple_1k  find ripple at=1k
 meas ac ripple_20k find ripple at=20k
