@@ -1,5 +1,20 @@
 # piccolo-drive
 
+```
+             Rf 10k (rfb)
+       +------/\/\/-------------------------------------------+
+       |                                                      |
+IN ---/\/\/--+--(-)                                            |
+   Rin 10k   |   gm1 --O1--> gm2 --O2--+--> classab --GP--+    |
+VREF --------+--(+)   |                |                  gm3 -+--> OUT
+                      |                +------ O2 (GN) ---+    |
+                      +--- Cc1 (+ Cc line) ----------------)----+
+                                       +-- damp (GmD by SEG)   |
+                                       +-- CD2 ---------------+
+bias (beta multiplier, start-up, legs scaled by RNG) feeds every stage.
+CLK, RST_N, LC1 LC0, LINE --> ctrl (sky130_fd_sc_hd) --> SEG[3:0], RNG
+```
+
 piccolo-drive is a class-AB driver for 32 ohm headphones and 10 kohm line
 inputs, delivered as hard IP in SKY130 for one 1.8 V rail (1.62 to 1.98 V,
 -20 to 85 C). It is an inverting amplifier of gain -1 with three stages,
@@ -18,26 +33,11 @@ specification simulates that extraction, except noise, offset and the
 class-AB loop, which the specification or their testbench keep on the
 schematic.
 
-## 1 Block diagram
+The [datasheet](doc/datasheet.md) gives the pins and their timing, the operating
+conditions, the electrical characteristics at the four corners, the damping
+settings, the layout, the model and the planted faults.
 
-The signal path and the control are shown below.
-
-```
-             Rf 10k (rfb)
-       +------/\/\/-------------------------------------------+
-       |                                                      |
-IN ---/\/\/--+--(-)                                            |
-   Rin 10k   |   gm1 --O1--> gm2 --O2--+--> classab --GP--+    |
-VREF --------+--(+)   |                |                  gm3 -+--> OUT
-                      |                +------ O2 (GN) ---+    |
-                      +--- Cc1 (+ Cc line) ----------------)----+
-                                       +-- damp (GmD by SEG)   |
-                                       +-- CD2 ---------------+
-bias (beta multiplier, start-up, legs scaled by RNG) feeds every stage.
-CLK, RST_N, LC1 LC0, LINE --> ctrl (sky130_fd_sc_hd) --> SEG[3:0], RNG
-```
-
-## 2 Results
+## 1 Results
 
 The table below gives every row of the specification, and the rows of the
 project's own, at the four sign-off corners: tt (1.80 V, 27 C), ss_hot
@@ -97,7 +97,7 @@ order in the schematic and the layout, fails pm_decade_tops, and
 open_output_unit, which leaves one PMOS output unit's drain unconnected in
 the layout, fails the core configuration's lvs.
 
-## 3 Pins
+## 2 Pins
 
 The top cell piccolo_drive has the ports below.
 
@@ -121,7 +121,7 @@ after which it may stop and the setting holds. SEG and RNG change only when two 
 samples agree, so LC bits that change one CLK period apart never select the
 intermediate class.
 
-## 4 Layout
+## 3 Layout
 
 The core (gm1, gm2, damp, classab, gm3 and the compensation capacitors)
 measures 242.7 by 505.4 um and is drawn by layout/core.tcl, which Magic runs in
@@ -136,7 +136,7 @@ labels every port. `make layout-png` draws the picture below.
 
 ![core layout](doc/core_layout.png)
 
-## 5 Build and test
+## 4 Build and test
 
 The project needs the tested sign-off command `signoff`, which is installed on
 the project's machines. Its last line is the verdict, and only SIGNOFF PASS is
@@ -152,7 +152,7 @@ Two commands do everything on a fresh machine:
 and `make crossings` runs each block's shortest bench at corners that cross
 the sign-off corners, outside CI, into doc/crossings.md. .ci/run installs the
 Debian packages that the build uses and calls `make test`. The whole CI run
-of section 2, on a clean clone with an empty HOME, took 13.9 minutes on 8
+of section 1, on a clean clone with an empty HOME, took 13.9 minutes on 8
 cores and 97 core-minutes of user time (5 more of system time), within the
 aim of 30 minutes and 150 core-minutes. Most of it goes to the 256 loop runs
 on the extracted core and the 240 offset samples. The testbenches that need
@@ -160,7 +160,7 @@ ctrl's code but not its switching settle ctrl alone and then hold its
 outputs, because ngspice's set-up time grows with the square of the kit
 transistors in a deck (doc/notes/setup-time.md).
 
-## 6 Open items
+## 5 Open items
 
 Every row, part and planted fault that is not met or not built yet is listed
 in signoff/pending with its reason and best figure, and CI prints that list.
