@@ -83,9 +83,12 @@ if {[catch {
 # The sign-off netlist comes first, because ngspice keeps the first definition
 # of a subcircuit, and the header last, so that the row's parameters replace
 # the deck's defaults. Any redefinition fails the run.
-proc deck_text {title netlist more} {
+proc write_deck {path title netlist control} {
     global header cells extra
-    return "$title\n.include $cells\n[join $extra \n]\n$netlist\n$more\n.include $header"
+    set channel [open $path w]
+    puts $channel "$title\n.include $cells\n[join $extra \n]\n$netlist\n.include $header"
+    puts $channel ".control\nset num_threads=1\n[join $control \n]\n.endc\n.end"
+    close $channel
 }
 
 # settle: the driver's ctrl alone, clocked from reset
@@ -96,11 +99,8 @@ if {[catch {settle::inline $netlist $drive [settle::ctrl_alone $drive_text]} set
 set settle_deck [file join $folder settle.sp]
 set raw [file join $folder settle.raw]
 file delete -force $raw
-set channel [open $settle_deck w]
-puts $channel [deck_text "* clocked settle of ctrl for $deck" $settle_netlist ""]
-puts $channel ".param settle_run=1"
-puts $channel ".control\nset num_threads=1\nset filetype=ascii\ntran 2n 2u 1.9u 100n\nwrite $raw\n.endc\n.end"
-close $channel
+write_deck $settle_deck "* clocked settle of ctrl for $deck" "$settle_netlist\n.param settle_run=1" \
+    [list "set filetype=ascii" "tran 2n 2u 1.9u 100n" "write $raw"]
 run_ngspice $settle_deck [file join $folder settle.log]
 if {[catch {
     set levels [settle::levels [settle::read_raw $raw]]
@@ -116,12 +116,7 @@ if {[catch {settle::held [settle::inline $netlist $drive $drive_text] $ports $le
 set held_deck [file join $folder held.sp]
 set loop_data [file join $folder loop.data]
 file delete -force $loop_data
-set channel [open $held_deck w]
-puts $channel [deck_text "* $deck with ctrl held" $held_netlist ""]
-puts $channel ".control\nset num_threads=1\nop"
-puts $channel [join $control "\n"]
-puts $channel ".endc\n.end"
-close $channel
+write_deck $held_deck "* $deck with ctrl held" $held_netlist [concat op $control]
 set text [run_ngspice $held_deck [file join $folder held.log]]
 
 # figures

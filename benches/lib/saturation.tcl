@@ -2,6 +2,8 @@
 # saturation.tcl : saturation headroom of the driver's transistors
 # ============================================================================
 
+source [file join [file dirname [info script]] settle.tcl]
+
 namespace eval saturation {}
 
 # ----------------------------------------------------------------------------
@@ -24,14 +26,7 @@ proc saturation::subcircuits {paths} {
         set text [read $channel]
         close $channel
 
-        set lines {}
-        foreach line [split $text "\n"] {
-            if {[string match +* $line] && [llength $lines]} {
-                lset lines end "[lindex $lines end] [string range $line 1 end]"
-            } else {
-                lappend lines $line
-            }
-        }
+        set lines [settle::cards $text]
 
         set current ""
         foreach line $lines {
