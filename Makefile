@@ -19,7 +19,7 @@ all: build
 	signoff sim $(CONFIG) powerup --corner tt
 
 build: $(NETLISTS) $(CTRL) build/ctrl/ctrl_kit.spice build/bench/core_open.spice \
-       build/bench/core_schematic.spice layout
+       build/bench/core_schematic.spice layout logic
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -59,17 +59,37 @@ build/bench/core_schematic.spice: netlist/core.spice netlist/wires.spice $(COREC
 	cat $(CORECELLS:%=build/xschem/%.spice) netlist/core.spice netlist/wires.spice > $@
 
 # ----------------------------------------------------------------------------
-# Control logic, synthesised to kit cells
+# Control logic through the OpenROAD flow, and its testbenches
 # ----------------------------------------------------------------------------
-CTRL_PORTS = VDD VSS CLK RST_N LC0 LC1 LINE SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3 RNG RNG_B
+CTRL_PORTS  = VDD VSS CLK RST_N LC0 LC1 LINE SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3 RNG RNG_B
+ROUTED      = build/flow/results/sky130hd/ctrl/base/6_final.v
+CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-build/ctrl/ctrl_yosys.spice: rtl/ctrl.sv syn/ctrl.tcl
+# The flow runs here once, and the flow testbench only reads its reports.
+$(ROUTED): rtl/ctrl.sv flow/ctrl.tcl flow/ctrl.sdc
+	tclsh flow/ctrl.tcl run
+
+build/ctrl/ctrl_yosys.spice: $(ROUTED) syn/routed.tcl
 	@mkdir -p build/ctrl
-	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c syn/ctrl.tcl
+	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c syn/routed.tcl
 
 $(CTRL): build/ctrl/ctrl_yosys.spice syn/spice_fix.tcl
 	tclsh syn/spice_fix.tcl -kit $(KITCELLS) -cells build/ctrl/ctrl_cells.v \
 	    -in build/ctrl/ctrl_yosys.spice -out $@ -ports "$(CTRL_PORTS)"
+
+flow: $(ROUTED)
+
+logic: build/logic/ctrl_tb.vvp build/logic/ctrl_reset.vvp
+
+build/logic/ctrl_tb.vvp: tb/ctrl_tb.sv rtl/ctrl.sv model/ctrl_model.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+# the routed netlist on the kit's functional cell models
+build/logic/ctrl_reset.vvp: tb/ctrl_reset_tb.sv $(ROUTED)
+	@mkdir -p build/logic
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $^ \
+	    $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 # ctrl with the kit cells that it uses, for testbenches that list no ctrl
 build/ctrl/ctrl_kit.spice: $(CTRL)
@@ -134,4 +154,4 @@ doc/core_layout.png: build/layout/core.gds layout/picture.py
 clean:
 	rm -rf build
 
-.PHONY: all build sim crossings check-scripts test layout layout-png clean
+.PHONY: all build sim crossings check-scripts test layout layout-png flow logic clean

@@ -1,43 +1,33 @@
 # ============================================================================
-# ctrl.tcl : Yosys synthesis of ctrl to sky130_fd_sc_hd
+# routed.tcl : routed ctrl netlist to SPICE through Yosys
 # ============================================================================
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set routed  $root/build/flow/results/sky130hd/ctrl/base/6_final.v
 set out     $root/build/ctrl
 
 file mkdir $out
 
 # read
-yosys read_slang $root/rtl/ctrl.sv
 yosys read_liberty -lib $liberty
+yosys read_verilog $routed
+yosys hierarchy -top ctrl
 
-# map
-yosys synth -top ctrl -flatten
-yosys dfflibmap -liberty $liberty
-yosys abc -liberty $liberty
-yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-yosys opt_clean -purge
-
-# The clock arrives with edges of several ns, beyond the 1.5 ns to which the
-# flops are characterised, so one buffer restores a sharp edge at every flop.
-yosys setattr -set clkbuf_sink 1 {=sky130_fd_sc_hd__df*/w:CLK}
-yosys clkbufmap -buf sky130_fd_sc_hd__clkbuf_2 X:A
-yosys opt_clean -purge
-
-# checks
-yosys check -assert
+# The flow writes its final Verilog without the filler, tap and decap cells,
+# which carry no logic. Diodes would stay, as the kit's SPICE has them.
+yosys select -assert-none t:sky130_fd_sc_hd__fill_* t:sky130_fd_sc_hd__tap* t:sky130_fd_sc_hd__decap_*
+yosys select -assert-min 14 t:sky130_fd_sc_hd__df*
 yosys select -assert-none {t:$*}
-yosys select -assert-count 1 t:sky130_fd_sc_hd__clkbuf_2
+yosys check -assert
 
-# short names for cells and internal nets
+# The flow's names hold $ and brackets, so cells and inner nets are renamed.
+yosys rename -hide t:*
+yosys rename -hide w:* x:* %d
 yosys rename -enumerate -pattern u% t:*
 yosys rename -enumerate -pattern n% w:*
 
 yosys tee -o $out/ctrl_stat.txt stat -liberty $liberty
-
-# outputs
-yosys write_verilog -noattr $out/ctrl.v
 
 # Clear the top attribute, because write_spice leaves the top module bare
 # instead of wrapping it in a .subckt.
