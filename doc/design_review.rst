@@ -65,11 +65,12 @@ and in signoff/piccolo.toml.
      - A decoder drawn as a schematic has no clocked path, and RTL and
        schematic could differ unseen.
      - medium
-     - ctrl is SystemVerilog with CLK and RST_N, synthesised by Yosys to
-       sky130_fd_sc_hd and simulated from the kit's cell netlists in every
-       whole-circuit testbench.
-     - every whole-circuit bench. The logic bench, reset test and flow rows
-       are not built yet and are listed as pending.
+     - ctrl is SystemVerilog with CLK and RST_N, synthesised and routed to
+       sky130_fd_sc_hd by the kit's OpenROAD flow, and its routed netlist is
+       simulated from the kit's cell netlists in every whole-circuit
+       testbench.
+     - every whole-circuit bench; logic_bench against the model,
+       logic_reset on the routed netlist, and the flow rows.
    * - R8
      - A start-up that never fires reads 0 us when "final" is the leakage
        current.
@@ -114,8 +115,8 @@ and in signoff/piccolo.toml.
      - high
      - SEG and RNG load only when two successive synchronised samples agree.
        CLK must give 4 rising edges after the last change of LC or LINE.
-     - ctrl's own testbench is not built yet (pending). The skewed-bit case
-       was run in Icarus on the RTL and the gate netlist, outside CI.
+     - logic_bench: the skewed, setup-window and stopped-clock cases of
+       ctrl's testbench.
    * - C3
      - Quiescent current measured at class 1 hides up to 34 uA of damp
        current at class 0.

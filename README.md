@@ -34,7 +34,7 @@ VREF --------+--(+)   |                |                  gm3 -+--> OUT
                                        +-- damp (GmD by SEG)   |
                                        +-- CD2 ---------------+
 bias (beta multiplier, start-up, legs scaled by RNG) feeds every stage.
-CLK, RST_N, LC1 LC0, LINE --> ctrl (sky130_fd_sc_hd) --> SEG[3:0], RNG
+CLK, RST_N, LC1 LC0, LINE --> ctrl (sky130_fd_sc_hd, routed) --> SEG[3:0], RNG
 ```
 
 ## 2 Results
@@ -72,9 +72,18 @@ gives the worst value at that corner.
 | iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.883 | | | | met |
 | iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.294 | | | | met |
 | iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.098 | | | | met |
-| model_ugb, logic and flow rows | | | | | | | not built |
+| model_ugb | -20 to 20 | | | | | | not built |
+| logic_bench: mismatches against the model (count) | 0 max | RTL, Icarus | 0 | | | | met, signoff sim |
+| logic_reset: unknown outputs after reset (count) | 0 max | routed netlist, Icarus | 0 | | | | met, signoff sim |
+| flow_slack_slow: worst setup or hold slack (ns) | 0 min | routed, slow Liberty | 0.687 | | | | met, signoff sim |
+| flow_slack_fast (ns) | 0 min | routed, fast Liberty | 0.215 | | | | met, signoff sim |
+| flow_violations: detailed-route DRC and antenna (count) | 0 max | routed | 0 | | | | met, signoff sim |
 
-Where a row has two ranges, the cell gives the worse of the two. The pm
+The logic and flow rows come from `signoff sim` of their command
+testbenches, not yet from a CI run, and sit at tt because no corner bears on
+them or because the flow times its own corners. doc/ctrl.md describes ctrl,
+its flow settings and its testbenches. Where a row has two ranges, the cell gives the worse of
+the two. The pm
 rows are least at 10 nF, in line-out and with RL open. The gain margin
 misses 10 dB at 4.7 and 10 nF only, and stays pending with its attempts.
 The supply current at rest spreads 1.41 times across the corners in the
@@ -141,12 +150,13 @@ labels every port. `make layout-png` draws the picture below.
 
 The project needs the tested sign-off command `signoff`, which is installed on
 the project's machines. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. It also needs ngspice, xschem, Yosys, Magic, Netgen, KLayout, Tcl
-and the SKY130 PDK under $PDK_ROOT.
+signed off. It also needs ngspice, xschem, Yosys, Magic, Netgen, KLayout, Icarus
+Verilog, Tcl, the OpenROAD flow scripts under $FLOW_HOME and the SKY130 PDK
+under $PDK_ROOT.
 
 Two commands do everything on a fresh machine:
 
-    make          # build the netlists, ctrl and the layout, run the power-up bench at tt
+    make          # build the netlists, route ctrl, draw the layout, run the power-up bench at tt
     make test     # the tests, then signoff run on each configuration in signoff/
 
 `make sim BENCH=loop CORNER=tt` runs one bench at one corner while designing,
