@@ -9,7 +9,8 @@
 # path over both corners only.
 
 namespace eval flow {
-    variable root    [file dirname [file dirname [file normalize [info script]]]]
+    variable script  [file normalize [info script]]
+    variable root    [file dirname [file dirname $script]]
     variable work    [file join $root build flow]
     variable reports [file join $work reports sky130hd ctrl base]
     variable logs    [file join $work logs sky130hd ctrl base]
@@ -21,13 +22,14 @@ namespace eval flow {
 # Run
 # ----------------------------------------------------------------------------
 proc flow::run {} {
+    variable script
     variable root
     variable work
     variable corners
     set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-    # The slow Liberty is at 100 C and the fast one at -40 C and 1.95 V, the
-    # kit's nearest outside the sign-off corners.
+    # The kit's Liberty nearest to ss_hot and ff_cold. It has no fast view
+    # above 1.95 V.
     #
     # Ports stay unbuffered, logic is mapped for area and the clock tree uses
     # small buffers, because every clocked settle in ngspice simulates these
@@ -48,7 +50,7 @@ proc flow::run {} {
         CTS_BUF_LIST          sky130_fd_sc_hd__clkbuf_2 \
         DIE_AREA              "0 0 60 60" \
         CORE_AREA             "10 10 50 50" \
-        POST_FINAL_REPORT_TCL [file normalize [info script]] \
+        POST_FINAL_REPORT_TCL $script \
         NUM_CORES             2 \
     ]
 

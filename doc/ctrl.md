@@ -44,7 +44,7 @@ from the platform's defaults are given in the table below.
 | input transition | 2.0 ns | the host's edges through 100 ohm |
 | LC, LINE, RST_N | false paths | asynchronous, see section 2 |
 | derate | 0.95 early, 1.05 late | on-chip variation |
-| CORNERS | slow (ss, 100 C, 1.60 V), fast (ff, -40 C, 1.95 V) | the kit's Liberty nearest outside the sign-off corners |
+| CORNERS | slow (ss, 100 C, 1.60 V), fast (ff, -40 C, 1.95 V) | the kit's Liberty nearest to ss_hot and ff_cold, which has no fast view above 1.95 V |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold repair at both corners |
 | die, core | 60 by 60 um, core 40 by 40 um | |
 | DONT_BUFFER_PORTS, ABC_AREA, CTS_BUF_LIST | 1, 1, clkbuf_2 | transistor count, see below |
