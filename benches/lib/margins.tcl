@@ -150,3 +150,25 @@ proc margins::gain_margin {points} {
     }
     return [tcl::mathfunc::min {*}$margins]
 }
+
+# ----------------------------------------------------------------------------
+# Crossover
+# ----------------------------------------------------------------------------
+# Unity-gain frequency: the first fall of the gain through 0 dB, interpolated
+# in log frequency, where a loop falls by about 20 dB a decade.
+proc margins::crossover {points} {
+    lassign [margins::polar $points] frequencies gains phases
+    if {[lindex $gains 0] <= 0} {
+        error "the loop gain starts below 0 dB ([format %.2f [lindex $gains 0]] dB)"
+    }
+    for {set i 0} {$i < [llength $gains] - 1} {incr i} {
+        set a [lindex $gains $i]
+        set b [lindex $gains [expr {$i + 1}]]
+        if {$a > 0 && $b <= 0} {
+            set fa [expr {log10([lindex $frequencies $i])}]
+            set fb [expr {log10([lindex $frequencies [expr {$i + 1}]])}]
+            return [expr {pow(10, $fa + $a * ($fb - $fa) / ($a - $b))}]
+        }
+    }
+    error "the loop gain never falls through 0 dB in the sweep"
+}

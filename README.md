@@ -159,7 +159,54 @@ and 150 core-minutes, so its time is listed as open. Most of it goes to the
 256 loop runs on the extracted core, the planted fault's 32, and the 240
 offset samples.
 
-## 6 Open items
+## 6 Real-number model
+
+model/piccolo_drive.sv is a real-number model of the driver for the chip's
+own simulations in Icarus (iverilog -g2012). It has no analog solver. Every
+STEP picoseconds (a count, 1000 by default) it advances the small-signal
+network of the amplifier by one backward-Euler step, with the nodes O1, O2,
+OUT and the inner node of each damping segment. gm1, gm2 and gm3 with their
+node conductances and capacitances, the damping conductance and blocking
+time constant of each load class, and the compensation capacitors as drawn
+set that network. The control pins go through ctrl_model (model/ctrl_model.sv),
+so the synchroniser delay and the reset code are those of ctrl. The analog
+pins are of type real and the logic pins of type logic, as in the table
+below.
+
+| port | type | function |
+|---|---|---|
+| VDD, VSS | real | rails, which set the output swing |
+| VREF | real | mid-rail reference, the non-inverting input |
+| IN | real | signal input, through Rin |
+| OUT | real | output voltage |
+| CLK, RST_N, LC0, LC1, LINE | logic | as the pins of section 3 |
+
+The main parameters are listed below. The load is a parameter, because a
+real port carries no current. The stage and damping parameters, one set a
+range (suffix HEADPHONE or LINE), belong to piccolo_amp, and the feedback
+network's to piccolo_rfb.
+
+| parameter | default | meaning |
+|---|---|---|
+| STEP | 1000 | time step in ps |
+| RLOAD, CLOAD | 32 ohm, 100 pF | load on OUT, returned to mid-rail |
+| RIN, RF, CIN | 10 kohm, 10 kohm, 0.5 pF | feedback network and gm1's input capacitance |
+| CC1, CCX, CD2, CO1 | 4.4 pF, 3.2 pF, 55 fF, 0 | compensation as connected in netlist/core.spice |
+| GM1_*, GM2_*, GM3_* | | stage transconductances |
+| GD0_* to GD3_*, TD0_* to TD3_* | | damping conductance and blocking time constant per class |
+| IOUT_MAX, HEADROOM | 15.6 mA, 0.31 V | output current and swing limits |
+| IQ_HEADPHONE, IQ_LINE | 0.883 mA, 0.294 mA | quiescent current, read with quiescent_current() |
+| OFFSET, NOISE_DENSITY, SEED | 0 V, 0 V/sqrt(Hz), 1 | input offset and white input noise |
+
+The defaults are starting values. The model bench (`signoff sim
+signoff/piccolo.toml model --corner CORNER`) characterises the leaf cells at
+the corner from their schematics, writes model_params.svh (defparam lines)
+in its run folder, drives the model's loop, opened at Rf, with sixteen
+tones from 100 kHz to 19.2 MHz, and prints ugb_err_pct against the loop
+deck on the extracted core. OUT and INN lag their inputs by one step, so
+STEP must stay well below the period of the highest frequency of interest.
+
+## 7 Open items
 
 Every row, part and planted fault that is not met or not built yet is listed
 in signoff/pending with its reason and best figure, and CI prints that list.
