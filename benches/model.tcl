@@ -178,7 +178,7 @@ foreach {name drive} {rfin in rfout out} {
 }
 set sweep_data [file join $folder model_blocks.data]
 file delete -force $sweep_data
-set control [list .control "set num_threads=1" "ac dec 1 10k 10meg" "set wr_singlescale" \
+set control [list .control "set num_threads=1" "ac dec 5 10k 10meg" "set wr_singlescale" \
     "wrdata $sweep_data [join $vectors { }]" .endc]
 set blocks_deck [file join $folder model_blocks.sp]
 write_text $blocks_deck [deck_text "* model: leaf-cell two-ports" \
@@ -194,7 +194,7 @@ if {[catch {
     foreach range {0 1} {
         set suffix [expr {$range ? "LINE" : "HEADPHONE"}]
         set stages [dict create]
-        foreach {stage sign} {gm1 1 gm2 1 gm3 -1} {
+        foreach {stage sign} {gm1 1 gm2 1} {
             set fit {}
             foreach frequency [list $model::low $model::mid] {
                 set ports {}
@@ -212,25 +212,61 @@ if {[catch {
         }
         set gm1 [dict get $stages gm1]
         set gm2 [dict get $stages gm2]
-        set gm3 [dict get $stages gm3]
         dict set amp GM1_$suffix  [dict get $gm1 gm]
         dict set amp GM2_$suffix  [dict get $gm2 gm]
-        dict set amp GM3_$suffix  [dict get $gm3 gm]
         dict set amp GO1_$suffix  [expr {[dict get $gm1 gout] + [dict get $gm2 gin]}]
-        dict set amp GO2_$suffix  [expr {[dict get $gm2 gout] + [dict get $gm3 gin]}]
-        dict set amp GOUT_$suffix [dict get $gm3 gout]
+        dict set amp GO2_$suffix  [dict get $gm2 gout]
         dict set amp CO1N_$suffix [expr {[dict get $gm1 cout] + [dict get $gm2 cin]}]
-        dict set amp CO2_$suffix  [expr {[dict get $gm2 cout] + [dict get $gm3 cin]}]
-        dict set amp COUT_$suffix [dict get $gm3 cout]
+        dict set amp CO2_$suffix  [dict get $gm2 cout]
         dict set amp CF2_$suffix  [dict get $gm2 cf]
-        dict set amp CF3_$suffix  [dict get $gm3 cf]
         if {$range == $line} {
             set cin [dict get $gm1 cin]
         }
+        foreach {name value} [list "gm1's input capacitance" [dict get $gm1 cin] \
+                                  "the capacitance at O1" [dict get $amp CO1N_$suffix] \
+                                  "gm2's capacitance at O2" [dict get $amp CO2_$suffix]] {
+            if {$value <= 0} {
+                error [format "range %s: %s comes out at %.3g F, not positive" $range $name $value]
+            }
+        }
+        # gm2's cascoded output leaves y12 at the AC solve's noise, about 1e-24 F
+        if {[dict get $gm2 cf] < -1e-15} {
+            error [format "range %s: gm2's coupling capacitance comes out at %.3g F, not positive" $range [dict get $gm2 cf]]
+        }
+
+        # classab with gm3 over the whole sweep
+        set rows {}
+        foreach point [dict get $sweep i(vgm3a_${range}_1)] {
+            set frequency [lindex $point 0]
+            set ports {}
+            foreach drive {a b} {
+                foreach port {1 2} {
+                    lappend ports [model::at $sweep i(vgm3${drive}_${range}_$port) $frequency]
+                }
+            }
+            lappend rows [list $frequency {*}[model::two_port {*}$ports]]
+        }
+        if {[catch {model::class_ab_check [model::class_ab $rows]} ab]} {
+            error "classab with gm3, range $range: $ab"
+        }
+        dict set amp AB_F0_$suffix [dict get $ab f0]
+        dict set amp AB_Q_$suffix  [dict get $ab q]
+        foreach {entry name} {in IN rev REV fwd FWD out OUT} {
+            dict set amp Y3${name}_G_$suffix  [dict get $ab g_$entry]
+            dict set amp Y3${name}_C_$suffix  [dict get $ab c_$entry]
+            dict set amp AB_${name}_R0_$suffix [dict get $ab r0_$entry]
+            dict set amp AB_${name}_R1_$suffix [dict get $ab r1_$entry]
+        }
+        set o2 [expr {[dict get $amp CO2_$suffix] + [dict get $ab c_in]}]
+        puts [format "model: range %s, class-AB pole pair %.3f MHz, q %.3f, fit within %.1f%%, O2 %.3f pF" \
+            $range [expr {[dict get $ab f0] / 1e6}] [dict get $ab q] \
+            [expr {100 * max([dict get $ab error_in], [dict get $ab error_rev], [dict get $ab error_fwd], [dict get $ab error_out])}] \
+            [expr {$o2 * 1e12}]]
+
         foreach class {0 1 2 3} {
             set points {}
-            foreach point [dict get $sweep i(vdamp${class}_$range)] {
-                lassign $point frequency value
+            foreach frequency [list $model::low 1e5 $model::mid $model::high] {
+                set value [model::at $sweep i(vdamp${class}_$range) $frequency]
                 lappend points [list $frequency [list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}]]]
             }
             if {[catch {model::damping $points} damping]} {

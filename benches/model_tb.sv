@@ -26,7 +26,7 @@ module model_tb #(
     real sum_drive_re [0:TONES-1], sum_drive_im [0:TONES-1];
     real sum_out_re   [0:TONES-1], sum_out_im   [0:TONES-1];
     real sum_inn_re   [0:TONES-1], sum_inn_im   [0:TONES-1];
-    real t, phase, dt, pi;
+    real t, phase, cosine, sine, dt, pi;
     int  multiple [0:TONES-1] = '{2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64, 96, 128, 192, 256, 384};
     int  samples;
 
@@ -93,13 +93,15 @@ module model_tb #(
         if (t > SETTLE && t <= SETTLE + WINDOW) begin
             samples++;
             for (int k = 0; k < TONES; k++) begin
-                phase = 2.0 * pi * frequency[k] * t;
-                sum_drive_re[k] += (amp.INN - vref) * $cos(phase);
-                sum_drive_im[k] -= (amp.INN - vref) * $sin(phase);
-                sum_out_re[k]   += (amp_out - vref) * $cos(phase);
-                sum_out_im[k]   -= (amp_out - vref) * $sin(phase);
-                sum_inn_re[k]   += (net_inn - vref) * $cos(phase);
-                sum_inn_im[k]   -= (net_inn - vref) * $sin(phase);
+                phase  = 2.0 * pi * frequency[k] * t;
+                cosine = $cos(phase);
+                sine   = $sin(phase);
+                sum_drive_re[k] += (amp.INN - vref) * cosine;
+                sum_drive_im[k] -= (amp.INN - vref) * sine;
+                sum_out_re[k]   += (amp_out - vref) * cosine;
+                sum_out_im[k]   -= (amp_out - vref) * sine;
+                sum_inn_re[k]   += (net_inn - vref) * cosine;
+                sum_inn_im[k]   -= (net_inn - vref) * sine;
             end
         end
 

@@ -14,7 +14,7 @@ module piccolo_rfb #(
     parameter int  STEP = 1000,
     parameter real RIN  = 10.0e3,
     parameter real RF   = 10.0e3,
-    parameter real CIN  = 0.5e-12
+    parameter real CIN  = 0.23e-12
 ) (
     input  real IN,
     input  real OUT,
@@ -38,94 +38,129 @@ endmodule
 // ----------------------------------------------------------------------------
 // Amplifier without its feedback resistors
 // ----------------------------------------------------------------------------
-// Nodes, as deviations from the operating point: O1, O2, OUT and the inner
-// node of each damping segment (GmD in series with its blocking capacitance).
+// Nodes, as deviations from the operating point: O1, O2, OUT, the inner
+// node of each damping segment (GmD in series with its blocking capacitance),
+// and two states each for O2 and OUT seen through the class-AB control's
+// pole pair.
 // Every STEP the network C dv/dt + G v = b u is advanced by backward Euler,
 // v(n) = P v(n-1) + q u(n), with P and q rebuilt whenever SEG or RNG moves.
 module piccolo_amp #(
-    parameter int  STEP           = 1000,
-    parameter int  SEED           = 1,
+    parameter int  STEP                = 1000,
+    parameter int  SEED                = 1,
 
     // load on OUT, returned to mid-rail, and the feedback network's share
-    parameter real RLOAD          = 32.0,
-    parameter real CLOAD          = 100.0e-12,
-    parameter real RFEEDBACK      = 20.0e3,
+    parameter real RLOAD               = 32.0,
+    parameter real CLOAD               = 100.0e-12,
+    parameter real RFEEDBACK           = 20.0e3,
 
     // compensation as drawn: CC1 from O1 to OUT, CCX switched in for the
     // line-out range, CO1 from O1 to VSS, CD2 from OUT to O2
-    parameter real CC1            = 4.4e-12,
-    parameter real CCX            = 3.2e-12,
-    parameter real CO1            = 0.0,
-    parameter real CD2            = 55.0e-15,
+    parameter real CC1                 = 4.4e-12,
+    parameter real CCX                 = 3.2e-12,
+    parameter real CO1                 = 0.0,
+    parameter real CD2                 = 55.0e-15,
 
     // stages, headphone range
-    parameter real GM1_HEADPHONE  = 110.0e-6,
-    parameter real GM2_HEADPHONE  = 0.7e-3,
-    parameter real GM3_HEADPHONE  = 20.0e-3,
-    parameter real GO1_HEADPHONE  = 20.0e-9,
-    parameter real GO2_HEADPHONE  = 5.0e-6,
-    parameter real GOUT_HEADPHONE = 0.5e-3,
-    parameter real CO1N_HEADPHONE = 0.2e-12,
-    parameter real CO2_HEADPHONE  = 1.0e-12,
-    parameter real COUT_HEADPHONE = 1.0e-12,
-    parameter real CF2_HEADPHONE  = 20.0e-15,
-    parameter real CF3_HEADPHONE  = 0.2e-12,
+    parameter real GM1_HEADPHONE       = 110.0e-6,
+    parameter real GM2_HEADPHONE       = 1.83e-3,
+    parameter real GO1_HEADPHONE       = 46.1e-9,
+    parameter real GO2_HEADPHONE       = 49.8e-6,
+    parameter real CO1N_HEADPHONE      = 50.7e-15,
+    parameter real CO2_HEADPHONE       = 94.1e-15,
+    parameter real CF2_HEADPHONE       = 0.0,
 
     // stages, line-out range
-    parameter real GM1_LINE       = 50.0e-6,
-    parameter real GM2_LINE       = 0.4e-3,
-    parameter real GM3_LINE       = 5.0e-3,
-    parameter real GO1_LINE       = 10.0e-9,
-    parameter real GO2_LINE       = 3.0e-6,
-    parameter real GOUT_LINE      = 0.2e-3,
-    parameter real CO1N_LINE      = 0.2e-12,
-    parameter real CO2_LINE       = 1.0e-12,
-    parameter real COUT_LINE      = 1.0e-12,
-    parameter real CF2_LINE       = 20.0e-15,
-    parameter real CF3_LINE       = 0.2e-12,
+    parameter real GM1_LINE            = 79.0e-6,
+    parameter real GM2_LINE            = 866.0e-6,
+    parameter real GO1_LINE            = 34.1e-9,
+    parameter real GO2_LINE            = 27.8e-6,
+    parameter real CO1N_LINE           = 48.9e-15,
+    parameter real CO2_LINE            = 92.1e-15,
+    parameter real CF2_LINE            = 0.0,
+
+    // classab with gm3, O2 to OUT, per entry of the two-port (IN at O2, REV
+    // from OUT to O2, FWD from O2 to OUT, OUT at OUT): a direct part G + sC,
+    // and a part through the class-AB control, (R0 + s R1) / D(s) with
+    // D = 1 + s / (w0 Q) + s^2 / w0^2 and w0 = 2 pi AB_F0
+    parameter real AB_F0_HEADPHONE     = 4.15e6,
+    parameter real AB_Q_HEADPHONE      = 0.462,
+    parameter real Y3IN_G_HEADPHONE    = 93.3e-6,
+    parameter real Y3IN_C_HEADPHONE    = 920.0e-15,
+    parameter real Y3REV_G_HEADPHONE   = 1.97e-6,
+    parameter real Y3REV_C_HEADPHONE   = -72.5e-15,
+    parameter real Y3FWD_G_HEADPHONE   = 14.7e-3,
+    parameter real Y3FWD_C_HEADPHONE   = -6.72e-12,
+    parameter real Y3OUT_G_HEADPHONE   = 1.26e-3,
+    parameter real Y3OUT_C_HEADPHONE   = 1.2e-12,
+    parameter real AB_IN_R0_HEADPHONE  = -42.2e-6,
+    parameter real AB_IN_R1_HEADPHONE  = -2.03e-12,
+    parameter real AB_REV_R0_HEADPHONE = -4.97e-6,
+    parameter real AB_REV_R1_HEADPHONE = -213.0e-15,
+    parameter real AB_FWD_R0_HEADPHONE = 2.72e-3,
+    parameter real AB_FWD_R1_HEADPHONE = 318.0e-12,
+    parameter real AB_OUT_R0_HEADPHONE = -440.0e-6,
+    parameter real AB_OUT_R1_HEADPHONE = 2.25e-12,
+    parameter real AB_F0_LINE          = 1.37e6,
+    parameter real AB_Q_LINE           = 0.439,
+    parameter real Y3IN_G_LINE         = 15.4e-6,
+    parameter real Y3IN_C_LINE         = 902.0e-15,
+    parameter real Y3REV_G_LINE        = 570.0e-9,
+    parameter real Y3REV_C_LINE        = -75.8e-15,
+    parameter real Y3FWD_G_LINE        = 4.01e-3,
+    parameter real Y3FWD_C_LINE        = -417.0e-15,
+    parameter real Y3OUT_G_LINE        = 354.0e-6,
+    parameter real Y3OUT_C_LINE        = 809.0e-15,
+    parameter real AB_IN_R0_LINE       = 2.83e-6,
+    parameter real AB_IN_R1_LINE       = -169.0e-15,
+    parameter real AB_REV_R0_LINE      = -1.36e-6,
+    parameter real AB_REV_R1_LINE      = -191.0e-15,
+    parameter real AB_FWD_R0_LINE      = 1.46e-3,
+    parameter real AB_FWD_R1_LINE      = 78.0e-12,
+    parameter real AB_OUT_R0_LINE      = -121.0e-6,
+    parameter real AB_OUT_R1_LINE      = -2.64e-12,
 
     // damping network at O2 per class: series GmD and blocking time
     // constant, then the cell's own conductance and capacitance
-    parameter real GD0_HEADPHONE  = 1.0e-3,
-    parameter real GD1_HEADPHONE  = 0.3e-3,
-    parameter real GD2_HEADPHONE  = 0.1e-3,
-    parameter real GD3_HEADPHONE  = 30.0e-6,
-    parameter real TD0_HEADPHONE  = 0.5e-6,
-    parameter real TD1_HEADPHONE  = 0.5e-6,
-    parameter real TD2_HEADPHONE  = 0.5e-6,
-    parameter real TD3_HEADPHONE  = 0.5e-6,
-    parameter real GP0_HEADPHONE  = 1.0e-6,
-    parameter real GP1_HEADPHONE  = 1.0e-6,
-    parameter real GP2_HEADPHONE  = 1.0e-6,
-    parameter real GP3_HEADPHONE  = 1.0e-6,
-    parameter real CP0_HEADPHONE  = 0.2e-12,
-    parameter real CP1_HEADPHONE  = 0.2e-12,
-    parameter real CP2_HEADPHONE  = 0.2e-12,
-    parameter real CP3_HEADPHONE  = 0.2e-12,
-    parameter real GD0_LINE       = 0.5e-3,
-    parameter real GD1_LINE       = 0.15e-3,
-    parameter real GD2_LINE       = 50.0e-6,
-    parameter real GD3_LINE       = 15.0e-6,
-    parameter real TD0_LINE       = 0.5e-6,
-    parameter real TD1_LINE       = 0.5e-6,
-    parameter real TD2_LINE       = 0.5e-6,
-    parameter real TD3_LINE       = 0.5e-6,
-    parameter real GP0_LINE       = 1.0e-6,
-    parameter real GP1_LINE       = 1.0e-6,
-    parameter real GP2_LINE       = 1.0e-6,
-    parameter real GP3_LINE       = 1.0e-6,
-    parameter real CP0_LINE       = 0.2e-12,
-    parameter real CP1_LINE       = 0.2e-12,
-    parameter real CP2_LINE       = 0.2e-12,
-    parameter real CP3_LINE       = 0.2e-12,
+    parameter real GD0_HEADPHONE       = 104.0e-6,
+    parameter real GD1_HEADPHONE       = 33.2e-6,
+    parameter real GD2_HEADPHONE       = 10.3e-6,
+    parameter real GD3_HEADPHONE       = 3.29e-6,
+    parameter real TD0_HEADPHONE       = 194.0e-9,
+    parameter real TD1_HEADPHONE       = 192.0e-9,
+    parameter real TD2_HEADPHONE       = 195.0e-9,
+    parameter real TD3_HEADPHONE       = 201.0e-9,
+    parameter real GP0_HEADPHONE       = 650.0e-9,
+    parameter real GP1_HEADPHONE       = 255.0e-9,
+    parameter real GP2_HEADPHONE       = 89.3e-9,
+    parameter real GP3_HEADPHONE       = 34.3e-9,
+    parameter real CP0_HEADPHONE       = 255.0e-15,
+    parameter real CP1_HEADPHONE       = 125.0e-15,
+    parameter real CP2_HEADPHONE       = 83.7e-15,
+    parameter real CP3_HEADPHONE       = 74.6e-15,
+    parameter real GD0_LINE            = 51.1e-6,
+    parameter real GD1_LINE            = 16.3e-6,
+    parameter real GD2_LINE            = 5.07e-6,
+    parameter real GD3_LINE            = 1.61e-6,
+    parameter real TD0_LINE            = 392.0e-9,
+    parameter real TD1_LINE            = 389.0e-9,
+    parameter real TD2_LINE            = 392.0e-9,
+    parameter real TD3_LINE            = 410.0e-9,
+    parameter real GP0_LINE            = 368.0e-9,
+    parameter real GP1_LINE            = 141.0e-9,
+    parameter real GP2_LINE            = 50.1e-9,
+    parameter real GP3_LINE            = 18.2e-9,
+    parameter real CP0_LINE            = 247.0e-15,
+    parameter real CP1_LINE            = 119.0e-15,
+    parameter real CP2_LINE            = 80.4e-15,
+    parameter real CP3_LINE            = 71.6e-15,
 
     // output array limits, quiescent current, input offset and noise
-    parameter real IOUT_MAX       = 15.6e-3,
-    parameter real HEADROOM       = 0.31,
-    parameter real IQ_HEADPHONE   = 0.883e-3,
-    parameter real IQ_LINE        = 0.294e-3,
-    parameter real OFFSET         = 0.0,
-    parameter real NOISE_DENSITY  = 0.0
+    parameter real IOUT_MAX            = 15.6e-3,
+    parameter real HEADROOM            = 0.31,
+    parameter real IQ_HEADPHONE        = 0.883e-3,
+    parameter real IQ_LINE             = 0.294e-3,
+    parameter real OFFSET              = 0.0,
+    parameter real NOISE_DENSITY       = 0.0
 ) (
     input  real  VDD,
     input  real  VSS,
@@ -138,10 +173,11 @@ module piccolo_amp #(
     input  logic LC1,
     input  logic LINE
 );
-    localparam int NODES = 7;
+    localparam int NODES = 11;
     localparam int O1    = 0;
     localparam int O2    = 1;
     localparam int NOUT  = 2;
+    localparam int AB    = 7;
 
     logic [3:0] seg;
     logic       rng;
@@ -154,6 +190,10 @@ module piccolo_amp #(
     real a      [0:NODES-1][0:2*NODES-1];
     real p      [0:NODES-1][0:NODES-1];
     real q      [0:NODES-1];
+    int  terms;
+    int  term_row   [0:NODES*NODES-1];
+    int  term_col   [0:NODES*NODES-1];
+    real term_value [0:NODES*NODES-1];
     real gu     [0:NODES-1];
     real gd     [0:3];
     real td     [0:3];
@@ -206,14 +246,35 @@ module piccolo_amp #(
 
     task automatic build();
         bit  line_range;
-        real gm1, gm2, gm3;
+        real gm1, gm2;
+        real tau, damping;
+        real direct_g [0:1][0:1];
+        real direct_c [0:1][0:1];
+        real path_r0  [0:1][0:1];
+        real path_r1  [0:1][0:1];
+        int  port [0:1];
         real pivot, factor;
-        int  k, m, n, best;
+        int  k, m, n, best, state;
 
         line_range = (rng === 1'b1);
         gm1 = line_range ? GM1_LINE : GM1_HEADPHONE;
         gm2 = line_range ? GM2_LINE : GM2_HEADPHONE;
-        gm3 = line_range ? GM3_LINE : GM3_HEADPHONE;
+        port = '{O2, NOUT};
+        if (line_range) begin
+            tau      = 1.0 / (2.0 * 3.14159265358979 * AB_F0_LINE);
+            damping  = 1.0 / AB_Q_LINE;
+            direct_g = '{'{Y3IN_G_LINE, Y3REV_G_LINE}, '{Y3FWD_G_LINE, Y3OUT_G_LINE}};
+            direct_c = '{'{Y3IN_C_LINE, Y3REV_C_LINE}, '{Y3FWD_C_LINE, Y3OUT_C_LINE}};
+            path_r0  = '{'{AB_IN_R0_LINE, AB_REV_R0_LINE}, '{AB_FWD_R0_LINE, AB_OUT_R0_LINE}};
+            path_r1  = '{'{AB_IN_R1_LINE, AB_REV_R1_LINE}, '{AB_FWD_R1_LINE, AB_OUT_R1_LINE}};
+        end else begin
+            tau      = 1.0 / (2.0 * 3.14159265358979 * AB_F0_HEADPHONE);
+            damping  = 1.0 / AB_Q_HEADPHONE;
+            direct_g = '{'{Y3IN_G_HEADPHONE, Y3REV_G_HEADPHONE}, '{Y3FWD_G_HEADPHONE, Y3OUT_G_HEADPHONE}};
+            direct_c = '{'{Y3IN_C_HEADPHONE, Y3REV_C_HEADPHONE}, '{Y3FWD_C_HEADPHONE, Y3OUT_C_HEADPHONE}};
+            path_r0  = '{'{AB_IN_R0_HEADPHONE, AB_REV_R0_HEADPHONE}, '{AB_FWD_R0_HEADPHONE, AB_OUT_R0_HEADPHONE}};
+            path_r1  = '{'{AB_IN_R1_HEADPHONE, AB_REV_R1_HEADPHONE}, '{AB_FWD_R1_HEADPHONE, AB_OUT_R1_HEADPHONE}};
+        end
         if (line_range) begin
             gd = '{GD0_LINE, GD1_LINE, GD2_LINE, GD3_LINE};
             td = '{TD0_LINE, TD1_LINE, TD2_LINE, TD3_LINE};
@@ -245,11 +306,34 @@ module piccolo_amp #(
         c[O2][O2] += line_range ? CO2_LINE : CO2_HEADPHONE;
         stamp_c(O1, O2, line_range ? CF2_LINE : CF2_HEADPHONE);
 
-        // gm3 and the class-AB pair: OUT inverts O2
-        g[NOUT][O2]   += gm3;
-        g[NOUT][NOUT] += (line_range ? GOUT_LINE : GOUT_HEADPHONE) + 1.0 / RLOAD + 1.0 / RFEEDBACK;
-        c[NOUT][NOUT] += (line_range ? COUT_LINE : COUT_HEADPHONE) + CLOAD;
-        stamp_c(O2, NOUT, (line_range ? CF3_LINE : CF3_HEADPHONE) + CD2);
+        // classab and gm3, direct part
+        for (m = 0; m < 2; m++)
+            for (n = 0; n < 2; n++) begin
+                g[port[m]][port[n]] += direct_g[m][n];
+                c[port[m]][port[n]] += direct_c[m][n];
+            end
+
+        // Path through the class-AB control: two states x1, x2 per driving
+        // port with tau x1' = x2 and tau x2' + x2 / Q + x1 = v, so that
+        // x1 = v / D(s) and s x1 = x2 / tau.
+        for (n = 0; n < 2; n++) begin
+            state = AB + 2 * n;
+            c[state][state]         += tau;
+            g[state][state + 1]     -= 1.0;
+            c[state + 1][state + 1] += tau;
+            g[state + 1][state + 1] += damping;
+            g[state + 1][state]     += 1.0;
+            g[state + 1][port[n]]   -= 1.0;
+            for (m = 0; m < 2; m++) begin
+                g[port[m]][state]     += path_r0[m][n];
+                g[port[m]][state + 1] += path_r1[m][n] / tau;
+            end
+        end
+
+        // load, feedback network and inner damping at OUT
+        g[NOUT][NOUT] += 1.0 / RLOAD + 1.0 / RFEEDBACK;
+        c[NOUT][NOUT] += CLOAD;
+        stamp_c(O2, NOUT, CD2);
 
         // nested Miller
         stamp_c(O1, NOUT, CC1 + (line_range ? CCX : 0.0));
@@ -302,6 +386,18 @@ module piccolo_amp #(
                 for (n = 0; n < NODES; n++)
                     p[m][n] += a[m][NODES + k] * c[k][n] / dt;
         end
+
+        // P's nonzero terms only, because the step dominates the run time
+        // and the idle damping segments leave whole rows and columns empty
+        terms = 0;
+        for (m = 0; m < NODES; m++)
+            for (n = 0; n < NODES; n++)
+                if (p[m][n] != 0.0) begin
+                    term_row[terms]   = m;
+                    term_col[terms]   = n;
+                    term_value[terms] = p[m][n];
+                    terms++;
+                end
     endtask
 
     // ------------------------------------------------------------------------
@@ -326,10 +422,8 @@ module piccolo_amp #(
         if (NOISE_DENSITY > 0.0)
             error_in -= noise_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
-        for (int m = 0; m < NODES; m++) begin
-            next[m] = q[m] * error_in;
-            for (int n = 0; n < NODES; n++) next[m] += p[m][n] * v[n];
-        end
+        for (int m = 0; m < NODES; m++) next[m] = q[m] * error_in;
+        for (int k = 0; k < terms; k++) next[term_row[k]] += term_value[k] * v[term_col[k]];
 
         // output swing, then the array's current into the load
         swing_high = VDD - HEADROOM - VREF;
@@ -360,7 +454,7 @@ module piccolo_drive #(
     parameter int  STEP  = 1000,
     parameter real RIN   = 10.0e3,
     parameter real RF    = 10.0e3,
-    parameter real CIN   = 0.5e-12,
+    parameter real CIN   = 0.23e-12,
     parameter real RLOAD = 32.0,
     parameter real CLOAD = 100.0e-12
 ) (

@@ -152,3 +152,74 @@ check_error err_zero {model::error_pct 1e6 0} {*figure is 0*}
 check defparam_line {model::defparams amp {GM1 1.5e-4}} {defparam amp.GM1 = 1.500000000e-04;}
 check_error defparam_text {model::defparams amp {GM1 abc}} {*not a number*}
 check_error defparam_nan  {model::defparams amp {GM1 nan}} {*not a number*}
+
+# ----------------------------------------------------------------------------
+# Class-AB stage fit
+# ----------------------------------------------------------------------------
+# Two-port rows of g + s c + (r0 + r1 s) / D(s) at 10 kHz to 10 MHz, five a
+# decade, with a dict of g_E c_E r0_E r1_E for E in in, rev, fwd, out.
+proc ab_rows {f0 q values} {
+    set rows {}
+    for {set k 0} {$k <= 15} {incr k} {
+        set frequency [expr {1e4 * pow(10, $k / 5.0)}]
+        set w [expr {2 * acos(-1) * $frequency}]
+        set dr [expr {1 - ($frequency / $f0) ** 2}]
+        set di [expr {$frequency / ($f0 * $q)}]
+        set norm [expr {$dr * $dr + $di * $di}]
+        set row [list $frequency]
+        foreach entry {in rev fwd out} {
+            set r0 [dict get $values r0_$entry]
+            set r1 [expr {[dict get $values r1_$entry] * $w}]
+            # (r0 + j r1) / (dr + j di)
+            set pr [expr {($r0 * $dr + $r1 * $di) / $norm}]
+            set pi [expr {($r1 * $dr - $r0 * $di) / $norm}]
+            lappend row [list [expr {[dict get $values g_$entry] + $pr}] \
+                              [expr {[dict get $values c_$entry] * $w + $pi}]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+set ab_stage {
+    g_in  40e-6   c_in  0.9e-12   r0_in  25e-6    r1_in  0.2e-12
+    g_rev 3e-6    c_rev -65e-15   r0_rev -9e-6    r1_rev -0.4e-12
+    g_fwd 13e-3   c_fwd 2e-12     r0_fwd 7e-3     r1_fwd 80e-12
+    g_out 2.2e-3  c_out 0.8e-12   r0_out -1.1e-3  r1_out 5e-12
+}
+set fit [model::class_ab_check [model::class_ab [ab_rows 4e6 0.4 $ab_stage]]]
+check ab_f0     {dict get $fit f0}     4e6      0.01
+check ab_q      {dict get $fit q}      0.4      0.01
+check ab_g_fwd  {dict get $fit g_fwd}  13e-3    0.01
+check ab_r0_fwd {dict get $fit r0_fwd} 7e-3     0.01
+check ab_c_in   {dict get $fit c_in}   0.9e-12  0.01
+check ab_r0_out {dict get $fit r0_out} -1.1e-3  0.01
+check ab_c_out  {dict get $fit c_out}  0.8e-12  0.05
+check ab_fits   {expr {[dict get $fit error_fwd] < 1e-3}} 1
+
+# the pole pair at half the frequency and twice the q
+set fit [model::class_ab [ab_rows 2e6 0.8 $ab_stage]]
+check ab_f0_half {dict get $fit f0} 2e6 0.01
+check ab_q_twice {dict get $fit q}  0.8 0.01
+
+# the control loop's own response read as a capacitance at O2 fails
+set fit [model::class_ab [ab_rows 4e6 0.4 [dict replace $ab_stage c_in -1.2e-12]]]
+check_error ab_negative_o2 {model::class_ab_check $fit} {*capacitance at O2*not positive*}
+set fit [model::class_ab [ab_rows 4e6 0.4 [dict replace $ab_stage c_out -0.5e-12]]]
+check_error ab_negative_out {model::class_ab_check $fit} {*capacitance at OUT*not positive*}
+set fit [model::class_ab [ab_rows 4e6 0.4 [dict replace $ab_stage r0_fwd -7e-3]]]
+check_error ab_path_sign {model::class_ab_check $fit} {*through the class-AB control*not positive*}
+set fit [model::class_ab [ab_rows 4e6 0.4 [dict replace $ab_stage g_fwd -13e-3 r0_fwd 20e-3]]]
+check_error ab_direct_sign {model::class_ab_check $fit} {*direct transconductance*not positive*}
+
+# a forward entry that swings by half its size from one point to the next
+set rows {}
+set sign 1
+foreach row [ab_rows 4e6 0.4 $ab_stage] {
+    lassign [lindex $row 3] re im
+    lappend rows [lreplace $row 3 3 [list [expr {$re * (1 + 0.5 * $sign)}] [expr {$im * (1 + 0.5 * $sign)}]]]
+    set sign [expr {-$sign}]
+}
+check_error ab_poor_fit   {model::class_ab_check [model::class_ab $rows]} {*(fwd) misses its two-pole fit*}
+check_error ab_few_rows   {model::class_ab [lrange [ab_rows 4e6 0.4 $ab_stage] 0 4]} {*six frequencies*}
+check_error ab_zero_entry {model::class_ab [lreplace [ab_rows 4e6 0.4 $ab_stage] 3 3 {1e5 {0 0} {0 0} {0 0} {0 0}}]} {*zero at*}
+check_error ab_edge       {model::class_ab [ab_rows 1e9 0.4 $ab_stage]} {*edge of its search*}

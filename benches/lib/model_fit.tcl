@@ -308,3 +308,240 @@ proc model::error_pct {model transistors} {
     }
     return [expr {100.0 * ($model - $transistors) / $transistors}]
 }
+
+# ----------------------------------------------------------------------------
+# Class-AB output stage
+# ----------------------------------------------------------------------------
+# classab with gm3 from O2 to OUT. The class-AB control passes O2 to GP and
+# the sensed output current back, through its own loop, so each entry of the
+# two-port is fitted as
+#   y(s) = g + s c + (r0 + r1 s) / (1 + s / (w0 q) + s^2 / w0^2)
+# with w0 and q shared by the four entries. g and c are the direct part (the
+# NMOS array at O2 and the overlap capacitances), r0 and r1 the path through
+# the control loop. The pole pair is found by a grid in log f0 and log q,
+# then a pattern search; g, c, r0 and r1 by least squares in relative error.
+namespace eval model {
+    variable ab_entries {in rev fwd out}
+    variable ab_scale   [expr {2 * acos(-1) * 1e6}]
+    variable ab_error   0.15
+}
+
+# basis 1, s, 1/D, s/D at normalised frequency x = w / ab_scale
+proc model::ab_basis {x f0 q} {
+    # D = 1 - x^2 / f0^2 + j x / (f0 q)
+    set dr [expr {1.0 - ($x / $f0) ** 2}]
+    set di [expr {$x / ($f0 * $q)}]
+    set norm [expr {$dr * $dr + $di * $di}]
+    set ir [expr {$dr / $norm}]
+    set ii [expr {-$di / $norm}]
+    return [list [list 1.0 0.0] [list 0.0 $x] [list $ir $ii] [list [expr {-$x * $ii}] [expr {$x * $ir}]]]
+}
+
+# Solves the 4-by-4 system m z = v by Gaussian elimination.
+proc model::solve4 {m v} {
+    set n 4
+    for {set k 0} {$k < $n} {incr k} {
+        set best $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $m $i $k]) > abs([lindex $m $best $k])} {
+                set best $i
+            }
+        }
+        if {[lindex $m $best $k] == 0} {
+            error "the class-AB fit is singular"
+        }
+        if {$best != $k} {
+            set row [lindex $m $k]
+            lset m $k [lindex $m $best]
+            lset m $best $row
+            set value [lindex $v $k]
+            lset v $k [lindex $v $best]
+            lset v $best $value
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set factor [expr {[lindex $m $i $k] / [lindex $m $k $k]}]
+            for {set j $k} {$j < $n} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] - $factor * [lindex $m $k $j]}]
+            }
+            lset v $i [expr {[lindex $v $i] - $factor * [lindex $v $k]}]
+        }
+    }
+    set z [lrepeat $n 0.0]
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        set sum [lindex $v $k]
+        for {set j [expr {$k + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - [lindex $m $k $j] * [lindex $z $j]}]
+        }
+        lset z $k [expr {$sum / [lindex $m $k $k]}]
+    }
+    return $z
+}
+
+# Least squares of one entry for a given pole pair. values is a list of
+# {re im} a frequency and bases the basis at each frequency, as from
+# ab_bases. Returns {cost worst z}, z normalised.
+proc model::ab_entry {values bases} {
+    set m [lrepeat 16 0.0]
+    set v [lrepeat 4 0.0]
+    foreach value $values basis $bases {
+        lassign $value yr yi
+        set weight [expr {1.0 / hypot($yr, $yi)}]
+        foreach part {0 1} target [list $yr $yi] {
+            set row {}
+            foreach term $basis {
+                lappend row [expr {[lindex $term $part] * $weight}]
+            }
+            set target [expr {$target * $weight}]
+            set index 0
+            foreach a $row {
+                foreach b $row {
+                    lset m $index [expr {[lindex $m $index] + $a * $b}]
+                    incr index
+                }
+            }
+            set index 0
+            foreach a $row {
+                lset v $index [expr {[lindex $v $index] + $a * $target}]
+                incr index
+            }
+        }
+    }
+    set z [model::solve4 [list [lrange $m 0 3] [lrange $m 4 7] [lrange $m 8 11] [lrange $m 12 15]] $v]
+    set cost 0.0
+    set worst 0.0
+    foreach value $values basis $bases {
+        lassign $value yr yi
+        set fr 0.0
+        set fi 0.0
+        foreach term $basis coefficient $z {
+            set fr [expr {$fr + [lindex $term 0] * $coefficient}]
+            set fi [expr {$fi + [lindex $term 1] * $coefficient}]
+        }
+        set miss [expr {hypot($fr - $yr, $fi - $yi) / hypot($yr, $yi)}]
+        set cost [expr {$cost + $miss * $miss}]
+        set worst [expr {max($worst, $miss)}]
+    }
+    return [list $cost $worst $z]
+}
+
+proc model::ab_bases {xs f0 q} {
+    return [lmap x $xs {model::ab_basis $x $f0 $q}]
+}
+
+proc model::ab_cost {xs entries f0 q} {
+    set bases [model::ab_bases $xs $f0 $q]
+    set cost 0.0
+    foreach values $entries {
+        set cost [expr {$cost + [lindex [model::ab_entry $values $bases] 0]}]
+    }
+    return $cost
+}
+
+# rows: one {frequency y11 y12 y21 y22} a frequency, y as from two_port.
+# Returns a dict with f0 (Hz), q, and g_E c_E r0_E r1_E and error_E for each
+# entry E of in, rev, fwd and out, currents into the cell.
+proc model::class_ab {rows} {
+    variable ab_entries
+    variable ab_scale
+    variable pi
+    if {[llength $rows] < 6} {
+        error "the class-AB fit takes six frequencies or more, not [llength $rows]"
+    }
+    set xs [lmap row $rows {expr {2 * $pi * [lindex $row 0] / $ab_scale}}]
+    set entries {}
+    foreach index {0 1 2 3} {
+        set values {}
+        foreach row $rows {
+            lassign [lindex $row [expr {$index + 1}]] re im
+            if {hypot($re, $im) == 0} {
+                error "the class-AB two-port is zero at [lindex $row 0] Hz"
+            }
+            lappend values [list $re $im]
+        }
+        lappend entries $values
+    }
+
+    # grid: f0 from 100 kHz to 100 MHz, q from 0.05 to 3.2
+    set best {}
+    for {set i 0} {$i <= 15} {incr i} {
+        set lf [expr {-1.0 + 0.2 * $i}]
+        for {set k 0} {$k <= 6} {incr k} {
+            set lq [expr {-1.3 + 0.3 * $k}]
+            set cost [model::ab_cost $xs $entries [expr {pow(10, $lf)}] [expr {pow(10, $lq)}]]
+            if {$best eq "" || $cost < [lindex $best 0]} {
+                set best [list $cost $lf $lq $i $k]
+            }
+        }
+    }
+    lassign $best cost lf lq i k
+    if {$i == 0 || $i == 15 || $k == 0 || $k == 6} {
+        error "the class-AB pole pair lies at the edge of its search (f0 [format %.3g [expr {pow(10, $lf) * $ab_scale / (2 * $pi)}]] Hz, q [format %.3g [expr {pow(10, $lq)}]])"
+    }
+
+    # pattern search from the grid's best point
+    set step_f 0.1
+    set step_q 0.15
+    for {set round 0} {$round < 9} {incr round} {
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach {df dq} [list $step_f 0 -$step_f 0 0 $step_q 0 -$step_q] {
+                set trial [model::ab_cost $xs $entries [expr {pow(10, $lf + $df)}] [expr {pow(10, $lq + $dq)}]]
+                if {$trial < $cost} {
+                    set cost $trial
+                    set lf [expr {$lf + $df}]
+                    set lq [expr {$lq + $dq}]
+                    set moved 1
+                }
+            }
+        }
+        set step_f [expr {$step_f / 2}]
+        set step_q [expr {$step_q / 2}]
+    }
+
+    set f0 [expr {pow(10, $lf)}]
+    set q  [expr {pow(10, $lq)}]
+    set result [dict create f0 [expr {$f0 * $ab_scale / (2 * $pi)}] q $q]
+    set bases [model::ab_bases $xs $f0 $q]
+    foreach name $ab_entries values $entries {
+        lassign [model::ab_entry $values $bases] entry_cost worst z
+        lassign $z g c r0 r1
+        dict set result g_$name $g
+        dict set result c_$name [expr {$c / $ab_scale}]
+        dict set result r0_$name $r0
+        dict set result r1_$name [expr {$r1 / $ab_scale}]
+        dict set result error_$name $worst
+    }
+    return $result
+}
+
+# Refuses a class-AB fit that the model cannot take as a physical stage:
+# a poor fit, a negative capacitance at O2 or OUT, an inverting stage that
+# does not invert, or a node whose own conductance is negative at DC.
+proc model::class_ab_check {fit} {
+    variable ab_entries
+    variable ab_error
+    foreach name $ab_entries {
+        if {[dict get $fit error_$name] > $ab_error} {
+            error [format "the class-AB two-port (%s) misses its two-pole fit by %.1f%%, more than %.0f%%" \
+                $name [expr {100 * [dict get $fit error_$name]}] [expr {100 * $ab_error}]]
+        }
+    }
+    foreach {name node} {in O2 out OUT} {
+        if {[dict get $fit c_$name] <= 0} {
+            error [format "the class-AB stage's capacitance at %s comes out at %.3g F, not positive" \
+                $node [dict get $fit c_$name]]
+        }
+        set dc [expr {[dict get $fit g_$name] + [dict get $fit r0_$name]}]
+        if {$dc <= 0} {
+            error [format "the class-AB stage's conductance at %s comes out at %.3g S at DC, not positive" $node $dc]
+        }
+    }
+    foreach {label value} [list "direct transconductance" [dict get $fit g_fwd] \
+                               "transconductance through the class-AB control" [dict get $fit r0_fwd]] {
+        if {$value <= 0} {
+            error [format "the class-AB stage's %s comes out at %.3g S, not positive" $label $value]
+        }
+    }
+    return $fit
+}

@@ -72,7 +72,8 @@ gives the worst value at that corner.
 | iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.883 | | | | met |
 | iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.294 | | | | met |
 | iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.098 | | | | met |
-| model_ugb, logic and flow rows | | | | | | | not built |
+| model_ugb: model against extracted UGB, 100 pF (%) | -20 to 20 | model | 5.6 | 4.7 | 4.7 | 6.6 | met in signoff sim, not yet in a CI run |
+| logic and flow rows | | | | | | | not built |
 
 Where a row has two ranges, the cell gives the worse of the two. The pm
 rows are least at 10 nF, in line-out and with RL open. The gain margin
@@ -164,14 +165,15 @@ offset samples.
 model/piccolo_drive.sv is a real-number model of the driver for the chip's
 own simulations in Icarus (iverilog -g2012). It has no analog solver. Every
 STEP picoseconds (a count, 1000 by default) it advances the small-signal
-network of the amplifier by one backward-Euler step, with the nodes O1, O2,
-OUT and the inner node of each damping segment. gm1, gm2 and gm3 with their
-node conductances and capacitances, the damping conductance and blocking
-time constant of each load class, and the compensation capacitors as drawn
-set that network. The control pins go through ctrl_model (model/ctrl_model.sv),
-so the synchroniser delay and the reset code are those of ctrl. The analog
-pins are of type real and the logic pins of type logic, as in the table
-below.
+network of the amplifier by one backward-Euler step. The network holds the
+nodes O1, O2 and OUT, the inner node of each damping segment, and four
+states for the class-AB control. gm1 and gm2 with their node conductances
+and capacitances, the two-port of classab with gm3, the damping conductance
+and blocking time constant of each load class, and the compensation
+capacitors as drawn set that network. The control pins go through
+ctrl_model (model/ctrl_model.sv), so the synchroniser delay and the reset
+code are those of ctrl. The analog pins are of type real and the logic pins
+of type logic, as in the table below.
 
 | port | type | function |
 |---|---|---|
@@ -181,30 +183,81 @@ below.
 | OUT | real | output voltage |
 | CLK, RST_N, LC0, LC1, LINE | logic | as the pins of section 3 |
 
+### 6.1 Output stage
+
+The class-AB control passes O2 to GP and the sensed output current back
+through a loop of its own, so the output stage is not one transconductance
+with fixed capacitances. Each entry of its two-port from O2 to OUT is taken
+as a direct part G + sC (the NMOS array at O2 and the overlap capacitances)
+plus a part through the control, (R0 + s R1) / D(s), where
+D(s) = 1 + s / (w0 Q) + s^2 / w0^2 is shared by the four entries. The fit
+covers 10 kHz to 10 MHz, five points a decade. Fitted at one frequency
+alone, the control's response reads as a negative capacitance at O2
+(-1.2 pF at ff_cold), which made the model's loop unstable. The model bench
+refuses a fit that misses any entry by more than 15%, a capacitance at O2
+or OUT that is not positive, a DC conductance at O2 or OUT that is not
+positive, and a direct or controlled transconductance that does not invert.
+The fits at the four sign-off corners are given below.
+
+| corner | range | f0 (MHz) | Q | worst miss (%) | capacitance at O2 (pF) |
+|---|---|---|---|---|---|
+| tt | headphone | 4.15 | 0.46 | 0.5 | 1.01 |
+| tt | line-out | 1.37 | 0.44 | 4.2 | 0.99 |
+| ss_hot | headphone | 3.69 | 0.48 | 3.2 | 0.95 |
+| ss_hot | line-out | 1.13 | 0.45 | 3.6 | 0.97 |
+| ss_cold | headphone | 4.70 | 0.57 | 12.2 | 0.54 |
+| ss_cold | line-out | 1.59 | 0.63 | 6.8 | 0.96 |
+| ff_cold | headphone | 4.15 | 0.36 | 0.3 | 1.02 |
+| ff_cold | line-out | 1.35 | 0.36 | 6.2 | 1.02 |
+
+### 6.2 Parameters
+
 The main parameters are listed below. The load is a parameter, because a
 real port carries no current. The stage and damping parameters, one set a
 range (suffix HEADPHONE or LINE), belong to piccolo_amp, and the feedback
-network's to piccolo_rfb.
+network's to piccolo_rfb. The defaults are the fit at tt, rounded.
 
 | parameter | default | meaning |
 |---|---|---|
 | STEP | 1000 | time step in ps |
 | RLOAD, CLOAD | 32 ohm, 100 pF | load on OUT, returned to mid-rail |
-| RIN, RF, CIN | 10 kohm, 10 kohm, 0.5 pF | feedback network and gm1's input capacitance |
+| RIN, RF, CIN | 10 kohm, 10 kohm, 0.23 pF | feedback network and gm1's input capacitance |
 | CC1, CCX, CD2, CO1 | 4.4 pF, 3.2 pF, 55 fF, 0 | compensation as connected in netlist/core.spice |
-| GM1_*, GM2_*, GM3_* | | stage transconductances |
-| GD0_* to GD3_*, TD0_* to TD3_* | | damping conductance and blocking time constant per class |
+| GM1_\*, GM2_\* | 110 uS, 1.83 mS (headphone) | transconductance of gm1 and gm2 |
+| GO1_\*, CO1N_\*, GO2_\*, CO2_\*, CF2_\* | | node conductance and capacitance at O1 and O2, gm2's coupling |
+| AB_F0_\*, AB_Q_\* | 4.15 MHz, 0.46 (headphone) | pole pair of the class-AB control |
+| Y3IN_\*, Y3REV_\*, Y3FWD_\*, Y3OUT_\* | | direct part of the output stage's two-port, G and C |
+| AB_IN_\*, AB_REV_\*, AB_FWD_\*, AB_OUT_\* | | part through the class-AB control, R0 and R1 |
+| GD0_\* to GD3_\*, TD0_\* to TD3_\* | | damping conductance and blocking time constant per class |
 | IOUT_MAX, HEADROOM | 15.6 mA, 0.31 V | output current and swing limits |
 | IQ_HEADPHONE, IQ_LINE | 0.883 mA, 0.294 mA | quiescent current, read with quiescent_current() |
 | OFFSET, NOISE_DENSITY, SEED | 0 V, 0 V/sqrt(Hz), 1 | input offset and white input noise |
 
-The defaults are starting values. The model bench (`signoff sim
-signoff/piccolo.toml model --corner CORNER`) characterises the leaf cells at
-the corner from their schematics, writes model_params.svh (defparam lines)
-in its run folder, drives the model's loop, opened at Rf, with sixteen
-tones from 100 kHz to 19.2 MHz, and prints ugb_err_pct against the loop
-deck on the extracted core. OUT and INN lag their inputs by one step, so
-STEP must stay well below the period of the highest frequency of interest.
+### 6.3 Model bench
+
+The model bench (`signoff sim signoff/piccolo.toml model --corner CORNER`)
+characterises the leaf cells at the corner from their schematics, writes
+model_params.svh (defparam lines) in its run folder, drives the model's
+loop, opened at Rf, with sixteen tones from 100 kHz to 19.2 MHz, and prints
+ugb_err_pct against the loop deck on the extracted core. OUT and INN lag
+their inputs by one step, so STEP must stay well below the period of the
+highest frequency of interest. A run takes about 26 s of CPU time, most of
+it in ngspice's set-up of the loop deck and in Icarus. The results below
+come from `signoff sim ... -j 2` with a stand-in ctrl_model of the same
+interface, because model/ctrl_model.sv was not in the tree at the time.
+
+| corner | headphone UGB, model / transistors (MHz) | error (%) | line-out UGB, model / transistors (MHz) | error (%) |
+|---|---|---|---|---|
+| tt | 1.767 / 1.674 | 5.6 | 0.821 / 0.779 | 5.3 |
+| ss_hot | 1.155 / 1.103 | 4.7 | 0.570 / 0.545 | 4.6 |
+| ss_cold | 1.388 / 1.326 | 4.7 | 0.627 / 0.604 | 3.8 |
+| ff_cold | 2.646 / 2.481 | 6.6 | 1.196 / 1.126 | 6.2 |
+
+The planted fault tests/faults/cc1_to_vss.patch, run the same way on a
+copy of the tree, moves the figure to 52.6% and 148.5% at tt, 208.5% and
+146.6% at ss_hot, 90.7% and 145.0% at ss_cold, and 41.4% and 147.9% at
+ff_cold (headphone and line-out), so it fails the row by a figure at every
+corner.
 
 ## 7 Open items
 
