@@ -223,6 +223,8 @@ module piccolo_amp #(
 
     always @(seg or rng) rebuild = 1;
 
+    // tt figures of the iq bench, not fitted and constant over corner,
+    // class and signal
     function automatic real quiescent_current();
         return (rng === 1'b1) ? IQ_LINE : IQ_HEADPHONE;
     endfunction
@@ -330,12 +332,16 @@ module piccolo_amp #(
             end
         end
 
-        // load, feedback network and inner damping at OUT
+        // Load, feedback network and inner damping at OUT. The network is
+        // taken as Rin + Rf to mid-rail, which holds with IN at mid-rail; in
+        // closed loop INN sits at VREF and OUT really sees Rf alone.
         g[NOUT][NOUT] += 1.0 / RLOAD + 1.0 / RFEEDBACK;
         c[NOUT][NOUT] += CLOAD;
         stamp_c(O2, NOUT, CD2);
 
-        // nested Miller
+        // Nested Miller. The line-out switch is taken as ideal: CCX adds
+        // to CC1 in the line-out range and is absent in the headphone range,
+        // where the drawn units really hang from OUT to the held CCX node.
         stamp_c(O1, NOUT, CC1 + (line_range ? CCX : 0.0));
 
         // damping: the lowest selected segment sets the cell's own load; an
@@ -425,7 +431,9 @@ module piccolo_amp #(
         for (int m = 0; m < NODES; m++) next[m] = q[m] * error_in;
         for (int k = 0; k < terms; k++) next[term_row[k]] += term_value[k] * v[term_col[k]];
 
-        // output swing, then the array's current into the load
+        // Output swing, then the array's current into the load, as hard
+        // limits at the specification's 0.31 V and 15.6 mA. The model has no
+        // other nonlinearity, so it gives no distortion inside them.
         swing_high = VDD - HEADROOM - VREF;
         swing_low  = VSS + HEADROOM - VREF;
         if (next[NOUT] > swing_high) next[NOUT] = swing_high;

@@ -259,6 +259,20 @@ copy of the tree, moves the figure to 52.6% and 148.5% at tt, 208.5% and
 ff_cold (headphone and line-out), so it fails the row by a figure at every
 corner.
 
+### 6.4 Simplifications
+
+A user of the model must allow for the following simplifications.
+
+- The line-out switch (xswn, xswp and the pull-down xpdn) is taken as ideal, so CCX adds to CC1 in the line-out range and is absent in the headphone range, where the drawn 3.2 pF really hangs from OUT to the held CCX node.
+- The feedback network loads OUT with a fixed 1/(Rin + Rf) to mid-rail, which holds with IN at mid-rail; in closed loop INN sits at VREF, so the real load is 1/Rf, twice as much, which matters against 10 kohm and not against 32 ohm.
+- The output limits are the specification's 15.6 mA and 0.31 V applied as hard clamps, not the output array's own limits, and the current limit counts only the load current.
+- Below those limits the model is linear, so it gives no distortion, offset or noise unless OFFSET and NOISE_DENSITY are set.
+- The quiescent-current defaults (0.883 mA headphone, 0.294 mA line-out) are the tt figures of the iq bench on the extracted core, which the model bench does not fit and which do not follow corner, class or signal.
+- The estimated wiring of INP, INN and O1 is left out of the leaf-cell fixtures, so gm1's input capacitance and the capacitance at O1 lack it; the wiring of O2, GP, OUT and the sense nets is included.
+- The output stage's two-pole fit covers 10 kHz to 10 MHz, and its response above 10 MHz is an extrapolation.
+- The supply sets only the swing limits, so the model has no supply rejection.
+- A damping segment that is switched off keeps the charge of its inner node, and the switch itself is ideal.
+
 ## 7 Open items
 
 Every row, part and planted fault that is not met or not built yet is listed
