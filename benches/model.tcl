@@ -306,8 +306,10 @@ write_text [file join $folder model_params.svh] \
 # ----------------------------------------------------------------------------
 # Model: open-loop tones in Icarus
 # ----------------------------------------------------------------------------
+# -s names the root, because Icarus would also run the uninstantiated
+# piccolo_drive as a second root and double the run time
 set binary [file join $folder model_tb.vvp]
-if {[catch {exec iverilog -g2012 -I $folder -o $binary -P model_tb.RANGE=$line -P model_tb.CLASS=1 \
+if {[catch {exec iverilog -g2012 -s model_tb -I $folder -o $binary -P model_tb.RANGE=$line -P model_tb.CLASS=1 \
         -P model_tb.SUPPLY=$vdd [file join $root model piccolo_drive.sv] [file join $here model_tb.sv] \
         $ctrl_source 2>@1} message]} {
     fail "iverilog: $message"

@@ -394,11 +394,12 @@ module piccolo_amp #(
         end
 
         // P's nonzero terms only, because the step dominates the run time
-        // and the idle damping segments leave whole rows and columns empty
+        // and the idle damping segments leave whole rows and columns empty.
+        // Terms below 1e-30 are roundoff and are dropped.
         terms = 0;
         for (m = 0; m < NODES; m++)
             for (n = 0; n < NODES; n++)
-                if (p[m][n] != 0.0) begin
+                if (p[m][n] > 1.0e-30 || p[m][n] < -1.0e-30) begin
                     term_row[terms]   = m;
                     term_col[terms]   = n;
                     term_value[terms] = p[m][n];
