@@ -90,6 +90,15 @@ crossings: build
 	tclsh crossings/run.tcl 6 > build/crossings.md
 	mv build/crossings.md doc/crossings.md
 
+# Outside CI: THD and class-step records from the model, with the model
+# bench's parameters of MODEL_CORNER, into doc/model_records.md
+MODEL_CORNER ?= tt
+MODEL_PARAMS  = build/signoff/piccolo.sim.model/spec/model/$(MODEL_CORNER)_line_0/model_params.svh
+
+model-records: build
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) -j 2
+	tclsh benches/model_records.tcl -params $(MODEL_PARAMS) -corner $(MODEL_CORNER)
+
 check-scripts:
 	tclsh tests/run.tcl
 
@@ -134,4 +143,4 @@ doc/core_layout.png: build/layout/core.gds layout/picture.py
 clean:
 	rm -rf build
 
-.PHONY: all build sim crossings check-scripts test layout layout-png clean
+.PHONY: all build sim crossings model-records check-scripts test layout layout-png clean

@@ -223,3 +223,20 @@ check_error ab_poor_fit   {model::class_ab_check [model::class_ab $rows]} {*(fwd
 check_error ab_few_rows   {model::class_ab [lrange [ab_rows 4e6 0.4 $ab_stage] 0 4]} {*six frequencies*}
 check_error ab_zero_entry {model::class_ab [lreplace [ab_rows 4e6 0.4 $ab_stage] 3 3 {1e5 {0 0} {0 0} {0 0} {0 0}}]} {*zero at*}
 check_error ab_edge       {model::class_ab [ab_rows 1e9 0.4 $ab_stage]} {*edge of its search*}
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+# 1000 samples, fundamental sum 500 (1 V peak), third harmonic sum 5
+set run [model::record_run [case_text model_record_ok.txt]]
+check record_thd         {model::thd_db [dict get $run harmonics]} -40.0 1e-9
+check record_vpp         {model::fundamental_vpp $run} 2.0 1e-9
+check record_changes     {dict get $run changes} {{2.0e-03 2.5e-04} {1.3e-02 7.5e-04}}
+check record_differences {llength [dict get $run differences]} 1
+# the harmonic above the fundamental reads as +40 dB, not -40
+check record_thd_swapped {model::thd_db {{5.0 0.0} {0.0 0.0} {0.0 -500.0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0}}} 40.0 1e-9
+check_error record_nan     {model::record_run [case_text model_record_nan.txt]}     {*'nan', not a number*}
+check_error record_short   {model::record_run [case_text model_record_short.txt]}   {*9 harmonic sums*}
+check_error record_garbled {model::record_run [case_text model_record_garbled.txt]} {*cannot read*}
+check_error record_no_fundamental {model::thd_db {{0 0} {1 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0}}} {*no fundamental*}
+check_error record_pure    {model::thd_db {{1 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0} {0 0}}} {*no harmonic*}

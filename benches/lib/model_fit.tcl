@@ -545,3 +545,64 @@ proc model::class_ab_check {fit} {
     }
     return $fit
 }
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+# Output of benches/model_records_tb.sv: "samples N", ten "harmonic K re im"
+# lines, and for a class step two "change K worst W last_miss T" lines and
+# "difference T V" lines. Returns a dict of samples, harmonics ({re im}
+# each), changes ({worst last_miss} each) and differences ({t v} each).
+proc model::record_run {text} {
+    set result [dict create harmonics {} changes {} differences {}]
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        set values {}
+        switch -- [lindex $fields 0] {
+            samples    {set values [lrange $fields 1 1]; dict set result samples [lindex $fields 1]}
+            harmonic   {set values [lrange $fields 2 3]; dict lappend result harmonics $values}
+            change     {set values [lmap index {3 5} {lindex $fields $index}]; dict lappend result changes $values}
+            difference {set values [lrange $fields 1 2]; dict lappend result differences $values}
+            default    continue
+        }
+        if {[llength $values] == 0 || [llength $fields] < 2} {
+            error "cannot read the testbench line '$line'"
+        }
+        foreach value $values {
+            if {![model::finite $value]} {
+                error "the testbench line '$line' holds '$value', not a number"
+            }
+        }
+    }
+    if {[llength [dict get $result harmonics]] != 10} {
+        error "the testbench printed [llength [dict get $result harmonics]] harmonic sums, not 10"
+    }
+    if {![dict exists $result samples] || [dict get $result samples] <= 0} {
+        error "the testbench printed no sample count"
+    }
+    return $result
+}
+
+# THD in dB from the sums of harmonics 1 to 10
+proc model::thd_db {harmonics} {
+    lassign [lindex $harmonics 0] re im
+    set fundamental [expr {hypot($re, $im)}]
+    if {$fundamental == 0} {
+        error "OUT carries no fundamental"
+    }
+    set power 0.0
+    foreach harmonic [lrange $harmonics 1 end] {
+        lassign $harmonic re im
+        set power [expr {$power + $re * $re + $im * $im}]
+    }
+    if {$power == 0} {
+        error "OUT carries no harmonic at all"
+    }
+    return [expr {10 * log10($power) - 20 * log10($fundamental)}]
+}
+
+# peak-to-peak fundamental from its sum over the samples
+proc model::fundamental_vpp {run} {
+    lassign [lindex [dict get $run harmonics] 0] re im
+    return [expr {4 * hypot($re, $im) / [dict get $run samples]}]
+}

@@ -152,7 +152,10 @@ Two commands do everything on a fresh machine:
 
 `make sim BENCH=loop CORNER=tt` runs one bench at one corner while designing,
 and `make crossings` runs each block's shortest bench at corners that cross
-the sign-off corners, outside CI, into doc/crossings.md. .ci/run installs the
+the sign-off corners, outside CI, into doc/crossings.md. `make
+model-records` runs the model bench at MODEL_CORNER (tt unless set) and
+then the model's THD and class-change records, also outside CI, into
+doc/model_records.md with the data beside it. .ci/run installs the
 Debian packages that the build uses and calls `make test`. The whole
 CI run of section 2, on a clean clone with an empty HOME, took 37.1 minutes
 on 8 cores and 265 core-minutes of user time, against an aim of 30 minutes
@@ -241,8 +244,9 @@ model_params.svh (defparam lines) in its run folder, drives the model's
 loop, opened at Rf, with sixteen tones from 100 kHz to 19.2 MHz, and prints
 ugb_err_pct against the loop deck on the extracted core. OUT and INN lag
 their inputs by one step, so STEP must stay well below the period of the
-highest frequency of interest. A run takes about 26 s of CPU time, most of
-it in ngspice's set-up of the loop deck and in Icarus. The results below
+highest frequency of interest. A run (one corner, one range) took 23 to
+31 s of CPU time on the shared 8-core machine, most of it in ngspice, and
+Icarus about 4.5 s of that. The results below
 come from `signoff sim ... -j 2` with a stand-in ctrl_model of the same
 interface, because model/ctrl_model.sv was not in the tree at the time.
 
