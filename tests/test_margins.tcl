@@ -68,6 +68,8 @@ check_error no_phase_crossing {margins::gain_margin [margins::read_data [file jo
 check_error no_gain_crossing  {margins::phase_margin [polar_points {10 -3 0  1e3 -6 -90  1e5 -40 -170}]} {*never crosses 0 dB*}
 check_error data_missing    {margins::read_data [file join $cases no_such.data]}          *missing*
 check_error data_garbled    {margins::read_data [file join $cases loop_garbled.data]}     {*not a number*}
+check_error data_nan        {margins::read_data [file join $cases loop_nan.data]}         {*'nan' is not a number*}
+check_error data_inf        {margins::read_data [file join $cases loop_inf.data]}         {*'-Inf' is not a number*}
 check_error data_short_line {margins::read_data [file join $cases loop_short_line.data]}  {*cannot read the line*}
 check_error data_falling    {margins::read_data [file join $cases loop_falling.data]}     {*does not rise*}
 check_error data_one_point  {margins::read_data [file join $cases loop_one_point.data]}   {*fewer than two*}

@@ -25,8 +25,9 @@ proc margins::read_data {path} {
         if {[llength $fields] != 3} {
             error "loop data $path: cannot read the line '$line'"
         }
+        # string is double takes nan and inf as well
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
                 error "loop data $path: '$field' is not a number"
             }
         }
