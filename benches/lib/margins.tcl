@@ -25,8 +25,9 @@ proc margins::read_data {path} {
         if {[llength $fields] != 3} {
             error "loop data $path: cannot read the line '$line'"
         }
+        # string is double takes nan and inf as well
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
                 error "loop data $path: '$field' is not a number"
             }
         }
@@ -149,4 +150,26 @@ proc margins::gain_margin {points} {
         lappend margins [expr {-[margins::value_at $frequencies $gains $frequency]}]
     }
     return [tcl::mathfunc::min {*}$margins]
+}
+
+# ----------------------------------------------------------------------------
+# Crossover
+# ----------------------------------------------------------------------------
+# Unity-gain frequency: the first fall of the gain through 0 dB, interpolated
+# in log frequency, where a loop falls by about 20 dB a decade.
+proc margins::crossover {points} {
+    lassign [margins::polar $points] frequencies gains phases
+    if {[lindex $gains 0] <= 0} {
+        error "the loop gain starts below 0 dB ([format %.2f [lindex $gains 0]] dB)"
+    }
+    for {set i 0} {$i < [llength $gains] - 1} {incr i} {
+        set a [lindex $gains $i]
+        set b [lindex $gains [expr {$i + 1}]]
+        if {$a > 0 && $b <= 0} {
+            set fa [expr {log10([lindex $frequencies $i])}]
+            set fb [expr {log10([lindex $frequencies [expr {$i + 1}]])}]
+            return [expr {pow(10, $fa + $a * ($fb - $fa) / ($a - $b))}]
+        }
+    }
+    error "the loop gain never falls through 0 dB in the sweep"
 }

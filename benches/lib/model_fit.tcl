@@ -1,0 +1,608 @@
+# ============================================================================
+# model_fit.tcl : model parameters from leaf-cell two-ports
+# ============================================================================
+
+namespace eval model {
+    variable pi [expr {acos(-1)}]
+
+    # frequencies of the two-port sweep (ac dec 1 10k 10meg)
+    variable low  1e4
+    variable mid  1e6
+    variable high 1e7
+}
+
+# ----------------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------------
+proc model::number {word} {
+    set word [string tolower [string trim $word]]
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?$} $word -> mantissa suffix]} {
+        error "'$word' is not a number"
+    }
+    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6} $suffix]
+    return [expr {double($mantissa) * $scale}]
+}
+
+# a number that Tcl reads as a double, nan and inf excluded
+proc model::finite {word} {
+    return [expr {[string is double -strict $word] && ![regexp -nocase {nan|inf} $word]}]
+}
+
+# ----------------------------------------------------------------------------
+# Compensation capacitors of the core netlist
+# ----------------------------------------------------------------------------
+# Returns one {instance node node w l} per MIM unit, continuation lines
+# joined. MF other than 1 is refused, because the model counts units.
+proc model::mim_units {text} {
+    set cards {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $cards]} {
+            lset cards end "[lindex $cards end] $rest"
+        } elseif {![regexp {^\s*\*} $line] && [string trim $line] ne ""} {
+            lappend cards $line
+        }
+    }
+    set units {}
+    foreach card $cards {
+        set words [regexp -all -inline {\S+} $card]
+        if {[string tolower [lindex $words 3]] ne "sky130_fd_pr__cap_mim_m3_1"} continue
+        if {![string match -nocase x* [lindex $words 0]]} continue
+        set sizes [dict create mf 1]
+        foreach word [lrange $words 4 end] {
+            if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                error "MIM unit [lindex $words 0]: cannot read '$word'"
+            }
+            dict set sizes [string tolower $key] [model::number $value]
+        }
+        foreach key {w l} {
+            if {![dict exists $sizes $key]} {
+                error "MIM unit [lindex $words 0] has no [string toupper $key]"
+            }
+        }
+        if {[dict get $sizes mf] != 1} {
+            error "MIM unit [lindex $words 0] has MF=[dict get $sizes mf], not 1"
+        }
+        lappend units [list [lindex $words 0] [string toupper [lindex $words 1]] \
+                           [string toupper [lindex $words 2]] [dict get $sizes w] [dict get $sizes l]]
+    }
+    if {[llength $units] == 0} {
+        error "the core netlist holds no MIM unit"
+    }
+    return $units
+}
+
+# Sums the units by connection, given farads per "w l" size. A unit between
+# O1 and OUT is Miller (cc1), between CCX and OUT the line-out addition
+# (ccx), between O1 and VSS a load on O1 (co1), between O2 and OUT the inner
+# damping (cd2). Any other connection is refused.
+proc model::compensation {units unit_farads} {
+    set sums [dict create cc1 0.0 ccx 0.0 co1 0.0 cd2 0.0]
+    foreach unit $units {
+        lassign $unit name a b w l
+        set pair [lsort [list $a $b]]
+        switch -- $pair {
+            {O1 OUT}  {set key cc1}
+            {CCX OUT} {set key ccx}
+            {O1 VSS}  {set key co1}
+            {O2 OUT}  {set key cd2}
+            default   {error "MIM unit $name joins $a and $b, which the model does not know"}
+        }
+        set size [list $w $l]
+        if {![dict exists $unit_farads $size]} {
+            error "MIM unit $name: no capacitance for $w by $l um"
+        }
+        dict set sums $key [expr {[dict get $sums $key] + [dict get $unit_farads $size]}]
+    }
+    if {[dict get $sums cc1] + [dict get $sums co1] == 0} {
+        error "the core netlist has no capacitor at O1"
+    }
+    if {[dict get $sums cd2] == 0} {
+        error "the core netlist has no capacitor from OUT to O2"
+    }
+    return $sums
+}
+
+# ----------------------------------------------------------------------------
+# Sweep data
+# ----------------------------------------------------------------------------
+# wrdata with wr_singlescale: frequency, then real and imaginary parts of
+# each vector in order. Returns a dict of vector to {frequency {re im}} pairs.
+proc model::read_sweep {path vectors} {
+    if {![file readable $path]} {
+        error "sweep data $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set columns [expr {1 + 2 * [llength $vectors]}]
+    set result [dict create]
+    set rows 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != $columns} {
+            error "sweep data $path: [llength $fields] columns, not $columns"
+        }
+        foreach field $fields {
+            if {![model::finite $field]} {
+                error "sweep data $path: '$field' is not a number"
+            }
+        }
+        set frequency [lindex $fields 0]
+        set index 1
+        foreach vector $vectors {
+            dict lappend result $vector [list $frequency [lrange $fields $index [expr {$index + 1}]]]
+            incr index 2
+        }
+        incr rows
+    }
+    if {$rows == 0} {
+        error "sweep data $path is empty"
+    }
+    return $result
+}
+
+# complex value of a vector at a frequency of the sweep, within 0.1%
+proc model::at {sweep vector frequency} {
+    if {![dict exists $sweep $vector]} {
+        error "no vector $vector in the sweep"
+    }
+    foreach point [dict get $sweep $vector] {
+        lassign $point f value
+        if {abs($f - $frequency) <= 1e-3 * $frequency} {
+            return $value
+        }
+    }
+    error "vector $vector has no point at $frequency Hz"
+}
+
+# ----------------------------------------------------------------------------
+# Two-ports
+# ----------------------------------------------------------------------------
+# Each port is held by a source whose current ngspice gives as flowing into
+# the source from the node, which is the current out of the cell's port.
+# Fixture a drives port 1, fixture b port 2. Returns y11 y12 y21 y22 as
+# {re im} pairs, currents into the cell.
+proc model::two_port {a1 a2 b1 b2} {
+    set y {}
+    foreach current [list $a1 $b1 $a2 $b2] {
+        lassign $current re im
+        lappend y [list [expr {-$re}] [expr {-$im}]]
+    }
+    return $y
+}
+
+# A stage as the model takes it: transconductance gm (current pushed into
+# the output node per volt at the input), the input and output nodes' own
+# conductance and capacitance, and the capacitance cf that couples them.
+# sign is +1 for a stage whose output follows its input, -1 for one that
+# inverts; a stage whose measured sign differs is refused.
+proc model::stage {low_y mid_y sign} {
+    variable pi
+    variable mid
+    set omega [expr {2 * $pi * $mid}]
+    lassign $low_y y11 y12 y21 y22
+    lassign $mid_y m11 m12 m21 m22
+    set gm [expr {-$sign * [lindex $y21 0]}]
+    if {$gm <= 0} {
+        error "transconductance [format %.4g [expr {-[lindex $y21 0]}]] S has the wrong sign"
+    }
+    # cf is negative where the cell's own feedback outweighs its overlap
+    # capacitance, as the class-AB loop's does
+    set cf [expr {-[lindex $m12 1] / $omega}]
+    return [dict create gm $gm cf $cf \
+        gin  [lindex $y11 0] cin  [expr {[lindex $m11 1] / $omega - $cf}] \
+        gout [lindex $y22 0] cout [expr {[lindex $m22 1] / $omega - $cf}]]
+}
+
+# ----------------------------------------------------------------------------
+# Damping network
+# ----------------------------------------------------------------------------
+# Y = gp + GD s tau / (1 + s tau) + s cp, from the admittance at three
+# frequencies: gp from the lowest, GD and tau from the real parts at the
+# middle two, cp from the imaginary part at the highest.
+proc model::damping {points} {
+    variable pi
+    if {[llength $points] != 4} {
+        error "the damping fit takes four points, not [llength $points]"
+    }
+    lassign $points p0 p1 p2 p3
+    set gp [lindex $p0 1 0]
+    set f1 [lindex $p1 0]
+    set f2 [lindex $p2 0]
+    set f3 [lindex $p3 0]
+    set r1 [expr {[lindex $p1 1 0] - $gp}]
+    set r2 [expr {[lindex $p2 1 0] - $gp}]
+    if {$r1 <= 0 || $r2 <= $r1} {
+        error "the damping conductance does not rise with frequency ([format %.4g $r1], [format %.4g $r2] S)"
+    }
+    # x = (w tau)^2 at f1; r1 / r2 = (x / (1 + x)) / (k x / (1 + k x))
+    set k [expr {($f2 / $f1) ** 2}]
+    set ratio [expr {$r1 / $r2}]
+    set x [expr {(1 - $ratio * $k) / ($k * ($ratio - 1))}]
+    if {$x <= 0} {
+        error "the damping network does not fit one blocking corner"
+    }
+    set tau [expr {sqrt($x) / (2 * $pi * $f1)}]
+    set gd [expr {$r1 * (1 + $x) / $x}]
+    set w3 [expr {2 * $pi * $f3}]
+    set series [expr {$gd * $w3 * $tau / (1 + ($w3 * $tau) ** 2)}]
+    set cp [expr {([lindex $p3 1 1] - $series) / $w3}]
+    return [dict create gp $gp gd $gd tau $tau cp $cp]
+}
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+# One defparam a value, for the instances that the testbench names.
+proc model::defparams {instance values} {
+    set lines {}
+    foreach name [lsort [dict keys $values]] {
+        set value [dict get $values $name]
+        if {![model::finite $value]} {
+            error "parameter $name is '$value', not a number"
+        }
+        lappend lines [format "defparam %s.%s = %.9e;" $instance $name $value]
+    }
+    return [join $lines "\n"]
+}
+
+# ----------------------------------------------------------------------------
+# Model output
+# ----------------------------------------------------------------------------
+# The testbench prints "code seg=B rng=B" once and one "tone" line a tone:
+# frequency, then the sums of the drive, the amplifier's OUT and the
+# network's INN, each as real and imaginary parts. Returns {seg rng tones}.
+proc model::read_tones {text} {
+    set codes [regexp -all -inline -line {^code seg=([01xz]{4}) rng=([01xz])\s*$} $text]
+    if {[llength $codes] != 3} {
+        error "the model printed its code [expr {[llength $codes] / 3}] times, not once"
+    }
+    set tones {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^tone\s} $line]} continue
+        set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
+        if {[llength $fields] != 7} {
+            error "cannot read the tone line '$line'"
+        }
+        foreach field $fields {
+            if {![model::finite $field]} {
+                error "tone line '$line': '$field' is not a number"
+            }
+        }
+        if {[llength $tones] && [lindex $fields 0] <= [lindex $tones end 0]} {
+            error "tone frequency [lindex $fields 0] does not rise"
+        }
+        lappend tones $fields
+    }
+    if {[llength $tones] < 2} {
+        error "the model printed fewer than two tones"
+    }
+    return [list [lindex $codes 1] [lindex $codes 2] $tones]
+}
+
+# Loop gain T = -(OUT / INN drive) (network INN / OUT drive), as
+# {frequency re im} points for margins.tcl.
+proc model::loop_points {tones} {
+    set points {}
+    foreach tone $tones {
+        lassign $tone frequency dr di or oi nr ni
+        set norm [expr {$dr * $dr + $di * $di}]
+        if {$norm == 0} {
+            error "the drive has no tone at $frequency Hz"
+        }
+        # a = out / drive, b = inn / drive
+        set ar [expr {($or * $dr + $oi * $di) / $norm}]
+        set ai [expr {($oi * $dr - $or * $di) / $norm}]
+        set br [expr {($nr * $dr + $ni * $di) / $norm}]
+        set bi [expr {($ni * $dr - $nr * $di) / $norm}]
+        lappend points [list $frequency [expr {-($ar * $br - $ai * $bi)}] [expr {-($ar * $bi + $ai * $br)}]]
+    }
+    return $points
+}
+
+# percent by which the model's figure differs from the transistors'
+proc model::error_pct {model transistors} {
+    if {$transistors <= 0} {
+        error "the transistors' figure is $transistors"
+    }
+    return [expr {100.0 * ($model - $transistors) / $transistors}]
+}
+
+# ----------------------------------------------------------------------------
+# Class-AB output stage
+# ----------------------------------------------------------------------------
+# classab with gm3 from O2 to OUT. The class-AB control passes O2 to GP and
+# the sensed output current back, through its own loop, so each entry of the
+# two-port is fitted as
+#   y(s) = g + s c + (r0 + r1 s) / (1 + s / (w0 q) + s^2 / w0^2)
+# with w0 and q shared by the four entries. g and c are the direct part (the
+# NMOS array at O2 and the overlap capacitances), r0 and r1 the path through
+# the control loop. The pole pair is found by a grid in log f0 and log q,
+# then a pattern search; g, c, r0 and r1 by least squares in relative error.
+namespace eval model {
+    variable ab_entries {in rev fwd out}
+    variable ab_scale   [expr {2 * acos(-1) * 1e6}]
+    variable ab_error   0.15
+}
+
+# basis 1, s, 1/D, s/D at normalised frequency x = w / ab_scale
+proc model::ab_basis {x f0 q} {
+    # D = 1 - x^2 / f0^2 + j x / (f0 q)
+    set dr [expr {1.0 - ($x / $f0) ** 2}]
+    set di [expr {$x / ($f0 * $q)}]
+    set norm [expr {$dr * $dr + $di * $di}]
+    set ir [expr {$dr / $norm}]
+    set ii [expr {-$di / $norm}]
+    return [list [list 1.0 0.0] [list 0.0 $x] [list $ir $ii] [list [expr {-$x * $ii}] [expr {$x * $ir}]]]
+}
+
+# Solves the 4-by-4 system m z = v by Gaussian elimination.
+proc model::solve4 {m v} {
+    set n 4
+    for {set k 0} {$k < $n} {incr k} {
+        set best $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $m $i $k]) > abs([lindex $m $best $k])} {
+                set best $i
+            }
+        }
+        if {[lindex $m $best $k] == 0} {
+            error "the class-AB fit is singular"
+        }
+        if {$best != $k} {
+            set row [lindex $m $k]
+            lset m $k [lindex $m $best]
+            lset m $best $row
+            set value [lindex $v $k]
+            lset v $k [lindex $v $best]
+            lset v $best $value
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set factor [expr {[lindex $m $i $k] / [lindex $m $k $k]}]
+            for {set j $k} {$j < $n} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] - $factor * [lindex $m $k $j]}]
+            }
+            lset v $i [expr {[lindex $v $i] - $factor * [lindex $v $k]}]
+        }
+    }
+    set z [lrepeat $n 0.0]
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        set sum [lindex $v $k]
+        for {set j [expr {$k + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - [lindex $m $k $j] * [lindex $z $j]}]
+        }
+        lset z $k [expr {$sum / [lindex $m $k $k]}]
+    }
+    return $z
+}
+
+# Least squares of one entry for a given pole pair. values is a list of
+# {re im} a frequency and bases the basis at each frequency, as from
+# ab_bases. Returns {cost worst z}, z normalised.
+proc model::ab_entry {values bases} {
+    set m [lrepeat 16 0.0]
+    set v [lrepeat 4 0.0]
+    foreach value $values basis $bases {
+        lassign $value yr yi
+        set weight [expr {1.0 / hypot($yr, $yi)}]
+        foreach part {0 1} target [list $yr $yi] {
+            set row {}
+            foreach term $basis {
+                lappend row [expr {[lindex $term $part] * $weight}]
+            }
+            set target [expr {$target * $weight}]
+            set index 0
+            foreach a $row {
+                foreach b $row {
+                    lset m $index [expr {[lindex $m $index] + $a * $b}]
+                    incr index
+                }
+            }
+            set index 0
+            foreach a $row {
+                lset v $index [expr {[lindex $v $index] + $a * $target}]
+                incr index
+            }
+        }
+    }
+    set z [model::solve4 [list [lrange $m 0 3] [lrange $m 4 7] [lrange $m 8 11] [lrange $m 12 15]] $v]
+    set cost 0.0
+    set worst 0.0
+    foreach value $values basis $bases {
+        lassign $value yr yi
+        set fr 0.0
+        set fi 0.0
+        foreach term $basis coefficient $z {
+            set fr [expr {$fr + [lindex $term 0] * $coefficient}]
+            set fi [expr {$fi + [lindex $term 1] * $coefficient}]
+        }
+        set miss [expr {hypot($fr - $yr, $fi - $yi) / hypot($yr, $yi)}]
+        set cost [expr {$cost + $miss * $miss}]
+        set worst [expr {max($worst, $miss)}]
+    }
+    return [list $cost $worst $z]
+}
+
+proc model::ab_bases {xs f0 q} {
+    return [lmap x $xs {model::ab_basis $x $f0 $q}]
+}
+
+proc model::ab_cost {xs entries f0 q} {
+    set bases [model::ab_bases $xs $f0 $q]
+    set cost 0.0
+    foreach values $entries {
+        set cost [expr {$cost + [lindex [model::ab_entry $values $bases] 0]}]
+    }
+    return $cost
+}
+
+# rows: one {frequency y11 y12 y21 y22} a frequency, y as from two_port.
+# Returns a dict with f0 (Hz), q, and g_E c_E r0_E r1_E and error_E for each
+# entry E of in, rev, fwd and out, currents into the cell.
+proc model::class_ab {rows} {
+    variable ab_entries
+    variable ab_scale
+    variable pi
+    if {[llength $rows] < 6} {
+        error "the class-AB fit takes six frequencies or more, not [llength $rows]"
+    }
+    set xs [lmap row $rows {expr {2 * $pi * [lindex $row 0] / $ab_scale}}]
+    set entries {}
+    foreach index {0 1 2 3} {
+        set values {}
+        foreach row $rows {
+            lassign [lindex $row [expr {$index + 1}]] re im
+            if {hypot($re, $im) == 0} {
+                error "the class-AB two-port is zero at [lindex $row 0] Hz"
+            }
+            lappend values [list $re $im]
+        }
+        lappend entries $values
+    }
+
+    # grid: f0 from 100 kHz to 100 MHz, q from 0.05 to 3.2
+    set best {}
+    for {set i 0} {$i <= 15} {incr i} {
+        set lf [expr {-1.0 + 0.2 * $i}]
+        for {set k 0} {$k <= 6} {incr k} {
+            set lq [expr {-1.3 + 0.3 * $k}]
+            set cost [model::ab_cost $xs $entries [expr {pow(10, $lf)}] [expr {pow(10, $lq)}]]
+            if {$best eq "" || $cost < [lindex $best 0]} {
+                set best [list $cost $lf $lq $i $k]
+            }
+        }
+    }
+    lassign $best cost lf lq i k
+    if {$i == 0 || $i == 15 || $k == 0 || $k == 6} {
+        error "the class-AB pole pair lies at the edge of its search (f0 [format %.3g [expr {pow(10, $lf) * $ab_scale / (2 * $pi)}]] Hz, q [format %.3g [expr {pow(10, $lq)}]])"
+    }
+
+    # pattern search from the grid's best point
+    set step_f 0.1
+    set step_q 0.15
+    for {set round 0} {$round < 9} {incr round} {
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach {df dq} [list $step_f 0 -$step_f 0 0 $step_q 0 -$step_q] {
+                set trial [model::ab_cost $xs $entries [expr {pow(10, $lf + $df)}] [expr {pow(10, $lq + $dq)}]]
+                if {$trial < $cost} {
+                    set cost $trial
+                    set lf [expr {$lf + $df}]
+                    set lq [expr {$lq + $dq}]
+                    set moved 1
+                }
+            }
+        }
+        set step_f [expr {$step_f / 2}]
+        set step_q [expr {$step_q / 2}]
+    }
+
+    set f0 [expr {pow(10, $lf)}]
+    set q  [expr {pow(10, $lq)}]
+    set result [dict create f0 [expr {$f0 * $ab_scale / (2 * $pi)}] q $q]
+    set bases [model::ab_bases $xs $f0 $q]
+    foreach name $ab_entries values $entries {
+        lassign [model::ab_entry $values $bases] entry_cost worst z
+        lassign $z g c r0 r1
+        dict set result g_$name $g
+        dict set result c_$name [expr {$c / $ab_scale}]
+        dict set result r0_$name $r0
+        dict set result r1_$name [expr {$r1 / $ab_scale}]
+        dict set result error_$name $worst
+    }
+    return $result
+}
+
+# Refuses a class-AB fit that the model cannot take as a physical stage:
+# a poor fit, a negative capacitance at O2 or OUT, an inverting stage that
+# does not invert, or a node whose own conductance is negative at DC.
+proc model::class_ab_check {fit} {
+    variable ab_entries
+    variable ab_error
+    foreach name $ab_entries {
+        if {[dict get $fit error_$name] > $ab_error} {
+            error [format "the class-AB two-port (%s) misses its two-pole fit by %.1f%%, more than %.0f%%" \
+                $name [expr {100 * [dict get $fit error_$name]}] [expr {100 * $ab_error}]]
+        }
+    }
+    foreach {name node} {in O2 out OUT} {
+        if {[dict get $fit c_$name] <= 0} {
+            error [format "the class-AB stage's capacitance at %s comes out at %.3g F, not positive" \
+                $node [dict get $fit c_$name]]
+        }
+        set dc [expr {[dict get $fit g_$name] + [dict get $fit r0_$name]}]
+        if {$dc <= 0} {
+            error [format "the class-AB stage's conductance at %s comes out at %.3g S at DC, not positive" $node $dc]
+        }
+    }
+    foreach {label value} [list "direct transconductance" [dict get $fit g_fwd] \
+                               "transconductance through the class-AB control" [dict get $fit r0_fwd]] {
+        if {$value <= 0} {
+            error [format "the class-AB stage's %s comes out at %.3g S, not positive" $label $value]
+        }
+    }
+    return $fit
+}
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+# Output of benches/model_records_tb.sv: "samples N", ten "harmonic K re im"
+# lines, and for a class step two "change K worst W last_miss T" lines and
+# "difference T V" lines. Returns a dict of samples, harmonics ({re im}
+# each), changes ({worst last_miss} each) and differences ({t v} each).
+proc model::record_run {text} {
+    set result [dict create harmonics {} changes {} differences {}]
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        set values {}
+        switch -- [lindex $fields 0] {
+            samples    {set values [lrange $fields 1 1]; dict set result samples [lindex $fields 1]}
+            harmonic   {set values [lrange $fields 2 3]; dict lappend result harmonics $values}
+            change     {set values [lmap index {3 5} {lindex $fields $index}]; dict lappend result changes $values}
+            difference {set values [lrange $fields 1 2]; dict lappend result differences $values}
+            default    continue
+        }
+        if {[llength $values] == 0 || [llength $fields] < 2} {
+            error "cannot read the testbench line '$line'"
+        }
+        foreach value $values {
+            if {![model::finite $value]} {
+                error "the testbench line '$line' holds '$value', not a number"
+            }
+        }
+    }
+    if {[llength [dict get $result harmonics]] != 10} {
+        error "the testbench printed [llength [dict get $result harmonics]] harmonic sums, not 10"
+    }
+    if {![dict exists $result samples] || [dict get $result samples] <= 0} {
+        error "the testbench printed no sample count"
+    }
+    return $result
+}
+
+# THD in dB from the sums of harmonics 1 to 10
+proc model::thd_db {harmonics} {
+    lassign [lindex $harmonics 0] re im
+    set fundamental [expr {hypot($re, $im)}]
+    if {$fundamental == 0} {
+        error "OUT carries no fundamental"
+    }
+    set power 0.0
+    foreach harmonic [lrange $harmonics 1 end] {
+        lassign $harmonic re im
+        set power [expr {$power + $re * $re + $im * $im}]
+    }
+    if {$power == 0} {
+        error "OUT carries no harmonic at all"
+    }
+    return [expr {10 * log10($power) - 20 * log10($fundamental)}]
+}
+
+# peak-to-peak fundamental from its sum over the samples
+proc model::fundamental_vpp {run} {
+    lassign [lindex [dict get $run harmonics] 0] re im
+    return [expr {4 * hypot($re, $im) / [dict get $run samples]}]
+}
