@@ -92,6 +92,9 @@ let out  = v(out) - v(vcom)
 let lc   = v(lc1) / v(vdd)
 let seg1 = v(xdut.xamp.seg1) / v(vdd)
 let seg2 = v(xdut.xamp.seg2) / v(vdd)
+* 16 digits, because steps at a clock edge can lie closer than the default
+* 11 digits of the time column resolve
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata change.data out lc seg1 seg2

@@ -263,3 +263,12 @@ with its repair and the row or run that covers it.
      - gm1's resistors are 1.41 um wide with the same squares, and Cc1 and
        the line-out capacitor are four units each.
      - lvs of the core configuration.
+   * - R27
+     - A class change during a tone stepped OUT by up to 38 mV: an
+       unselected setting's CD, gate and return drain were recharged into
+       O2 when it was selected again.
+     - high
+     - Unselected plates follow O2 through a follower (O2F), every gate
+       stays biased, and MD and its return are switched at their sources
+       (doc/notes/class-change-step.md).
+     - change_step row, on the extracted core at every corner.

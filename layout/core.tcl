@@ -295,54 +295,67 @@ proc draw_gm1 {x y} {
 # One line of sizes for each setting. The leg and return sources are stacks
 # of series devices of the same size, the return ones with 5 in parallel.
 # Columns: leg and return source L, stack depth, W of the line-out (A) and
-# headphone (B) sources, W of XMQB, XMQA, XMR and XMD, XMTN, XMTP, and CD's
-# side and units.
+# headphone (B) sources, W of XMQB, XMR and XMD, XMTN, XMTP, W of the source
+# switches XMDS and XMRS, and CD's side and units.
 set damp_sizes {
-    0  4.46  1  1.5  1.76  2     4     3.7   24   8    28.9 2
-    1  12.36 1  1.5  1.82  1     1.5   1.18  8    2.5  23   1
-    2  13.32 2  1    1.15  0.42  0.42  0.42  3    1    12.8 1
-    3  19.9  4  1    1.18  0.42  0.42  0.42  1.5  0.5  7.3  1
+    0  4.46  1  1.5  1.76  2     3.7   24   8    4     2     28.9 2
+    1  12.36 1  1.5  1.82  1     1.18  8    2.5  1     1     23   1
+    2  13.32 2  1    1.15  0.42  0.42  3    1    0.42  0.42  12.8 1
+    3  19.9  4  1    1.18  0.42  0.42  1.5  0.5  0.42  0.42  7.3  1
 }
 
 # Setting k is switched by SEG and SEG_B of the segment on the same place in
 # this list.
 set damp_segments {0 1 2 3}
 
-proc source_stack {name model w l depth units top gate bottom} {
+# Inner nodes are named after the bottom net, or after inner where the
+# bottom net is shared, such as O2.
+proc source_stack {name model w l depth units top gate bottom {inner ""}} {
+    if {$inner eq ""} { set inner $bottom }
     for {set i 1} {$i <= $depth} {incr i} {
-        set upper [expr {$i == 1 ? $top : "${bottom}_S[expr {$i - 1}]"}]
-        set lower [expr {$i == $depth ? $bottom : "${bottom}_S$i"}]
+        set upper [expr {$i == 1 ? $top : "${inner}_S[expr {$i - 1}]"}]
+        set lower [expr {$i == $depth ? $bottom : "${inner}_S$i"}]
         set suffix [expr {$depth > 1 ? "_$i" : ""}]
         mos $name$suffix $model [expr {$w * $units}] $l $units [list $lower $gate $upper VDD]
     }
 }
 
+# The follower of O2 sits at the end of each row: its PMOS at the end of the
+# first, its NMOS at the end of the second.
 proc draw_damp {x y} {
     global damp_sizes damp_segments
     row_begin $x $y
     mos damp_XMREF pfet_01v8_lvt 4 1 1 {IB_DAMP IB_DAMP VDD VDD}
-    foreach {k l depth wa wb wqb wqa wr wtn wtp cd cdunits} $damp_sizes {
+    foreach {k l depth wa wb wqb wr wtn wtp wds wrs cd cdunits} $damp_sizes {
         set s [lindex $damp_segments $k]
-        source_stack damp_XMLA$k pfet_01v8_lvt $wa $l $depth 1 VDD IB_DAMP LEG$k
+        source_stack damp_XMLA$k pfet_01v8_lvt $wa $l $depth 1 VDD IB_DAMP G$k LEG$k
         source_stack damp_XMLB$k pfet_01v8_lvt $wb $l $depth 1 VDD IB_DAMP LEG_HP$k
-        source_stack damp_XMPA$k pfet_01v8_lvt $wa $l $depth 5 VDD IB_DAMP RET$k
-        source_stack damp_XMPB$k pfet_01v8_lvt $wb $l $depth 5 VDD IB_DAMP RET_HP$k
-        mos damp_XMQB$k pfet_01v8_lvt $wqb 1    1 [list RET$k RNG RET_HP$k VDD]
-        mos damp_XMQA$k pfet_01v8_lvt $wqa 1    1 [list O2 SEG_B$s RET$k VDD]
+        source_stack damp_XMPA$k pfet_01v8_lvt $wa $l $depth 5 RS$k IB_DAMP O2 RET$k
+        source_stack damp_XMPB$k pfet_01v8_lvt $wb $l $depth 5 RS$k IB_DAMP RET_HP$k
+        mos damp_XMQB$k pfet_01v8_lvt $wqb 1    1 [list O2 RNG RET_HP$k VDD]
         mos damp_XMTP$k pfet_01v8_lvt $wtp 0.35 1 [list CPL$k SEG_B$s O2 VDD]
+        mos damp_XMKP$k pfet_01v8_lvt 0.42 0.35 1 [list CPL$k SEG$s O2F VDD]
+        mos damp_XMRS$k pfet_01v8     $wrs 0.15 1 [list RS$k SEG_B$s VDD VDD]
     }
+    mos damp_XMBP pfet_01v8_lvt 1 4 1 {FOLB IB_DAMP VDD VDD}
+    mos damp_XMB3 pfet_01v8_lvt 1 2 1 {FOLX FOLX VDD VDD}
+    mos damp_XMB4 pfet_01v8_lvt 1 2 1 {O2F FOLX VDD VDD}
     set y [row_end]
     row_begin $x $y
-    foreach {k l depth wa wb wqb wqa wr wtn wtp cd cdunits} $damp_sizes {
+    foreach {k l depth wa wb wqb wr wtn wtp wds wrs cd cdunits} $damp_sizes {
         set s [lindex $damp_segments $k]
-        mos damp_XMSB$k nfet_01v8     0.42 0.5 1 [list LEG_HP$k RNG_B LEG$k VSS]
-        mos damp_XMSA$k nfet_01v8     0.42 0.5 1 [list LEG$k SEG$s G$k VSS]
+        mos damp_XMSB$k nfet_01v8     0.42 0.5 1 [list LEG_HP$k RNG_B G$k VSS]
         mos damp_XMR$k  nfet_01v8     $wr  1   1 [list G$k G$k VSS VSS]
-        mos damp_XMD$k  nfet_01v8     [expr {5 * $wr}] 1 5 [list O2 G$k VSS VSS]
-        mos damp_XMG$k  nfet_01v8     0.42 0.5 1 [list G$k SEG_B$s VSS VSS]
+        mos damp_XMD$k  nfet_01v8     [expr {5 * $wr}] 1 5 [list O2 G$k MDS$k VSS]
+        mos damp_XMDS$k nfet_01v8     $wds 0.15 1 [list MDS$k SEG$s VSS VSS]
         mos damp_XMTN$k nfet_01v8_lvt $wtn 0.5 1 [list CPL$k SEG$s O2 VSS]
+        mos damp_XMKN$k nfet_01v8_lvt 0.42 0.15 1 [list CPL$k SEG_B$s O2F VSS]
         cap damp_XCD$k $cd $cd $cdunits CPL$k G$k
     }
+    mos damp_XMBN nfet_01v8     2    1 1 {FOLB FOLB VSS VSS}
+    mos damp_XMBT nfet_01v8     2    1 1 {FOLT FOLB VSS VSS}
+    mos damp_XMB1 nfet_01v8_lvt 8    1 1 {FOLX O2 FOLT VSS}
+    mos damp_XMB2 nfet_01v8_lvt 8    1 1 {O2F O2F FOLT VSS}
     return [row_end]
 }
 

@@ -22,6 +22,10 @@ proc left {device class line} {
 }
 check sat_leg_selected    {left m.xdut.xamp.xcore.xdamp.xmd1.msky 1 0} 0
 check sat_leg_unselected  {left m.xdut.xamp.xcore.xdamp.xmd2.msky 1 0} 1
+check sat_leg_biased      {left m.xdut.xamp.xcore.xdamp.xmr2.msky 1 0} 0
+check sat_return_off      {left m.xdut.xamp.xcore.xdamp.xmpa2_2.msky 1 0} 1
+check sat_follower_kept   {left m.xdut.xamp.xcore.xdamp.xmb1.msky 1 0} 0
+check sat_keeper_switch   {left m.xdut.xamp.xcore.xdamp.xmkn2.msky 1 0} 1
 check sat_stack_source    {left m.xdut.xamp.xcore.xdamp.xmla3_2.msky 3 0} 1
 check sat_stack_drain     {left m.xdut.xamp.xcore.xdamp.xmla3_4.msky 3 0} 0
 check sat_headphone_leg   {left m.xdut.xamp.xcore.xdamp.xmlb1.msky 1 0} 0

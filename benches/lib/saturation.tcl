@@ -96,16 +96,18 @@ proc saturation::transistors {cells} {
 # ----------------------------------------------------------------------------
 # Devices left out
 # ----------------------------------------------------------------------------
-# Switches, logic, start-up devices, the legs that the load class or the
-# range leaves unselected, the source-side devices of series stacks and the
-# lower device of classab's minimum selector are not biased in saturation. Patterns match the
-# device path, class is the load class and line the range.
+# Switches, logic, start-up devices, the damping transistor and return
+# mirrors that the load class leaves off, the legs that the range leaves
+# unselected, the source-side devices of series stacks and the lower device
+# of classab's minimum selector are not biased in saturation. Every class
+# keeps its leg and diode biased. Patterns match the device path, class is
+# the load class and line the range.
 proc saturation::left_out {class line} {
     set patterns {
         {\.xctrl\.}
         {\.xbias\.xm(7|8|9|12|15|19)\.}
         {\.xcore\.x(swn|swp|pdn)\.}
-        {\.xdamp\.xm(sa|sb|qa|qb|g|tn|tp)[0-3]\.}
+        {\.xdamp\.xm(sb|qb|ds|rs|tn|tp|kn|kp)[0-3]\.}
         {\.xdamp\.xm(la|lb|pa|pb)2_1\.}
         {\.xdamp\.xm(la|lb|pa|pb)3_[1-3]\.}
         {\.xgm3\.xm[pn]\[}
@@ -113,7 +115,7 @@ proc saturation::left_out {class line} {
     }
     foreach other {0 1 2 3} {
         if {$other != $class} {
-            lappend patterns "\\.xdamp\\.xm(la|lb|pa|pb|r|d)${other}(_\[1-4\])?\\."
+            lappend patterns "\\.xdamp\\.xm(pa|pb|d)${other}(_\[1-4\])?\\."
         }
     }
     if {$line} {

@@ -285,7 +285,7 @@ A user of the model must allow for the following simplifications.
 - The estimated wiring of INP, INN and O1 is left out of the leaf-cell fixtures, so gm1's input capacitance and the capacitance at O1 lack it; the wiring of O2, GP, OUT and the sense nets is included.
 - The output stage's two-pole fit covers 10 kHz to 10 MHz, and its response above 10 MHz is an extrapolation.
 - The supply sets only the swing limits, so the model has no supply rejection.
-- A damping segment that is switched off keeps the charge of its inner node, and the switch itself is ideal.
+- A damping segment that is switched off keeps the charge of its inner node, and the switch itself is ideal; the drawn circuit holds the plate of an unselected segment at a copy of O2 instead.
 
 ## 6 Open items
 
