@@ -345,7 +345,7 @@ module piccolo_amp #(
         stamp_c(O1, NOUT, CC1 + (line_range ? CCX : 0.0));
 
         // damping: the lowest selected segment sets the cell's own load; an
-        // unselected segment's inner node only holds its charge
+        // unselected segment's inner node is held at O2 in the time step
         best = 3;
         for (k = 3; k >= 0; k--)
             if (seg[k] === 1'b1) best = k;
@@ -449,6 +449,11 @@ module piccolo_amp #(
             if (next[m] >  VDD - VSS) next[m] =  VDD - VSS;
             if (next[m] < -(VDD - VSS)) next[m] = -(VDD - VSS);
         end
+
+        // an unselected segment's plate follows O2 through the follower O2F,
+        // so its inner node carries no charge into O2 when it is selected
+        for (int k = 0; k < 4; k++)
+            if (seg[k] !== 1'b1) next[3 + k] = next[O2];
 
         load_current = next[NOUT] / RLOAD + CLOAD * (next[NOUT] - v[NOUT]) / dt;
         for (int m = 0; m < NODES; m++) v[m] = next[m];

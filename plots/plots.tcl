@@ -155,3 +155,29 @@ foreach line {0 1} colour [list $blue $green] name {headphone line-out} {
 }
 chart::draw [file join $out noise.png] "Output noise density at tt, schematic" \
     "frequency (Hz)" "nV/rtHz" $noise -xlog 1
+
+# THD against output level, from the model's record (make model-records
+# writes doc/model_thd_level.txt). Below 1.0 Vpp the model is linear and its
+# THD is its numerical floor near -290 dB, which is drawn at the chart's
+# floor of -120 dB.
+set record [file join $root doc model_thd_level.txt]
+if {![file readable $record]} {
+    fail "$record is missing; run make model-records"
+}
+set channel [open $record r]
+set thd {}
+foreach line [split [read $channel] "\n"] {
+    if {[string match "#*" $line] || [string trim $line] eq ""} continue
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] || ![string is double -strict [lindex $fields 1]]} {
+        fail "$record: cannot read the line '$line'"
+    }
+    lappend thd [lindex $fields 0] [expr {max([lindex $fields 1], -120.0)}]
+}
+close $channel
+if {[llength $thd] < 4} {
+    fail "$record holds fewer than two levels"
+}
+chart::draw [file join $out thd_level.png] "THD at 1 kHz into 32 ohm, model at tt, floor drawn at -120 dB" \
+    "output level (Vpp)" "dB" [list [list "model" $blue $thd]] \
+    -yrange {-120 0}

@@ -93,8 +93,8 @@ corners from signoff sim of the same testbench).
 
 | range | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| headphone (mA) | 0.883 | 0.748 | 0.747 | 1.052 |
-| line-out (mA) | 0.294 | 0.246 | 0.247 | 0.358 |
+| headphone (mA) | TTHP | 0.748 | 0.747 | 1.052 |
+| line-out (mA) | TTLINE | 0.247 | 0.247 | 0.359 |
 
 The same run ends `signoff run signoff/core.toml`, the drawn core alone, in
 SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, and the pm
@@ -133,7 +133,7 @@ intermediate class.
 ## 3 Layout
 
 The core (gm1, gm2, damp, classab, gm3 and the compensation capacitors)
-measures 242.7 by 505.4 um and is drawn by layout/core.tcl, which Magic runs in
+measures 246.3 by 539.6 um and is drawn by layout/core.tcl, which Magic runs in
 batch (`make layout`, which writes build/layout/core.gds). Every device
 comes from the kit's generators. gm1's input pair is split A B B A between
 dummies in a well of its own, and its mirrors, cascodes and sinks are split
@@ -285,7 +285,7 @@ A user of the model must allow for the following simplifications.
 - The estimated wiring of INP, INN and O1 is left out of the leaf-cell fixtures, so gm1's input capacitance and the capacitance at O1 lack it; the wiring of O2, GP, OUT and the sense nets is included.
 - The output stage's two-pole fit covers 10 kHz to 10 MHz, and its response above 10 MHz is an extrapolation.
 - The supply sets only the swing limits, so the model has no supply rejection.
-- A damping segment that is switched off keeps the charge of its inner node, and the switch itself is ideal; the drawn circuit holds the plate of an unselected segment at a copy of O2 instead.
+- A damping segment that is switched off has its inner node held at O2 in every time step, as the drawn follower O2F holds its plate, and the switch itself is ideal.
 
 ## 6 Open items
 

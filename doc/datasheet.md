@@ -41,7 +41,7 @@ The blocks are listed in the table below.
 |---|---|---|
 | gm1 | folded cascode, pfet_01v8_lvt input pair | xschem, drawn in the core |
 | gm2 | common source, drives O2 | xschem, drawn in the core |
-| damp | four GmD settings with RD and CD, switched by SEG | xschem, drawn in the core |
+| damp | four GmD settings with RD and CD, switched by SEG; a follower of O2 holds the plates of the unselected ones | xschem, drawn in the core |
 | classab | folded-mesh control of the output pair's quiescent current | xschem, drawn in the core |
 | gm3 | output array, 40 units with sense replicas | xschem, drawn in the core |
 | Cc1, Cc line, CD2 | outer Miller (4.4 pF), line-out addition (3.2 pF), inner damping (55 fF) | MIM, drawn in the core |
@@ -137,6 +137,19 @@ are given below (damp schematic).
 | 2 | 120 pF to 1 nF | 10 uS | 5 uS | 12.8 x 12.8 um MIM |
 | 3 | 1.2 to 10 nF | 3.2 uS | 1.6 uS | 7.3 x 7.3 um MIM |
 
+Every setting keeps its bias leg and its gate node biased whether it is
+selected or not. SEG switches the coupling gate between O2 and CD, and the
+damping transistor and its return mirror at their sources. While a setting
+is off, a follower of O2 (O2F, 0.3 uA) holds its plate through a minimum
+switch, so that CD keeps the charge that it has when selected. A change of
+load class during a tone then steps OUT by CHANGE_STEP, against the 10 mV of
+the project's change_step row (change testbench: LC from 1 to 2 and back
+during a 1 kHz tone of 1.0 Vpp into 32 ohm and 1 nF, ctrl clocked on
+transistors, extracted core, CHANGE_RUN). OUT is back within 1 mV of the
+tone 0.025 to 0.047 us after the step (signoff sim of the same testbench).
+doc/notes/class-change-step.md gives the switches that came before and why
+they stepped OUT by up to 38 mV.
+
 The phase margin against load is shown below for both ranges at tt and at
 ff_cold, where it is least (loop testbench, extracted core, `make plots`).
 Within each decade the margin falls toward the decade's top, and it is
@@ -157,13 +170,15 @@ own gm rows ask, and stays open with its attempts recorded.
 
 The supply current at rest, with no signal and CLK stopped, is given below
 for each range and class at tt (iq testbench, extracted core, `signoff sim
-signoff/piccolo.toml iq --corner tt --at cload=10p,100p,1n,10n`). Class 0
-draws the most, because its GmD legs carry the most current.
+signoff/piccolo.toml iq --corner tt --at line=0,1 --at cload=10p,100p,1n,10n`).
+Class 0 draws the most, because its damping transistor and return carry the
+most current; the legs of all four classes and the follower of O2 draw about
+2 uA in every class.
 
 | range | class 0 | class 1 | class 2 | class 3 |
 |---|---|---|---|---|
-| headphone (mA) | 0.883 | 0.880 | 0.879 | 0.878 |
-| line-out (mA) | 0.294 | 0.293 | 0.292 | 0.292 |
+| headphone (mA) | 0.884 | 0.881 | 0.880 | 0.880 |
+| line-out (mA) | 0.295 | 0.294 | 0.293 | 0.293 |
 
 Across the corners the class-0 current spreads 1.41 times in the headphone
 range and 1.46 times in line-out, as the table below gives (iq testbench,
@@ -172,8 +187,8 @@ the same testbench).
 
 | range | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| headphone (mA) | 0.883 | 0.748 | 0.747 | 1.052 |
-| line-out (mA) | 0.294 | 0.246 | 0.247 | 0.358 |
+| headphone (mA) | TTHP | 0.748 | 0.747 | 1.052 |
+| line-out (mA) | TTLINE | 0.247 | 0.247 | 0.359 |
 
 ## 7 Supply rejection and noise
 
@@ -191,7 +206,7 @@ below (noise testbench, schematic, `make plots`).
 ## 8 Layout
 
 The core (gm1, gm2, damp, classab, gm3 and the compensation capacitors)
-measures 242.7 by 505.4 um. It is drawn by layout/core.tcl in Magic from the
+measures 246.3 by 539.6 um. It is drawn by layout/core.tcl in Magic from the
 kit's device generators (`make layout`). gm1's input pair is split A B B A
 between dummies in a well of its own, and its mirrors, cascodes and sinks are
 split the same way. gm3 is two rows of 20 units with the sense replicas in
@@ -203,7 +218,46 @@ DRC in KLayout and Magic with zero errors and matches its schematic in LVS
 
 ## 9 Model
 
-MODEL
+model/piccolo_drive.sv is a real-number SystemVerilog model of the driver
+with the top cell's ports, for the chip's own simulations in Icarus
+(iverilog -g2012). It has no analog solver: every STEP picoseconds (1000 by
+default) it advances the small-signal network of the amplifier by one
+backward-Euler step. The network holds O1, O2 and OUT, the inner node of
+each damping segment and four states of the class-AB control, and is built
+from gm1 and gm2 with their node conductances and capacitances, the
+two-port of classab with gm3 (fitted from 10 kHz to 10 MHz), the damping
+conductance and blocking time constant of each load class, the
+compensation capacitors as connected in netlist/core.spice and the
+feedback network of Rin and Rf. The output swing (0.31 V from each rail)
+and current (15.6 mA) are hard limits, and below them the model is linear.
+The quiescent current of each range, the input offset and the input noise
+density are parameters. The control pins go through model/ctrl_model.sv, so
+the synchroniser delay and the reset code are those of ctrl. An unselected
+damping segment's inner node is held at O2, as the drawn follower holds its
+plate.
+
+The ports are those of the top cell: VDD, VSS, VREF, IN and OUT of type real,
+CLK, RST_N, LC0, LC1 and LINE of type logic. The load is a parameter
+(RLOAD, CLOAD), because a real port carries no current. A chip simulation
+instantiates piccolo_drive, sets RLOAD and CLOAD to its load and, for the
+figures of a corner, includes the model_params.svh that the model bench
+writes for that corner (defparam lines); without it the model takes the tt
+fit. The parameters, the fit of the output stage and the model's
+simplifications are listed in the README, section 5.
+
+The model bench (`signoff sim signoff/piccolo.toml model --corner CORNER`)
+characterises the leaf cells at the corner, runs the model's open loop
+with 100 pF in each range and compares its unity-gain bandwidth with the
+loop testbench on the extracted core; the model_ugb row in section 4 holds
+the difference to 20%. Records too long for CI come from the model
+(`make model-records`, doc/model_records.md): THD against output level and
+frequency at 1 kHz into 32 ohm, and the response to a class change. THD
+against level from that record is shown below; the model is linear below
+its limits, so its THD up to 0.9 Vpp is its numerical floor near -300 dB,
+drawn at -120 dB, and the swing limit sets in at 1.0 Vpp (-77.1 dB). The
+transistors' THD is the thd row of section 4.
+
+![THD against level, model](plots/thd_level.png)
 
 ## 10 Planted faults
 
@@ -214,4 +268,12 @@ and requires the named check to fail.
 |---|---|---|
 | damping settings wired in reverse order, schematic and layout | tests/faults/gmd_reversed.patch | pm_decade_tops |
 | one PMOS output unit's drain left open in the layout | tests/faults/open_output_unit.patch | lvs of the core |
-FAULTS
+| outer Miller capacitor Cc1 returned to VSS instead of OUT, in the core's netlist | tests/faults/cc1_to_vss.patch | model_ugb |
+| load class 2 mapped to segment 1 in rtl/ctrl.sv | tests/faults/class2_to_seg1.patch | logic_bench |
+
+Each patch names itself a deliberate test bug in its first lines and is
+applied only to a copy. cc1_to_vss moves the model's bandwidth, because the
+model reads the capacitors' connection from netlist/core.spice while the
+transistors keep the drawn core, so it fails model_ugb by a figure and not
+by a crash. class2_to_seg1 makes ctrl's testbench count mismatches against
+the model for every case that selects class 2.

@@ -30,15 +30,15 @@ target is `make model-records`, and the data are in doc/model_thd_level.txt
 
 | level (Vpp) | fundamental at OUT (Vpp) | THD (dB) | against -60 dB |
 |---|---|---|---|
-| 0.1 | 0.100 | -292.8 | met |
-| 0.2 | 0.200 | -293.3 | met |
-| 0.3 | 0.300 | -291.8 | met |
-| 0.4 | 0.400 | -293.2 | met |
-| 0.5 | 0.500 | -300.8 | met |
-| 0.6 | 0.600 | -292.3 | met |
-| 0.7 | 0.700 | -295.6 | met |
-| 0.8 | 0.800 | -293.5 | met |
-| 0.9 | 0.900 | -302.9 | met |
+| 0.1 | 0.100 | -299.5 | met |
+| 0.2 | 0.200 | -300.2 | met |
+| 0.3 | 0.300 | -295.9 | met |
+| 0.4 | 0.400 | -299.8 | met |
+| 0.5 | 0.500 | -299.8 | met |
+| 0.6 | 0.600 | -296.4 | met |
+| 0.7 | 0.700 | -298.3 | met |
+| 0.8 | 0.800 | -300.9 | met |
+| 0.9 | 0.900 | -297.6 | met |
 | 1.0 | 1.000 | -77.1 | met |
 | 1.1 | 1.063 | -28.3 | missed |
 | 1.2 | 1.103 | -22.6 | missed |
@@ -76,9 +76,12 @@ the time from the change of LC until the difference stays within 1 mV. The
 time includes ctrl_model's synchroniser. The make target is
 `make model-records`, and the difference is in doc/model_class_step.txt
 (time in us from the first change, difference in mV), at every step for
-10 us after each change and every 1 us elsewhere.
+10 us after each change and every 1 us elsewhere. The model holds the inner node of
+an unselected damping segment at O2, as the drawn follower holds its plate,
+so it shows the change of damping alone and none of the switches' charge;
+the transistors' step is the change bench's (change_step row).
 
 | LC | largest step at OUT (mV) | settled within 1 mV after (us) |
 |---|---|---|
-| 1 to 2 | 2.03 | 0.42 |
-| 2 to 1 | 13.05 | 0.82 |
+| 1 to 2 | 0.04 | within 1 mV throughout |
+| 2 to 1 | 0.04 | within 1 mV throughout |
