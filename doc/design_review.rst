@@ -198,8 +198,9 @@ with its repair and the row or run that covers it.
        min and 265 core-minutes), because ngspice's set-up grows with the
        square of the kit transistors in a deck. ctrl is now settled alone
        and held by sources for the deck, so a loop run takes 8.7 s of CPU
-       on the extracted core with pm unchanged to 0.0001 degree, and the
-       CI run took 13.9 min and 97 core-minutes.
+       on the extracted core with pm unchanged to 0.0001 degree. The CI run
+       then took 13.9 min and 97 core-minutes; with the model, ctrl's flow
+       and the change testbench it takes 17.2 min and 105 core-minutes.
      - the CI run's time, stated in the README.
    * - R19
      - The gain margin at 10 nF was 5.0 to 8.9 dB.
@@ -207,8 +208,9 @@ with its repair and the row or run that covers it.
      - Not met. Damping at O2 moves the margin by 0.4 dB at most, because
        the inner pair's loss lies in the PMOS path through the class-AB
        pair. gm2 was raised 1.6 times and the class-AB quiescent current
-       set for the 10 nF margin. The extracted core gives 5.5 to 8.9 dB at
-       10 nF in the CI run. Compensation switched with the load class,
+       set for the 10 nF margin. The extracted core gave 5.5 to 8.9 dB at
+       10 nF, and 4.9 to 8.5 dB in the CI run since the damping plates
+       follow O2 (R27). Compensation switched with the load class,
        or damping at GP, is the next step and changes the architecture.
      - gm and gm_headphone_unloaded, the project's own rows, pending with
        their attempts.

@@ -54,57 +54,63 @@ gives the worst value at that corner.
 |---|---|---|---|---|---|---|---|
 | function_tt: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 | | | | met |
 | function: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 | -0.99997 | -0.99998 | -0.99998 | met |
-| pm: loop phase margin, 1 pF to 10 nF, RL of the range (deg) | 45 min | extracted | 50.1 | 49.5 | 67.2 | 49.0 | met |
-| pm_headphone_unloaded: RL open and 10 kohm (deg) | 45 min | extracted | 51.2 | 49.4 | 65.8 | 49.5 | met |
-| pm_decade_tops: top of each decade (deg) | 45 min | extracted | 50.1 | 49.5 | 67.2 | 49.0 | met |
-| gm: gain margin, loads of pm (dB) | 10 min | extracted | 7.1 | 8.9 | 7.2 | 6.6 | missed |
-| gm_headphone_unloaded (dB) | 10 min | extracted | 5.5 | 7.2 | 5.5 | 5.5 | missed |
+| pm: loop phase margin, 1 pF to 10 nF, RL of the range (deg) | 45 min | extracted | 49.3 | 49.0 | 67.0 | 48.4 | met |
+| pm_headphone_unloaded: RL open and 10 kohm (deg) | 45 min | extracted | 50.5 | 48.9 | 65.6 | 48.7 | met |
+| pm_decade_tops: top of each decade (deg) | 45 min | extracted | 49.3 | 49.0 | 67.0 | 48.4 | met |
+| gm: gain margin, loads of pm (dB) | 10 min | extracted | 6.8 | 8.5 | 6.8 | 6.0 | missed |
+| gm_headphone_unloaded (dB) | 10 min | extracted | 5.1 | 7.0 | 5.3 | 4.9 | missed |
 | classab_pm: class-AB loop margin (deg) | 45 min | schematic | 74.0 | 76.4 | 75.9 | 62.2 | met |
 | startup: settling after the ramp (us) | 0 to 50 | schematic | 0.11 | 0.16 | 0.17 | 0.09 | met |
-| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -101.7 | -95.5 | -102.7 | -104.7 | met |
-| thd_stretch (dB), stretch | -75 max | extracted | -101.7 | | | | met |
+| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -101.8 | -95.5 | -102.8 | -104.7 | met |
+| thd_stretch (dB), stretch | -75 max | extracted | -101.8 | | | | met |
 | psrr_1k (dB) | 60 min | extracted | 64.3 | 61.7 | 62.5 | 66.6 | met |
 | psrr_20k (dB) | 35 min | extracted | 38.4 | 35.7 | 36.5 | 41.1 | met |
 | psrr_1m (dB), stretch | 20 min | extracted | 5.1 | 3.4 | 3.8 | 7.4 | missed |
 | noise, 20 Hz to 20 kHz (uVrms) | 20 max | schematic | 12.3 | 13.8 | 12.3 | 11.2 | met |
-| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -6.10, 7.70 | -6.16, 7.83 | -6.49, 7.96 | -5.97, 7.60 | met |
-| saturation: smallest Vds - Vdsat (mV) | 50 min | schematic | 130.9 | 97.3 | 69.0 | 126.4 | met |
-| iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.883 | | | | met |
-| iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.294 | | | | met |
-| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.080 | | | | met |
-| model_ugb: model against extracted UGB, 100 pF (%) | -20 to 20 | model | 5.6 | 4.7 | 4.7 | 6.6 | met in signoff sim, not yet in a CI run |
-| logic_bench: mismatches against the model (count) | 0 max | RTL, Icarus | 0 | | | | met, signoff sim |
-| logic_reset: unknown outputs after reset (count) | 0 max | routed netlist, Icarus | 0 | | | | met, signoff sim |
-| flow_slack_slow: worst setup or hold slack (ns) | 0 min | routed, slow Liberty | 0.687 | | | | met, signoff sim |
-| flow_slack_fast (ns) | 0 min | routed, fast Liberty | 0.215 | | | | met, signoff sim |
-| flow_violations: detailed-route DRC and antenna (count) | 0 max | routed | 0 | | | | met, signoff sim |
+| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -6.09, 7.69 | -6.15, 7.82 | -6.48, 7.95 | -5.96, 7.59 | met |
+| saturation: smallest Vds - Vdsat (mV) | 50 min | schematic | 126.1 | 97.2 | 69.0 | 98.5 | met |
+| iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.884 | | | | met |
+| iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.295 | | | | met |
+| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.129 | | | | met |
+| change_step: OUT step of a class change, 1 kHz tone (mV) | 10 max | extracted | 2.6 | 3.7 | 2.0 | 1.8 | met |
+| model_ugb: model against extracted UGB, 100 pF (%) | -20 to 20 | model | 5.6 | 4.7 | 4.8 | 6.6 | met |
+| logic_bench: mismatches against the model (count) | 0 max | RTL, Icarus | 0 | | | | met |
+| logic_reset: unknown outputs after reset (count) | 0 max | routed netlist, Icarus | 0 | | | | met |
+| flow_slack_slow: worst setup or hold slack (ns) | 0 min | routed, slow Liberty | 0.687 | | | | met |
+| flow_slack_fast (ns) | 0 min | routed, fast Liberty | 0.215 | | | | met |
+| flow_violations: detailed-route DRC and antenna (count) | 0 max | routed | 0 | | | | met |
 
-The logic and flow rows come from `signoff sim` of their command
-testbenches, not yet from a CI run, and sit at tt because no corner bears on
-them or because the flow times its own corners. doc/ctrl.md describes ctrl,
-its flow settings and its testbenches. Where a row has two ranges, the cell gives the worse of
-the two. The pm
-rows are least at 10 nF, in line-out and with RL open. The gain margin
-misses 10 dB at 4.7 and 10 nF only, and stays pending with its attempts.
+The logic and flow rows sit at tt because no corner bears on them or
+because the flow times its own corners. doc/ctrl.md describes ctrl, its
+flow settings and its testbenches. Where a row has two ranges, the cell
+gives the worse of the two. The pm rows are least at 10 nF, in line-out and
+with RL open. The gain margin misses 10 dB at 2.2, 4.7 and 10 nF, and stays
+pending with its attempts; the damping switches that hold change_step
+took 0.5 to 0.8 degrees of pm and about 0.5 dB of gain margin at 10 nF on
+the extracted core (doc/notes/class-change-step.md).
 The supply current at rest spreads 1.41 times across the corners in the
-headphone range and 1.46 times in line-out, as the table below gives (iq
+headphone range and 1.45 times in line-out, as the table below gives (iq
 testbench, 10 pF, class 0, extracted core; tt from the CI run, the other
 corners from signoff sim of the same testbench).
 
 | range | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| headphone (mA) | TTHP | 0.748 | 0.747 | 1.052 |
-| line-out (mA) | TTLINE | 0.247 | 0.247 | 0.359 |
+| headphone (mA) | 0.884 | 0.748 | 0.747 | 1.052 |
+| line-out (mA) | 0.295 | 0.247 | 0.247 | 0.359 |
 
 The same run ends `signoff run signoff/core.toml`, the drawn core alone, in
 SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, and the pm
 row at 1 pF and 10 nF in both ranges on the extraction at tt, ss_hot and
-ff_cold. `signoff run signoff/piccolo.toml` ends in SIGNOFF OPEN, because
-the rows and parts in signoff/pending are not met or not built. Both planted
-faults are caught: gmd_reversed, which wires the damping settings in reverse
-order in the schematic and the layout, fails pm_decade_tops, and
+ff_cold. `signoff run signoff/piccolo.toml` ends in SIGNOFF OPEN, only for
+the two gain-margin rows, which signoff/pending holds with three recorded
+attempts. The four planted faults are caught in the same run. gmd_reversed,
+which wires the damping settings in reverse order in the schematic and the
+layout, fails pm_decade_tops (9.3 degrees at ff_cold, 10 nF, line-out).
 open_output_unit, which leaves one PMOS output unit's drain unconnected in
-the layout, fails the core configuration's lvs.
+the layout, fails the core configuration's lvs. cc1_to_vss, which returns
+the outer Miller capacitor to VSS in the core's netlist, fails model_ugb
+(40.9 to 209.2%). class2_to_seg1, which maps load class 2 to segment 1 in
+rtl/ctrl.sv, fails logic_bench with 98 mismatches.
 
 ## 2 Pins
 
@@ -165,9 +171,9 @@ model-records` runs the model bench at MODEL_CORNER (tt unless set) and
 then the model's THD and class-change records, also outside CI, into
 doc/model_records.md with the data beside it. .ci/run installs the
 Debian packages that the build uses and calls `make test`. The whole CI run
-of section 1, on a clean clone with an empty HOME, took 13.9 minutes on 8
-cores and 97 core-minutes of user time (5 more of system time), within the
-aim of 30 minutes and 150 core-minutes. Most of it goes to the 256 loop runs
+of section 1, on a clean clone with an empty HOME, took 17.2 minutes (1034 s)
+on 8 cores and 105 core-minutes of user time (6 more of system time),
+within the aim of 30 minutes and 150 core-minutes. Most of it goes to the 256 loop runs
 on the extracted core and the 240 offset samples. The testbenches that need
 ctrl's code but not its switching settle ctrl alone and then hold its
 outputs, because ngspice's set-up time grows with the square of the kit
@@ -256,22 +262,21 @@ ugb_err_pct against the loop deck on the extracted core. OUT and INN lag
 their inputs by one step, so STEP must stay well below the period of the
 highest frequency of interest. A run (one corner, one range) took 23 to
 31 s of CPU time on the shared 8-core machine, most of it in ngspice, and
-Icarus about 4.5 s of that. The results below
-come from `signoff sim ... -j 2` with a stand-in ctrl_model of the same
-interface, because model/ctrl_model.sv was not in the tree at the time.
+Icarus about 4.5 s of that. The results below come from the CI run of
+section 1.
 
 | corner | headphone UGB, model / transistors (MHz) | error (%) | line-out UGB, model / transistors (MHz) | error (%) |
 |---|---|---|---|---|
-| tt | 1.767 / 1.674 | 5.6 | 0.821 / 0.779 | 5.3 |
-| ss_hot | 1.155 / 1.103 | 4.7 | 0.570 / 0.545 | 4.6 |
-| ss_cold | 1.388 / 1.326 | 4.7 | 0.627 / 0.604 | 3.8 |
-| ff_cold | 2.646 / 2.481 | 6.6 | 1.196 / 1.126 | 6.2 |
+| tt | 1.769 / 1.675 | 5.6 | 0.821 / 0.779 | 5.3 |
+| ss_hot | 1.157 / 1.104 | 4.7 | 0.570 / 0.545 | 4.6 |
+| ss_cold | 1.390 / 1.326 | 4.8 | 0.627 / 0.604 | 3.8 |
+| ff_cold | 2.648 / 2.484 | 6.6 | 1.196 / 1.127 | 6.2 |
 
-The planted fault tests/faults/cc1_to_vss.patch, run the same way on a
-copy of the tree, moves the figure to 52.6% and 148.5% at tt, 208.5% and
-146.6% at ss_hot, 90.7% and 145.0% at ss_cold, and 41.4% and 147.9% at
-ff_cold (headphone and line-out), so it fails the row by a figure at every
-corner.
+The planted fault tests/faults/cc1_to_vss.patch, which CI applies to a copy
+of the tree in the same run, moves the figure to 52.4% and 148.5% at tt,
+209.2% and 146.6% at ss_hot, 90.5% and 145.0% at ss_cold, and 40.9% and
+147.9% at ff_cold (headphone and line-out), so it fails the row by a figure
+at every corner.
 
 ### 5.4 Simplifications
 
@@ -281,7 +286,7 @@ A user of the model must allow for the following simplifications.
 - The feedback network loads OUT with a fixed 1/(Rin + Rf) to mid-rail, which holds with IN at mid-rail; in closed loop INN sits at VREF, so the real load is 1/Rf, twice as much, which matters against 10 kohm and not against 32 ohm.
 - The output limits are the specification's 15.6 mA and 0.31 V applied as hard clamps, not the output array's own limits, and the current limit counts only the load current.
 - Below those limits the model is linear, so it gives no distortion, offset or noise unless OFFSET and NOISE_DENSITY are set.
-- The quiescent-current defaults (0.883 mA headphone, 0.294 mA line-out) are the tt figures of the iq bench on the extracted core, which the model bench does not fit and which do not follow corner, class or signal.
+- The quiescent-current defaults (0.883 mA headphone, 0.294 mA line-out) are the tt figures of the iq bench on the extracted core before the follower of O2 and the biased legs of every class were added (0.884 and 0.295 mA in the CI run of section 1); the model bench does not fit them, and they do not follow corner, class or signal.
 - The estimated wiring of INP, INN and O1 is left out of the leaf-cell fixtures, so gm1's input capacitance and the capacitance at O1 lack it; the wiring of O2, GP, OUT and the sense nets is included.
 - The output stage's two-pole fit covers 10 kHz to 10 MHz, and its response above 10 MHz is an extrapolation.
 - The supply sets only the swing limits, so the model has no supply rejection.

@@ -102,25 +102,38 @@ at that corner.
 |---|---|---|---|---|---|---|---|
 | function_tt: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 | | | | met |
 | function: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 | -0.99997 | -0.99998 | -0.99998 | met |
-| pm: loop phase margin, 1 pF to 10 nF, RL of the range (deg) | 45 min | extracted | 50.1 | 49.5 | 67.2 | 49.0 | met |
-| pm_headphone_unloaded: RL open and 10 kohm (deg) | 45 min | extracted | 51.2 | 49.4 | 65.8 | 49.5 | met |
-| pm_decade_tops: top of each decade (deg) | 45 min | extracted | 50.1 | 49.5 | 67.2 | 49.0 | met |
-| gm: gain margin, loads of pm (dB) | 10 min | extracted | 7.1 | 8.9 | 7.2 | 6.6 | missed |
-| gm_headphone_unloaded (dB) | 10 min | extracted | 5.5 | 7.2 | 5.5 | 5.5 | missed |
+| pm: loop phase margin, 1 pF to 10 nF, RL of the range (deg) | 45 min | extracted | 49.3 | 49.0 | 67.0 | 48.4 | met |
+| pm_headphone_unloaded: RL open and 10 kohm (deg) | 45 min | extracted | 50.5 | 48.9 | 65.6 | 48.7 | met |
+| pm_decade_tops: top of each decade (deg) | 45 min | extracted | 49.3 | 49.0 | 67.0 | 48.4 | met |
+| gm: gain margin, loads of pm (dB) | 10 min | extracted | 6.8 | 8.5 | 6.8 | 6.0 | missed |
+| gm_headphone_unloaded (dB) | 10 min | extracted | 5.1 | 7.0 | 5.3 | 4.9 | missed |
 | classab_pm: class-AB loop margin (deg) | 45 min | schematic | 74.0 | 76.4 | 75.9 | 62.2 | met |
 | startup: settling after the ramp (us) | 0 to 50 | schematic | 0.11 | 0.16 | 0.17 | 0.09 | met |
-| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -101.7 | -95.5 | -102.7 | -104.7 | met |
-| thd_stretch (dB), stretch | -75 max | extracted | -101.7 | | | | met |
+| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -101.8 | -95.5 | -102.8 | -104.7 | met |
+| thd_stretch (dB), stretch | -75 max | extracted | -101.8 | | | | met |
 | psrr_1k (dB) | 60 min | extracted | 64.3 | 61.7 | 62.5 | 66.6 | met |
 | psrr_20k (dB) | 35 min | extracted | 38.4 | 35.7 | 36.5 | 41.1 | met |
 | psrr_1m (dB), stretch | 20 min | extracted | 5.1 | 3.4 | 3.8 | 7.4 | missed |
 | noise, 20 Hz to 20 kHz (uVrms) | 20 max | schematic | 12.3 | 13.8 | 12.3 | 11.2 | met |
-| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -6.10, 7.70 | -6.16, 7.83 | -6.49, 7.96 | -5.97, 7.60 | met |
-| saturation: smallest Vds - Vdsat (mV) | 50 min | schematic | 130.9 | 97.3 | 69.0 | 126.4 | met |
-| iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.883 | | | | met |
-| iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.294 | | | | met |
-| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.080 | | | | met |
-| model_ugb, logic and flow rows | | | | | | | not built |
+| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -6.09, 7.69 | -6.15, 7.82 | -6.48, 7.95 | -5.96, 7.59 | met |
+| saturation: smallest Vds - Vdsat (mV) | 50 min | schematic | 126.1 | 97.2 | 69.0 | 98.5 | met |
+| iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.884 | | | | met |
+| iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.295 | | | | met |
+| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.129 | | | | met |
+| change_step: OUT step of a class change, 1 kHz tone (mV) | 10 max | extracted | 2.6 | 3.7 | 2.0 | 1.8 | met |
+| model_ugb: model against extracted UGB, 100 pF (%) | -20 to 20 | model | 5.6 | 4.7 | 4.8 | 6.6 | met |
+| logic_bench: mismatches against the model (count) | 0 max | RTL, Icarus | 0 | | | | met |
+| logic_reset: unknown outputs after reset (count) | 0 max | routed netlist, Icarus | 0 | | | | met |
+| flow_slack_slow: worst setup or hold slack (ns) | 0 min | routed, slow Liberty | 0.687 | | | | met |
+| flow_slack_fast (ns) | 0 min | routed, fast Liberty | 0.215 | | | | met |
+| flow_violations: detailed-route DRC and antenna (count) | 0 max | routed | 0 | | | | met |
+
+The CI run took 17.2 minutes on 8 cores and ended `signoff run
+signoff/piccolo.toml` in SIGNOFF OPEN for the two gain-margin rows alone.
+They miss 10 dB at 2.2, 4.7 and 10 nF and stay open with three recorded
+attempts. psrr_1m is a stretch row, reported and not judged. The logic and
+flow rows sit at tt, because no corner bears on an Icarus run and the flow
+times its own slow and fast Liberty corners.
 
 ## 5 Damping settings and load classes
 
@@ -142,10 +155,10 @@ selected or not. SEG switches the coupling gate between O2 and CD, and the
 damping transistor and its return mirror at their sources. While a setting
 is off, a follower of O2 (O2F, 0.3 uA) holds its plate through a minimum
 switch, so that CD keeps the charge that it has when selected. A change of
-load class during a tone then steps OUT by CHANGE_STEP, against the 10 mV of
+load class during a tone then steps OUT by 1.8 to 3.7 mV at the four corners, against the 10 mV of
 the project's change_step row (change testbench: LC from 1 to 2 and back
 during a 1 kHz tone of 1.0 Vpp into 32 ohm and 1 nF, ctrl clocked on
-transistors, extracted core, CHANGE_RUN). OUT is back within 1 mV of the
+transistors, extracted core, the CI run of section 4). OUT is back within 1 mV of the
 tone 0.025 to 0.047 us after the step (signoff sim of the same testbench).
 doc/notes/class-change-step.md gives the switches that came before and why
 they stepped OUT by up to 38 mV.
@@ -159,7 +172,7 @@ least at 10 nF.
 
 The loop gain and phase at 1 pF (class 0) and 10 nF (class 3) in the
 headphone range at tt are shown below (same run). The gain margin at 10 nF
-is 5.5 to 8.9 dB at the four corners, below the 10 dB that the project's
+is 4.9 to 8.5 dB at the four corners in the CI run, below the 10 dB that the project's
 own gm rows ask, and stays open with its attempts recorded.
 
 ![loop gain](plots/loop_gain.png)
@@ -181,14 +194,14 @@ most current; the legs of all four classes and the follower of O2 draw about
 | line-out (mA) | 0.295 | 0.294 | 0.293 | 0.293 |
 
 Across the corners the class-0 current spreads 1.41 times in the headphone
-range and 1.46 times in line-out, as the table below gives (iq testbench,
+range and 1.45 times in line-out, as the table below gives (iq testbench,
 extracted core; tt from the CI run, the other corners from `signoff sim` of
 the same testbench).
 
 | range | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| headphone (mA) | TTHP | 0.748 | 0.747 | 1.052 |
-| line-out (mA) | TTLINE | 0.247 | 0.247 | 0.359 |
+| headphone (mA) | 0.884 | 0.748 | 0.747 | 1.052 |
+| line-out (mA) | 0.295 | 0.247 | 0.247 | 0.359 |
 
 ## 7 Supply rejection and noise
 

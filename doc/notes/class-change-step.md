@@ -70,6 +70,9 @@ The step before the change, the first trial of attempt 3 on the schematic
 | schematic | attempt 3 | 4.5 | 5.6 | 3.5 | 3.0 |
 | extracted | attempt 3 | 2.6 | 3.7 | 2.0 | 1.8 |
 
+The last line has the same figures in the clean-clone CI run that the README
+names.
+
 On the extracted core the settling is 0.025 to 0.047 us, against 0.19 to
 0.46 us before.
 
