@@ -87,18 +87,18 @@ and in signoff/piccolo.toml.
      - res_high_po and MIM high at the slow corners take GBW down and PSRR at
        20 kHz below 35 dB.
      - medium
-     - Not fixed yet. Cc1 was raised for the 10 nF case, which lowers GBW,
-       and psrr_1k misses at ss_hot. The supply reaches OUT mainly through
-       the imbalance between gm1's and gm2's response to VDD at O1, not
-       through the output stage.
-     - psrr_1k and psrr_20k at every corner; psrr_1k is open in
-       signoff/pending with its first attempt.
+     - At this review psrr_1k missed at ss_hot, because Cc1 was raised
+       for the 10 nF case, which lowers GBW. The supply reaches OUT mainly
+       through the imbalance between gm1's and gm2's response to VDD at
+       O1, not through the output stage. Fixed later (R12).
+     - psrr_1k and psrr_20k at every corner, met in the CI run.
    * - R11
      - A configuration of kind models runs no DRC, LVS or extraction, so an
        open output unit fails nothing.
      - high
      - The drawn core gets a configuration of kind analog.
-     - Covered once the core is drawn. Not built yet, listed as pending.
+     - core configuration's lvs, and the planted fault open_output_unit,
+       which CI catches.
    * - C1
      - .ac and .noise solve their own operating point, in which ctrl holds
        the reset code, so 128 pm runs could all use class 3 headphone.

@@ -155,11 +155,12 @@ selected or not. SEG switches the coupling gate between O2 and CD, and the
 damping transistor and its return mirror at their sources. While a setting
 is off, a follower of O2 (O2F, 0.3 uA) holds its plate through a minimum
 switch, so that CD keeps the charge that it has when selected. A change of
-load class during a tone then steps OUT by 1.8 to 3.7 mV at the four corners, against the 10 mV of
-the project's change_step row (change testbench: LC from 1 to 2 and back
-during a 1 kHz tone of 1.0 Vpp into 32 ohm and 1 nF, ctrl clocked on
-transistors, extracted core, the CI run of section 4). OUT is back within 1 mV of the
-tone 0.025 to 0.047 us after the step (signoff sim of the same testbench).
+load class during a tone then steps OUT by 1.8 to 3.7 mV at the four
+corners, against the 10 mV of the project's change_step row (change
+testbench: LC from 1 to 2 and back during a 1 kHz tone of 1.0 Vpp into
+32 ohm and 1 nF, ctrl clocked on transistors, extracted core, the CI run of
+section 4). OUT is back within 1 mV of the tone 0.025 to 0.047 us after the
+step (signoff sim of the same testbench).
 doc/notes/class-change-step.md gives the switches that came before and why
 they stepped OUT by up to 38 mV.
 
@@ -172,8 +173,8 @@ least at 10 nF.
 
 The loop gain and phase at 1 pF (class 0) and 10 nF (class 3) in the
 headphone range at tt are shown below (same run). The gain margin at 10 nF
-is 4.9 to 8.5 dB at the four corners in the CI run, below the 10 dB that the project's
-own gm rows ask, and stays open with its attempts recorded.
+is 4.9 to 8.5 dB at the four corners in the CI run, below the 10 dB that
+the project's own gm rows ask, and stays open with its attempts recorded.
 
 ![loop gain](plots/loop_gain.png)
 
