@@ -89,7 +89,7 @@ margin by 0.12 dB. On the extracted core O2's wiring grew from 541 to 640 fF
 on O2), and the phase margin at 10 nF fell by 0.5 to 0.8 degrees, the gain
 margin by about 0.5 dB (signoff sim loop at the decade tops, four corners).
 At the crossing corners (make crossings, doc/crossings.md) the least phase
-margin fell by 0.2 to 3.1 degrees, most at ss_cold_lowrc (52.4 to 49.2
+margin fell by up to 3.1 degrees, most at ss_cold_lowrc (52.4 to 49.2
 degrees at 10 nF in line-out), and the least at ff_hot_low is 45.5 degrees
 with RL open. The follower's tail keeps 100 mV or more of headroom there.
 The core grew from 242.7 by 505.4 um to 246.3 by 539.6 um. All classes now
