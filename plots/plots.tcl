@@ -77,11 +77,16 @@ proc settle_number {word} {
     return [expr {$mantissa * [dict get $scales $suffix]}]
 }
 
-# two-column wrdata file: frequency and a real value
-proc real_points {path} {
+# two-column file: frequency and a real value from wrdata, or a level and a
+# value from a record, whose lines starting with # are skipped with comments
+proc real_points {path {comments 0}} {
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
     set channel [open $path r]
     set points {}
     foreach line [split [read $channel] "\n"] {
+        if {$comments && [string match "#*" $line]} continue
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} continue
         if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] || ![string is double -strict [lindex $fields 1]]} {
@@ -156,27 +161,16 @@ foreach line {0 1} colour [list $blue $green] name {headphone line-out} {
 chart::draw [file join $out noise.png] "Output noise density at tt, schematic" \
     "frequency (Hz)" "nV/rtHz" $noise -xlog 1
 
-# THD against output level, from the model's record (make model-records
-# writes doc/model_thd_level.txt). Below 1.0 Vpp the model is linear and its
+# THD against output level, from the model's record, which make
+# model-records writes. Below 1.0 Vpp the model is linear and its
 # THD is its numerical floor near -290 dB, which is drawn at the chart's
 # floor of -120 dB.
-set record [file join $root doc model_thd_level.txt]
-if {![file readable $record]} {
-    fail "$record is missing; run make model-records"
-}
-set channel [open $record r]
 set thd {}
-foreach line [split [read $channel] "\n"] {
-    if {[string match "#*" $line] || [string trim $line] eq ""} continue
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] || ![string is double -strict [lindex $fields 1]]} {
-        fail "$record: cannot read the line '$line'"
-    }
-    lappend thd [lindex $fields 0] [expr {max([lindex $fields 1], -120.0)}]
+foreach {level value} [real_points [file join $root doc model_thd_level.txt] 1] {
+    lappend thd $level [expr {max($value, -120.0)}]
 }
-close $channel
 if {[llength $thd] < 4} {
-    fail "$record holds fewer than two levels"
+    fail "doc/model_thd_level.txt holds fewer than two levels"
 }
 chart::draw [file join $out thd_level.png] "THD at 1 kHz into 32 ohm, model at tt, floor drawn at -120 dB" \
     "output level (Vpp)" "dB" [list [list "model" $blue $thd]] \
