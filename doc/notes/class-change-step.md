@@ -78,10 +78,9 @@ On the extracted core the settling is 0.025 to 0.047 us, against 0.19 to
 
 ## 4 Cost
 
-The follower's tail first sat in triode at ff_cold (-47 mV of headroom on
-the saturation row), because O2 rests at 0.57 V there and the 2/1 um input
-pair needed 0.47 V of Vgs. Inputs of 8/1 um in weak inversion and a tail of
-W/L = 2 give 99 mV at ff_cold.
+The follower's tail first sat in triode at ff_cold, which its inputs of
+8/1 um mended (doc/notes/follower-headroom.md), and the layout first merged
+the follower's nets with other blocks' (doc/notes/flat-net-names.md).
 
 On the schematic the phase margin moved by 0.1 degree at most, and the gain
 margin by 0.12 dB. On the extracted core O2's wiring grew from 541 to 640 fF
