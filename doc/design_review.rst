@@ -200,7 +200,7 @@ with its repair and the row or run that covers it.
        and held by sources for the deck, so a loop run takes 8.7 s of CPU
        on the extracted core with pm unchanged to 0.0001 degree. The CI run
        then took 13.9 min and 97 core-minutes; with the model, ctrl's flow
-       and the change testbench it takes 17.2 min and 105 core-minutes.
+       and the change testbench it takes 18.8 min and 113.7 core-minutes.
      - the CI run's time, stated in the README.
    * - R19
      - The gain margin at 10 nF was 5.0 to 8.9 dB.

@@ -43,8 +43,9 @@ The table below gives every row of the specification, and the rows of the
 project's own, at the four sign-off corners: tt (1.80 V, 27 C), ss_hot
 (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C), with
 slow passives at the slow corners and fast ones at the fast corner. Every
-figure comes from the clean-clone CI run of this tree, `signoff run
-signoff/piccolo.toml` as `make test` calls it. The source column says
+figure comes from the CI run of this tree on a clean clone beside a copy of
+the shared lock, `signoff run signoff/piccolo.toml` as `make test` calls it.
+Both configurations' locked limits compared equal (lock PASS). The source column says
 whether the core was simulated as extracted from its layout (with the bias
 cell, rfb and ctrl as schematics) or on the schematic with junction areas
 and estimated wiring. Where a row sweeps loads, ranges or levels, the cell
@@ -171,10 +172,11 @@ model-records` runs the model bench at MODEL_CORNER (tt unless set) and
 then the model's THD and class-change records, also outside CI, into
 doc/model_records.md with the data beside it. .ci/run installs the
 Debian packages that the build uses and calls `make test`. The whole CI run
-of section 1, on a clean clone with an empty HOME, took 17.2 minutes (1034 s)
-on 8 cores and 105 core-minutes of user time (6 more of system time),
-within the aim of 30 minutes and 150 core-minutes. Most of it goes to the 256 loop runs
-on the extracted core and the 240 offset samples. The testbenches that need
+of section 1, on a clean clone with an empty HOME, took 18.8 minutes
+(`time`: real 18m48s) on 8 cores and 113.7 core-minutes of user time (user
+113m41s, and 6.1 more of system time), within the aim of 30 minutes and 150
+core-minutes. Most of it goes to the 256 loop runs on the extracted core and
+the 240 offset samples. The testbenches that need
 ctrl's code but not its switching settle ctrl alone and then hold its
 outputs, because ngspice's set-up time grows with the square of the kit
 transistors in a deck (doc/notes/setup-time.md).

@@ -128,7 +128,7 @@ at that corner.
 | flow_slack_fast (ns) | 0 min | routed, fast Liberty | 0.215 | | | | met |
 | flow_violations: detailed-route DRC and antenna (count) | 0 max | routed | 0 | | | | met |
 
-The CI run took 17.2 minutes on 8 cores and ended `signoff run
+The CI run took 18.8 minutes on 8 cores and ended `signoff run
 signoff/piccolo.toml` in SIGNOFF OPEN for the two gain-margin rows alone.
 They miss 10 dB at 2.2, 4.7 and 10 nF and stay open with three recorded
 attempts. psrr_1m is a stretch row, reported and not judged. The logic and
