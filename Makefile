@@ -2,8 +2,8 @@
 # Makefile : build, simulate and sign off piccolo-drive
 # ============================================================================
 
-CELLS   := bias gm1 gm2 damp classab gm3 rfb
-CORECELLS = gm1 gm2 damp classab gm3
+CELLS   := bias gm1 gm2 damp classab gm3 miller rfb
+CORECELLS = gm1 gm2 damp classab gm3 miller
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KITCELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG  ?= signoff/piccolo.toml
@@ -62,7 +62,7 @@ build/bench/core_schematic.spice: netlist/core.spice netlist/wires.spice $(COREC
 # ----------------------------------------------------------------------------
 # Control logic through the OpenROAD flow, and its testbenches
 # ----------------------------------------------------------------------------
-CTRL_PORTS  = VDD VSS CLK RST_N LC0 LC1 LINE SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3 RNG RNG_B
+CTRL_PORTS  = VDD VSS CLK RST_N LC0 LC1 LINE SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3 RNG RNG_B MIL MIL_B
 ROUTED      = build/flow/results/sky130hd/ctrl/base/6_final.v
 CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 

@@ -27,10 +27,10 @@ rins   ins    in  50
 
 * the driver, wired as piccolo_drive with core opened
 xctrl  vdd 0 clk rst_n lc0 lc1 line seg0 seg1 seg2 seg3 seg_b0 seg_b1 seg_b2 seg_b3
-+      rng rng_b                                                ctrl
++      rng rng_b mil mil_b                                      ctrl
 xbias  vdd 0 rng rng_b ib_gm1 ib_gm2 ib_damp ib_ab              bias
 xcore  stk_m stk_d vdd 0 vref inn out seg0 seg1 seg2 seg3 seg_b0 seg_b1 seg_b2
-+      seg_b3 rng rng_b ib_gm1 ib_gm2 ib_damp ib_ab              core_open
++      seg_b3 rng rng_b mil mil_b ib_gm1 ib_gm2 ib_damp ib_ab    core_open
 xrfb   0 in inn out                                             rfb
 rl     out  vcom  {rload}
 cl     out  0     {cload}

@@ -31,10 +31,10 @@
 * rpath at 1 mohm the deck gives thd.sp's figure at tt within 0.005 dB.
 .subckt swing_amp VDD VSS VREF INN OUT CLK RST_N LC0 LC1 LINE
 xctrl  VDD VSS CLK RST_N LC0 LC1 LINE SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3
-+      RNG RNG_B                                                ctrl
++      RNG RNG_B MIL MIL_B                                        ctrl
 xbias  VDD VSS RNG RNG_B IB_GM1 IB_GM2 IB_DAMP IB_AB            bias
 xcore  VDD_CORE VSS_CORE VREF INN OUT_CORE SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3
-+      RNG RNG_B IB_GM1 IB_GM2 IB_DAMP IB_AB                    core
++      RNG RNG_B MIL MIL_B IB_GM1 IB_GM2 IB_DAMP IB_AB            core
 rvdd   VDD       VDD_CORE  {rpath}
 rvss   VSS       VSS_CORE  {rpath}
 rout   OUT_CORE  OUT       {rpath}

@@ -8,7 +8,8 @@ module ctrl_model (
     input  logic [1:0] LC,
     input  logic       LINE,
     output logic [3:0] SEG,
-    output logic       RNG
+    output logic       RNG,
+    output logic       MIL
 );
 
     // request as {range, load class}
@@ -40,6 +41,7 @@ module ctrl_model (
     // one segment per load class
     assign load_class = code[1:0];
     assign RNG        = code[2];
+    assign MIL        = code[2] || load_class >= 2'd2;
 
     always_comb begin
         case (load_class)

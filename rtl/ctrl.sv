@@ -10,12 +10,19 @@ module ctrl (
     output logic [3:0] SEG,
     output logic [3:0] SEG_B,
     output logic       RNG,
-    output logic       RNG_B
+    output logic       RNG_B,
+    output logic       MIL,
+    output logic       MIL_B
 );
 
     // reset code {LINE, LC}: headphone range, class 3
     localparam logic [2:0] RESET_CODE = {1'b0, 2'b11};
     localparam logic [3:0] RESET_SEG  = 4'b0001 << RESET_CODE[1:0];
+
+    // The large Miller capacitor serves the line-out range and classes 2 and 3.
+    function automatic logic miller(input logic [2:0] code);
+        return code[2] | code[1];
+    endfunction
 
     logic [2:0] meta;
     logic [2:0] sync;
@@ -35,6 +42,7 @@ module ctrl (
             prev <= RESET_CODE;
             SEG  <= RESET_SEG;
             RNG  <= RESET_CODE[2];
+            MIL  <= miller(RESET_CODE);
         end else begin
             meta <= {LINE, LC};
             sync <= meta;
@@ -42,6 +50,7 @@ module ctrl (
             if (sync == prev) begin
                 SEG <= 4'b0001 << sync[1:0];
                 RNG <= sync[2];
+                MIL <= miller(sync);
             end
         end
     end
@@ -49,5 +58,6 @@ module ctrl (
     // complementary outputs
     assign SEG_B = ~SEG;
     assign RNG_B = ~RNG;
+    assign MIL_B = ~MIL;
 
 endmodule

@@ -14,25 +14,26 @@ module ctrl_reset_tb;
     logic       line  = 1'bx;
 
     wire  [3:0] seg, seg_b;
-    wire        rng, rng_b;
+    wire        rng, rng_b, mil, mil_b;
 
-    logic [9:0] unknown = '0;
+    logic [11:0] unknown = '0;
     int         unknown_outputs;
 
     ctrl dut (
         .CLK(clk), .RST_N(rst_n), .LC(lc), .LINE(line),
-        .SEG(seg), .SEG_B(seg_b), .RNG(rng), .RNG_B(rng_b)
+        .SEG(seg), .SEG_B(seg_b), .RNG(rng), .RNG_B(rng_b),
+        .MIL(mil), .MIL_B(mil_b)
     );
 
     // Every output bit that is X or Z at any check is counted once.
     task automatic check(input string when);
-        logic [9:0] outputs;
-        outputs = {seg, seg_b, rng, rng_b};
-        for (int index = 0; index < 10; index++) begin
+        logic [11:0] outputs;
+        outputs = {seg, seg_b, rng, rng_b, mil, mil_b};
+        for (int index = 0; index < 12; index++) begin
             if ((outputs[index] === 1'bx || outputs[index] === 1'bz) && !unknown[index]) begin
                 unknown[index] = 1'b1;
-                $display("unknown output bit %0d of {SEG, SEG_B, RNG, RNG_B} %s: %b",
-                         9 - index, when, outputs);
+                $display("unknown output bit %0d of {SEG, SEG_B, RNG, RNG_B, MIL, MIL_B} %s: %b",
+                         11 - index, when, outputs);
             end
         end
     endtask

@@ -18,18 +18,20 @@ module ctrl_tb;
 
     logic [3:0] seg, seg_b, model_seg;
     logic       rng, rng_b, model_rng;
+    logic       mil, mil_b, model_mil;
 
     int    failures  = 0;
     string case_name = "reset";
 
     ctrl dut (
         .CLK(clk), .RST_N(rst_n), .LC(lc), .LINE(line),
-        .SEG(seg), .SEG_B(seg_b), .RNG(rng), .RNG_B(rng_b)
+        .SEG(seg), .SEG_B(seg_b), .RNG(rng), .RNG_B(rng_b),
+        .MIL(mil), .MIL_B(mil_b)
     );
 
     ctrl_model model (
         .CLK(clk), .RST_N(rst_n), .LC(lc), .LINE(line),
-        .SEG(model_seg), .RNG(model_rng)
+        .SEG(model_seg), .RNG(model_rng), .MIL(model_mil)
     );
 
     // ------------------------------------------------------------------------
@@ -47,19 +49,19 @@ module ctrl_tb;
 
     task automatic fail(input string message);
         failures++;
-        $display("FAIL %s: %s at %0t ps (SEG %b SEG_B %b RNG %b RNG_B %b)",
-                 case_name, message, $time, seg, seg_b, rng, rng_b);
+        $display("FAIL %s: %s at %0t ps (SEG %b SEG_B %b RNG %b RNG_B %b MIL %b MIL_B %b)",
+                 case_name, message, $time, seg, seg_b, rng, rng_b, mil, mil_b);
     endtask
 
     function automatic logic shows(input logic [2:0] code);
-        return seg === segment(code) && rng === code[2];
+        return seg === segment(code) && rng === code[2] && mil === (code[2] | code[1]);
     endfunction
 
     // against the model, and each output against its complement
     task automatic compare();
-        if (seg !== model_seg || rng !== model_rng)
-            fail($sformatf("model gives SEG %b RNG %b", model_seg, model_rng));
-        if (seg_b !== ~seg || rng_b !== ~rng)
+        if (seg !== model_seg || rng !== model_rng || mil !== model_mil)
+            fail($sformatf("model gives SEG %b RNG %b MIL %b", model_seg, model_rng, model_mil));
+        if (seg_b !== ~seg || rng_b !== ~rng || mil_b !== ~mil)
             fail("complement outputs disagree");
     endtask
 

@@ -42,12 +42,16 @@ check_error raw_garbled {settle::read_raw [file join $cases settle_garbled.rawte
 check_error raw_complex {settle::read_raw [file join $cases settle_complex.rawtext]} *complex*
 
 # code at the operating point
-set class1 [dict create seg0 0.0 seg1 1.8 seg2 0.0 seg3 0.0 rng 0.0]
+set class1 [dict create seg0 0.0 seg1 1.8 seg2 0.0 seg3 0.0 rng 0.0 mil 0.0]
 check code_class1 {settle::check_code $class1 1 0 1.8} ok
 check_error code_other_class {settle::check_code $class1 2 0 1.8} {*another code*}
 check_error code_swapped_range {settle::check_code $class1 1 1 1.8} *rng=*
+set class2 [dict create seg0 0.0 seg1 0.0 seg2 1.8 seg3 0.0 rng 0.0 mil 1.8]
+check code_class2 {settle::check_code $class2 2 0 1.8} ok
+check_error code_class2_no_miller {settle::check_code [dict replace $class2 mil 0.0] 2 0 1.8} *mil=*
+check_error code_line_no_miller {settle::check_code [dict replace $class1 rng 1.8] 1 1 1.8} *mil=*
 check_error code_missing {settle::check_code [dict create seg0 0 seg1 1.8] 1 0 1.8} {*no level for*}
-set half [dict create seg0 0.0 seg1 0.85 seg2 0.0 seg3 0.0 rng 0.0]
+set half [dict create seg0 0.0 seg1 0.85 seg2 0.0 seg3 0.0 rng 0.0 mil 0.0]
 check_error code_half_level {settle::check_code $half 1 0 1.8} *seg1=0.850*
 
 # deck parts
@@ -62,12 +66,13 @@ check_error deck_no_control   {settle::split_deck [file join $cases deck_no_cont
 
 # control nets and their levels
 set nets [dict create v(xamp.seg0) 0 v(xamp.seg1) 1.8 v(xamp.seg2) 0 v(xamp.seg3) 0 v(xamp.rng) 0 \
-    v(xamp.seg_b0) 1.8 v(xamp.seg_b1) 0 v(xamp.seg_b2) 1.8 v(xamp.seg_b3) 1.8 v(xamp.rng_b) 1.8 \
+    v(xamp.seg_b0) 1.8 v(xamp.seg_b1) 0 v(xamp.seg_b2) 1.8 v(xamp.seg_b3) 1.8 v(xamp.rng_b) 1.8 v(xamp.mil) 0 v(xamp.mil_b) 1.8 \
     v(xamp.xctrl.n3) 0.9 v(out) 0.9]
 check control_nets_found {dict get [settle::control_nets $nets] seg1} xamp.seg1
 check control_nets_rng {dict get [settle::control_nets $nets] rng} xamp.rng
 check control_nets_rng_b {dict get [settle::control_nets $nets] rng_b} xamp.rng_b
-check control_nets_count {dict size [settle::control_nets $nets]} 10
+check control_nets_mil_b {dict get [settle::control_nets $nets] mil_b} xamp.mil_b
+check control_nets_count {dict size [settle::control_nets $nets]} 12
 check levels_seg_b1 {dict get [settle::levels $nets] seg_b1} 0
 check levels_seg1 {dict get [settle::levels $nets] seg1} 1.8
 check_error control_nets_missing {settle::control_nets [dict remove $nets v(xamp.rng)]} {*no node named rng*}
@@ -100,7 +105,7 @@ check_error alone_no_ends {settle::ctrl_alone ".subckt a x\nxc x ctrl"} {*no .en
 # ctrl held at its settled levels
 set ports [settle::ctrl_ports [list [file join $cases ctrl_ok.spice]]]
 check ctrl_ports_order {lrange $ports 0 2} {VDD VSS CLK}
-check ctrl_ports_count {llength $ports} 17
+check ctrl_ports_count {llength $ports} 19
 check_error ctrl_ports_twice {settle::ctrl_ports [list [file join $cases ctrl_ok.spice] [file join $cases ctrl_ok.spice]]} {*2 definitions*}
 check_error ctrl_ports_none {settle::ctrl_ports [list $drive_path]} {*0 definitions*}
 set held [settle::held $drive_text $ports [settle::levels $nets] 1.8]
@@ -108,6 +113,7 @@ check held_instance {llength [lsearch -all -regexp [settle::cards $held] {^x.* c
 check held_no_ctrl {llength [lsearch -all -regexp [settle::cards $held] {\mctrl$}]} 0
 check held_source_seg1 {lsearch -inline [split $held "\n"] "vheld_seg1 *"} "vheld_seg1 SEG1 VDD dc 0.0"
 check held_source_rng_b {lsearch -inline [split $held "\n"] "vheld_rng_b *"} "vheld_rng_b RNG_B VDD dc 0.0"
+check held_source_mil_b {lsearch -inline [split $held "\n"] "vheld_mil_b *"} "vheld_mil_b MIL_B VDD dc 0.0"
 check held_low_from_vss {lsearch -inline [split $held "\n"] "vheld_seg0 *"} "vheld_seg0 SEG0 VSS dc 0"
 check held_no_input_source {lsearch -inline [split $held "\n"] "vheld_clk *"} ""
 check_error held_missing_level {settle::held $drive_text $ports [dict remove [settle::levels $nets] seg3] 1.8} {*no port seg3*}

@@ -231,14 +231,14 @@ proc settle::read_raw {path} {
 # Control nets in a settled state
 # ----------------------------------------------------------------------------
 # ctrl's outputs, each found by the last part of its node's name.
-set ::settle::outputs {seg0 seg1 seg2 seg3 seg_b0 seg_b1 seg_b2 seg_b3 rng rng_b}
+set ::settle::outputs {seg0 seg1 seg2 seg3 seg_b0 seg_b1 seg_b2 seg_b3 rng rng_b mil mil_b}
 
 # Returns a dict of each output to the node that carries it, which must be
 # there exactly once.
 proc settle::control_nets {state} {
     set probes [dict create]
     dict for {name value} $state {
-        if {[regexp {^v\((?:.*\.)?(seg[0-3]|seg_b[0-3]|rng|rng_b)\)$} $name -> net]} {
+        if {[regexp {^v\((?:.*\.)?(seg[0-3]|seg_b[0-3]|rng|rng_b|mil|mil_b)\)$} $name -> net]} {
             if {[dict exists $probes $net]} {
                 error "more than one node is named $net"
             }
@@ -469,10 +469,10 @@ proc settle::figures {text wanted} {
 # ----------------------------------------------------------------------------
 # Control state against the request
 # ----------------------------------------------------------------------------
-# levels maps each of seg0..seg3 and rng to its voltage at the operating
-# point. A level counts as high above vdd/2.
+# levels maps each of seg0..seg3, rng and mil to its voltage at the
+# operating point. A level counts as high above vdd/2.
 proc settle::check_code {levels class line vdd} {
-    set wanted [dict create rng [expr {$line ? 1 : 0}]]
+    set wanted [dict create rng [expr {$line ? 1 : 0}] mil [expr {$line || $class >= 2}]]
     foreach k {0 1 2 3} {
         dict set wanted seg$k [expr {$k == $class}]
     }
