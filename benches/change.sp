@@ -1,23 +1,27 @@
-* change : load class 1 to 2 and back during a 1 kHz tone into 32 ohm, 1 nF
+* change : class and range changes during a 1 kHz tone into 32 ohm, 1 nF
 * ============================================================================
-* change.sp : load-class change during a tone, ctrl clocked
+* change.sp : load-class and range changes during a tone, ctrl clocked
 * ============================================================================
 * ctrl runs on transistors throughout, so that SEG and SEG_B switch as the
 * kit cells drive them. benches/change.tcl fits the tone over the half cycle
 * before the first change and takes the step from OUT less that fit. A
 * second run without the change would give the same reference at twice the
 * CPU time, and the fit leaves only the driver's distortion, some 10 uV.
-* Both changes fall on a crest of the tone, where O2 sits furthest from its
-* quiescent level.
+* Class 1 to 3 and LINE back to its first level fall where OUT is highest
+* and GP lowest, which is where the plates that damp_gp holds sit furthest
+* from GP's quiescent level; class 3 to 1 falls on the other crest, and the
+* first LINE change at a zero crossing.
 
 .param line    = 0
 .param cload   = 1n
 .param fsig    = 1k
 .param tone    = 10u
 .param trst    = 0.2u
-.param tchange = {tone + 0.75 / fsig}
+.param tclass  = {tone + 0.75 / fsig}
 .param tback   = {tone + 1.25 / fsig}
-.param tstop   = {tback + 150u}
+.param trange  = {tone + 1.5 / fsig}
+.param treturn = {tone + 1.75 / fsig}
+.param tstop   = {treturn + 150u}
 
 .include ../netlist/piccolo_drive.spice
 
@@ -38,25 +42,33 @@ vunit  unit  0  dc 0 pwl(0 0
 .ends burst
 
 xburst0  clk_reset   burst  start={trst}
-xburst1  clk_change  burst  start={tchange}
+xburst1  clk_class   burst  start={tclass}
 xburst2  clk_back    burst  start={tback}
+xburst3  clk_range   burst  start={trange}
+xburst4  clk_return  burst  start={treturn}
 
-* RST_N released at trst; LC goes from class 1 (01) to class 2 (10) at
-* tchange and back at tback, both bits with the same 2 ns edge
-vrst_unit  rst_unit  0  dc 1 pwl(0 0 {trst} 0
+* RST_N released at trst. LC1 takes class 1 (01) to 3 (11) at tclass and
+* back at tback, and LINE leaves its level at trange and returns at
+* treturn, each with a 2 ns edge.
+vrst_unit   rst_unit   0  dc 1 pwl(0 0 {trst} 0
 +  {trst + 0.4n} 0.2  {trst + 0.8n} 0.4  {trst + 1.2n} 0.6
 +  {trst + 1.6n} 0.8  {trst + 2n} 1)
-vlc_unit   lc_unit   0  dc 0 pwl(0 0 {tchange} 0
-+  {tchange + 0.4n} 0.2  {tchange + 0.8n} 0.4  {tchange + 1.2n} 0.6
-+  {tchange + 1.6n} 0.8  {tchange + 2n} 1  {tback} 1
+vlc_unit    lc_unit    0  dc 0 pwl(0 0 {tclass} 0
++  {tclass + 0.4n} 0.2  {tclass + 0.8n} 0.4  {tclass + 1.2n} 0.6
++  {tclass + 1.6n} 0.8  {tclass + 2n} 1  {tback} 1
 +  {tback + 0.4n} 0.8  {tback + 0.8n} 0.6  {tback + 1.2n} 0.4
 +  {tback + 1.6n} 0.2  {tback + 2n} 0)
+vline_unit  line_unit  0  dc 0 pwl(0 0 {trange} 0
++  {trange + 0.4n} 0.2  {trange + 0.8n} 0.4  {trange + 1.2n} 0.6
++  {trange + 1.6n} 0.8  {trange + 2n} 1  {treturn} 1
++  {treturn + 0.4n} 0.8  {treturn + 0.8n} 0.6  {treturn + 1.2n} 0.4
++  {treturn + 1.6n} 0.2  {treturn + 2n} 0)
 
-bclk   clk_drv   0  v = v(vhost) * (v(clk_reset) + v(clk_change) + v(clk_back))
+bclk   clk_drv   0  v = v(vhost) * (v(clk_reset) + v(clk_class) + v(clk_back) + v(clk_range) + v(clk_return))
 brst   rst_drv   0  v = v(vhost) * v(rst_unit)
-blc0   lc0_drv   0  v = v(vhost) * (1 - v(lc_unit))
+blc0   lc0_drv   0  v = v(vhost)
 blc1   lc1_drv   0  v = v(vhost) * v(lc_unit)
-bline  line_drv  0  v = v(vhost) * {line}
+bline  line_drv  0  v = v(vhost) * ({line} + (1 - 2 * {line}) * v(line_unit))
 rclk   clk_drv   clk    100
 rrst   rst_drv   rst_n  100
 rlc0   lc0_drv   lc0    100
@@ -86,17 +98,24 @@ cl     out  0     {cload}
 
 .control
 set num_threads=1
-save v(out) v(vcom) v(lc1) v(vdd) v(xdut.xamp.seg1) v(xdut.xamp.seg2)
+save v(out) v(vcom) v(lc0) v(lc1) v(line) v(vdd)
+save v(xdut.xamp.seg0) v(xdut.xamp.seg1) v(xdut.xamp.seg2) v(xdut.xamp.seg3) v(xdut.xamp.rng) v(xdut.xamp.mil)
 run
 let out  = v(out) - v(vcom)
-let lc   = v(lc1) / v(vdd)
+let lc0  = v(lc0) / v(vdd)
+let lc1  = v(lc1) / v(vdd)
+let line = v(line) / v(vdd)
+let seg0 = v(xdut.xamp.seg0) / v(vdd)
 let seg1 = v(xdut.xamp.seg1) / v(vdd)
 let seg2 = v(xdut.xamp.seg2) / v(vdd)
+let seg3 = v(xdut.xamp.seg3) / v(vdd)
+let rng  = v(xdut.xamp.rng) / v(vdd)
+let mil  = v(xdut.xamp.mil) / v(vdd)
 * 16 digits, because steps at a clock edge can lie closer than the default
 * 11 digits of the time column resolve
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata change.data out lc seg1 seg2
+wrdata change.data out lc0 lc1 line seg0 seg1 seg2 seg3 rng mil
 .endc
 .end

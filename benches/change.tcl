@@ -20,7 +20,7 @@ if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
 set path [file join $env(SIGNOFF_DIR) change.data]
 
 if {[catch {
-    set data [step::read_data $path {out lc seg1 seg2}]
+    set data [step::read_data $path {out lc0 lc1 line seg0 seg1 seg2 seg3 rng mil}]
     step::change_figures $data [lindex $argv 0]
 } figures]} {
     fail $figures
@@ -28,7 +28,8 @@ if {[catch {
 
 foreach row [dict get $figures rows] {
     lassign $row from to peak settle
-    puts [format "class %d to %d: peak %.3f mV, settled within 1 mV %.2f us after SEG" $from $to $peak $settle]
+    puts [format "%s to %s: peak %.3f mV, settled within 1 mV %.2f us after ctrl" \
+        [step::code_name $from] [step::code_name $to] $peak $settle]
 }
 puts [format "step_mv = %.4f" [dict get $figures step_mv]]
 puts [format "settle_us = %.3f" [dict get $figures settle_us]]

@@ -735,14 +735,14 @@ proc draw_classab {y} {
 # ----------------------------------------------------------------------------
 # One line of sizes for each setting. The leg and return sources are stacks
 # of series devices of the same size, the return ones with 5 in parallel.
-# Columns: leg and return source L, stack depth, W of the line-out (A) and
-# headphone (B) sources, W of XMQB, XMR and XMD, XMTN, XMTP, W of the source
-# switches XMDS and XMRS, and CD's side and units.
+# Columns: leg and return source L, stack depth, W of the sources, W of XMR
+# and XMD, XMTN, XMTP, W of the source switches XMDS and XMRS, and CD's side
+# and units.
 set damp_sizes {
-    0  4.46  1  1.5  1.76  2     3.7   24   8    4     2     28.9 2
-    1  12.36 1  1.5  1.82  1     1.18  8    2.5  1     1     23   1
-    2  13.32 2  1    1.15  0.42  0.42  3    1    0.42  0.42  12.8 1
-    3  19.9  4  1    1.18  0.42  0.42  1.5  0.5  0.42  0.42  7.3  1
+    0  4.46  1  1.5  3.7   24   8    4     2     28.9 2
+    1  12.36 1  1.5  1.18  8    2.5  1     1     23   1
+    2  13.32 2  1    0.42  3    1    0.42  0.42  12.8 1
+    3  19.9  4  1    0.42  1.5  0.5  0.42  0.42  7.3  1
 }
 
 # Setting k is switched by SEG and SEG_B of the segment on the same place in
@@ -751,8 +751,8 @@ set damp_segments {0 1 2 3}
 
 proc damp_size {k key} {
     global damp_sizes
-    set keys {k l depth wa wb wqb wr wtn wtp wds wrs cd cdunits}
-    return [lindex $damp_sizes [expr {$k * 13 + [lsearch $keys $key]}]]
+    set keys {k l depth wa wr wtn wtp wds wrs cd cdunits}
+    return [lindex $damp_sizes [expr {$k * 11 + [lsearch $keys $key]}]]
 }
 
 # Stage i of a stack of series devices from top to bottom. Inner nodes are
@@ -778,7 +778,6 @@ proc draw_damp_switches {y} {
     row_begin 2.0 $y
     foreach k {0 1 2 3} {
         set s [lindex $damp_segments $k]
-        mos damp_XMSB$k nfet_01v8     0.42 0.5 1 [list LEG_HP$k RNG_B G$k VSS]
         mos damp_XMR$k  nfet_01v8     [damp_size $k wr] 1 1 [list G$k G$k VSS VSS]
         mos damp_XMD$k  nfet_01v8     [expr {5 * [damp_size $k wr]}] 1 5 [list O2 G$k MDS$k VSS]
         mos damp_XMDS$k nfet_01v8     [damp_size $k wds] 0.15 1 [list MDS$k SEG$s VSS VSS]
@@ -793,13 +792,12 @@ proc draw_damp_switches {y} {
     foreach part {A B C D} {
         mos gm2_XM7$part nfet_01v8 4 0.25 1 {O2 D8 VSS VSS}
     }
-    set y [row_end {RNG_B G0 SEG0 SEG_B0 G1 SEG1 SEG_B1 G2 SEG2 SEG_B2 G3 SEG3 SEG_B3 FOLB O2 O2F D8} {G0 LEG_HP0 VSS MDS0 O2 CPL0 O2F G1 LEG_HP1 MDS1 CPL1 G2 LEG_HP2 MDS2 CPL2 G3 LEG_HP3 MDS3 CPL3 FOLB FOLT FOLX D8}]
+    set y [row_end {G0 SEG0 SEG_B0 G1 SEG1 SEG_B1 G2 SEG2 SEG_B2 G3 SEG3 SEG_B3 FOLB O2 O2F D8} {G0 VSS MDS0 O2 CPL0 O2F G1 MDS1 CPL1 G2 MDS2 CPL2 G3 MDS3 CPL3 FOLB FOLT FOLX D8}]
 
     row_begin 2.0 $y
     mos damp_XMREF pfet_01v8_lvt 4 1 1 {IB_DAMP IB_DAMP VDD VDD}
     foreach k {0 1 2 3} {
         set s [lindex $damp_segments $k]
-        mos damp_XMQB$k pfet_01v8_lvt [damp_size $k wqb] 1    1 [list O2 RNG RET_HP$k VDD]
         mos damp_XMTP$k pfet_01v8_lvt [damp_size $k wtp] 0.35 1 [list CPL$k SEG_B$s O2 VDD]
         mos damp_XMKP$k pfet_01v8_lvt 0.42 0.35 1 [list CPL$k SEG$s O2F VDD]
         mos damp_XMRS$k pfet_01v8     [damp_size $k wrs] 0.15 1 [list RS$k SEG_B$s VDD VDD]
@@ -814,7 +812,7 @@ proc draw_damp_switches {y} {
     foreach part {A B C D} {
         mos gm2_XM8$part pfet_01v8 10 0.15 1 {D8 O1 VDD VDD}
     }
-    return [row_end {IB_DAMP RNG SEG_B0 SEG0 SEG_B1 SEG1 SEG_B2 SEG2 SEG_B3 SEG3 FOLX IB_GM2 O1} {VDD IB_DAMP RET_HP0 O2 CPL0 O2F RS0 RET_HP1 CPL1 RS1 RET_HP2 CPL2 RS2 RET_HP3 CPL3 RS3 FOLB FOLX IB_GM2 D8}]
+    return [row_end {IB_DAMP SEG_B0 SEG0 SEG_B1 SEG1 SEG_B2 SEG2 SEG_B3 SEG3 FOLX IB_GM2 O1} {VDD IB_DAMP O2 CPL0 O2F RS0 CPL1 RS1 CPL2 RS2 CPL3 RS3 FOLB FOLX IB_GM2 D8}]
 }
 
 # The return sources' last stages, whose drains are O2.
@@ -852,50 +850,14 @@ proc draw_damp_sources {y} {
     set y [row_end {IB_DAMP} {RET3_S2 RET3_S3 VDD}]
 
     row_begin 2.0 $y
-    foreach k {0 1} {
-        stack_all damp_XMPB$k pfet_01v8_lvt [damp_size $k wb] [damp_size $k l] 1 5 RS$k IB_DAMP RET_HP$k
-    }
-    set y [row_end {IB_DAMP} {RS0 RET_HP0 VDD RS1 RET_HP1}]
-
-    row_begin 2.0 $y
-    stack_all damp_XMPB2 pfet_01v8_lvt 1.15 13.32 2 5 RS2 IB_DAMP RET_HP2
-    set y [row_end {IB_DAMP} {RS2 RET_HP2_S1 VDD RET_HP2}]
-
-    row_begin 2.0 $y
-    stack_stage damp_XMPB3 pfet_01v8_lvt 1.18 19.9 4 5 1 RS3 IB_DAMP RET_HP3
-    set y [row_end {IB_DAMP} {RS3 RET_HP3_S1 VDD}]
-
-    row_begin 2.0 $y
-    stack_stage damp_XMPB3 pfet_01v8_lvt 1.18 19.9 4 5 2 RS3 IB_DAMP RET_HP3
-    set y [row_end {IB_DAMP} {RET_HP3_S1 RET_HP3_S2 VDD}]
-
-    row_begin 2.0 $y
-    stack_stage damp_XMPB3 pfet_01v8_lvt 1.18 19.9 4 5 3 RS3 IB_DAMP RET_HP3
-    set y [row_end {IB_DAMP} {RET_HP3_S2 RET_HP3_S3 VDD}]
-
-    row_begin 2.0 $y
-    stack_stage damp_XMPB3 pfet_01v8_lvt 1.18 19.9 4 5 4 RS3 IB_DAMP RET_HP3
-    set y [row_end {IB_DAMP} {RET_HP3_S3 RET_HP3 VDD}]
-
-    row_begin 2.0 $y
     foreach k {0 1 2} {
         stack_all damp_XMLA$k pfet_01v8_lvt [damp_size $k wa] [damp_size $k l] [damp_size $k depth] 1 VDD IB_DAMP G$k LEG$k
     }
     set y [row_end {IB_DAMP} {VDD G0 G1 LEG2_S1 G2}]
 
     row_begin 2.0 $y
-    foreach k {0 1 2} {
-        stack_all damp_XMLB$k pfet_01v8_lvt [damp_size $k wb] [damp_size $k l] [damp_size $k depth] 1 VDD IB_DAMP LEG_HP$k
-    }
-    set y [row_end {IB_DAMP} {VDD LEG_HP0 LEG_HP1 LEG_HP2_S1 LEG_HP2}]
-
-    row_begin 2.0 $y
     stack_all damp_XMLA3 pfet_01v8_lvt 1 19.9 4 1 VDD IB_DAMP G3 LEG3
-    set y [row_end {IB_DAMP} {VDD LEG3_S1 LEG3_S2 LEG3_S3 G3}]
-
-    row_begin 2.0 $y
-    stack_all damp_XMLB3 pfet_01v8_lvt 1.18 19.9 4 1 VDD IB_DAMP LEG_HP3
-    return [row_end {IB_DAMP} {VDD LEG_HP3_S1 LEG_HP3_S2 LEG_HP3_S3 LEG_HP3}]
+    return [row_end {IB_DAMP} {VDD LEG3_S1 LEG3_S2 LEG3_S3 G3}]
 }
 
 # ----------------------------------------------------------------------------
@@ -950,10 +912,28 @@ proc draw_gm1 {y} {
     mos gm1_XMP2B   pfet_01v8_lvt 125 0.8 5 {FB INP TAIL TAIL}
     mos gm1_XMP1B   pfet_01v8_lvt 125 0.8 5 {FA INN TAIL TAIL}
     mos gm1_XMPDUM2 pfet_01v8_lvt 50  0.8 2 {TAIL TAIL TAIL TAIL}
-    mos comp_XSWP   pfet_01v8_lvt 4   0.35 1 {O1 RNG_B CCX VDD}
-    mos comp_XSWN   nfet_01v8     2   0.15 1 {O1 RNG CCX VSS}
-    mos comp_XPDN   nfet_01v8     1   0.15 1 {CCX RNG_B VSS VSS}
-    return [row_end {TAIL INN INP RNG_B RNG} {TAIL FA FB CCX O1 VDD VSS}]
+    return [row_end {TAIL INN INP} {TAIL FA FB}]
+}
+
+# ----------------------------------------------------------------------------
+# miller: switch and plate holder of the large Miller capacitor
+# ----------------------------------------------------------------------------
+# One row under the capacitor field. The holder's inner nets carry an M so
+# that they stay apart from damp's follower.
+proc draw_miller {y} {
+    row_begin 2.0 $y
+    mos miller_XMSWN nfet_01v8     4    0.15 1 {O1 MIL CCX VSS}
+    mos miller_XMKN  nfet_01v8_lvt 0.42 0.15 1 {CCX MIL_B MHOLD VSS}
+    mos miller_XMBN  nfet_01v8     2    1    1 {MFB MFB VSS VSS}
+    mos miller_XMBT  nfet_01v8     2    1    1 {MFT MFB VSS VSS}
+    mos miller_XMB1  nfet_01v8_lvt 8    1    1 {MFX O1 MFT VSS}
+    mos miller_XMB2  nfet_01v8_lvt 8    1    1 {MHOLD MHOLD MFT VSS}
+    mos miller_XMSWP pfet_01v8_lvt 8    0.35 1 {O1 MIL_B CCX VDD}
+    mos miller_XMKP  pfet_01v8_lvt 0.42 0.35 1 {MHOLD MIL CCX VDD}
+    mos miller_XMBP  pfet_01v8_lvt 1    1    1 {MFB IB_GM1 VDD VDD}
+    mos miller_XMB3  pfet_01v8_lvt 1    2    1 {MFX MFX VDD VDD}
+    mos miller_XMB4  pfet_01v8_lvt 1    2    1 {MHOLD MFX VDD VDD}
+    return [row_end {MIL MIL_B MFB O1 MHOLD IB_GM1 MFX} {O1 CCX MHOLD MFB MFT MFX VSS VDD}]
 }
 
 # ----------------------------------------------------------------------------
@@ -1074,12 +1054,14 @@ set gm1_y $y
 set y [draw_gm1 $y]
 set sources_y $y
 set y [draw_damp_sources $y]
+set miller_y $y
+set y [draw_miller $y]
 
-# Cc1 with room beside it for 6 pF more, and the line-out capacitor
-set field [expr {$y + 3}]
-mim ccl 20    20    2 2 3.0  $field
-mim cc1 23.25 23.25 2 2 94.0 $field
-set top [expr {$field + 51}]
+# Cc1 on the left, the large Miller capacitor on the right
+set field [expr {$y + 5}]
+mim cc1 17.2 17.2 2 2 3.0  $field
+mim ccl 28.9 28.9 3 2 50.0 $field
+set top [expr {max([lindex $dev(cc1,box) 3], [lindex $dev(ccl,box) 3]) + 2}]
 
 # ----------------------------------------------------------------------------
 # Critical routes
@@ -1169,20 +1151,15 @@ foreach {net x y1 y2} [list \
     SEG_B3 44.0 $damp_y $gm1_y      IB_DAMP 76.0 $damp_y $field \
     RS0 77.0 $damp_y $field         RS1 78.0 $damp_y $field \
     RS2 79.0 $damp_y $field         RS3 80.0 $damp_y $field \
-    RET_HP0 81.0 $damp_y $field     RET_HP1 82.0 $damp_y $field \
-    RET_HP2 83.0 $damp_y $field     RET_HP3 84.0 $damp_y $field \
-    LEG_HP0 85.0 $damp_y $field     LEG_HP1 86.0 $damp_y $field \
-    LEG_HP2 87.0 $damp_y $field     LEG_HP3 89.0 $damp_y $field \
     RET2_S1 90.0 $damp_y $field     RET3_S3 91.0 $damp_y $field \
-    RNG 92.0 $damp_y $field         RNG_B 93.0 $damp_y $field \
     RET3_S1 95.0 $sources_y $field  RET3_S2 97.0 $sources_y $field \
-    RET_HP3_S1 99.0 $sources_y $field  RET_HP3_S2 101.0 $sources_y $field \
-    RET_HP3_S3 103.0 $sources_y $field \
     CA 50.0 $gm1_y $sources_y       FA 20.0 $gm1_y $sources_y \
-    FB 23.0 $gm1_y $sources_y       IB_GM1 4.1 $gm1_y $sources_y \
+    FB 23.0 $gm1_y $sources_y       IB_GM1 4.1 $gm1_y $field \
     SA 15.3 $gm1_y $sources_y       SB 18.0 $gm1_y $sources_y \
     SBX 29.9 $gm1_y $sources_y      SPX 37.6 $gm1_y $sources_y \
     TAIL 7.1 $gm1_y $sources_y      VBN 10.0 $gm1_y $sources_y \
+    MFB 62.0 $miller_y $field       MFX 65.0 $miller_y $field \
+    MHOLD 68.0 $miller_y $field     \
     VCN 13.0 $gm1_y $sources_y      VCP 26.5 $gm1_y $sources_y \
     VCS 33.5 $gm1_y $sources_y] {
     tie $net $x $y1 $y2
@@ -1209,16 +1186,18 @@ foreach {k g cpl} {0 73.6 2.0 1 74.6 88.0 2 112.3 121.0 3 129.6 135.5} {
     to_top $cap $cpl $via_y
 }
 
-# O1 from gm2 through gm1 to Cc1's top plates, and CCX to its capacitor's
+# O1 from gm2 through gm1 and miller to Cc1's top plates, and CCX from
+# miller to its capacitor's, on a strap of its own below O1's
 set strap_y [expr {$field - 3.2}]
 tie O1 58.5 $damp_y $field 0.4 [list $strap_y]
 cbox m3 58.5 $strap_y 0.5 0.5
 via3 58.5 $strap_y
-top_strap cc1 $strap_y 58.2 [expr {[lindex [bottom_row cc1] end 2] - 3.0}]
-tie CCX 46.0 $gm1_y $field 0.4 [list $strap_y]
-cbox m3 46.0 $strap_y 0.5 0.5
-via3 46.0 $strap_y
-top_strap ccl $strap_y 10.0 46.3
+top_strap cc1 $strap_y [expr {[lindex [bottom_row cc1] 0 0] + 3.0}] 58.8
+set ccx_y [expr {$field - 4.4}]
+tie CCX 46.0 $miller_y $field 0.4 [list $ccx_y]
+cbox m3 46.0 $ccx_y 0.5 0.5
+via3 46.0 $ccx_y
+top_strap ccl $ccx_y 45.7 [expr {[lindex [bottom_row ccl] end 2] - 3.0}]
 
 # XCAB's top plate to the VDD lane
 lassign [top_plate classab_XCAB] a b c d
@@ -1234,7 +1213,7 @@ tie VSS $lane(vss) 0 $top 2.0 [list 1.0 $top]
 # Ports and output
 # ----------------------------------------------------------------------------
 foreach net {INP INN SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3
-             RNG RNG_B IB_GM1 IB_GM2 IB_DAMP IB_AB} {
+             MIL MIL_B IB_GM1 IB_GM2 IB_DAMP IB_AB} {
     lassign [lindex $tracks($net) 0] y x1 x2
     port_label $net metal2 [expr {$x1 + 0.3}] $y
 }

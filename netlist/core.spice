@@ -13,7 +13,7 @@
 xgm1     VDD VSS INP INN O1 IB_GM1                              gm1
 xgm2     VDD VSS O1 O2 IB_GM2                                   gm2
 xdamp    VDD VSS O2 SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3
-+        RNG RNG_B IB_DAMP                                      damp
++        IB_DAMP                                                damp
 xclassab VDD VSS O2 GP SNSP SNSN IB_AB CASN CASP                classab
 xgm3     VDD VSS GP O2 OUT SNSP SNSN CASN CASP                  gm3
 

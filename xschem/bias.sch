@@ -12,7 +12,7 @@ T {Start-up} -460 -700 0 0 0.3 0.3 {}
 T {Beta-multiplier core} -40 -700 0 0 0.3 0.3 {}
 T {Sink gate} 360 -700 0 0 0.3 0.3 {}
 T {Bias legs, RNG_B = 1 in headphone} 660 -700 0 0 0.3 0.3 {}
-T {RNG is not used inside the cell. The range switches are nfets driven by RNG_B.} 660 -660 0 0 0.2 0.2 {}
+T {RNG_B is not used inside the cell. The range switches are nfets driven by RNG_SB, a slow copy of RNG_B made from RNG.} 660 -660 0 0 0.2 0.2 {}
 T {The pin sits about 1.05 to 1.3 V below VDD (pfet_01v8 diode of the consumer),
 so the sinks are not cascoded.} 660 -620 0 0 0.2 0.2 {}
 
@@ -273,7 +273,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -470 0 1 {name=l48 lab=IB_GM1}
-C {devices/lab_pin.sym} 880 -440 0 0 {name=l49 lab=RNG_B}
+C {devices/lab_pin.sym} 880 -440 0 0 {name=l49 lab=RNG_SB}
 C {devices/lab_pin.sym} 920 -410 0 1 {name=l50 lab=GM1_SW}
 C {devices/lab_pin.sym} 920 -440 0 1 {name=l51 lab=VSS}
 T {switch, about 10 mV drop} 940 -520 0 0 0.2 0.2 {}
@@ -333,7 +333,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -470 0 1 {name=l60 lab=IB_GM2}
-C {devices/lab_pin.sym} 1280 -440 0 0 {name=l61 lab=RNG_B}
+C {devices/lab_pin.sym} 1280 -440 0 0 {name=l61 lab=RNG_SB}
 C {devices/lab_pin.sym} 1320 -410 0 1 {name=l62 lab=GM2_SW}
 C {devices/lab_pin.sym} 1320 -440 0 1 {name=l63 lab=VSS}
 T {switch, about 10 mV drop} 1340 -520 0 0 0.2 0.2 {}
@@ -413,7 +413,104 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 -470 0 1 {name=l76 lab=IB_AB}
-C {devices/lab_pin.sym} 1880 -440 0 0 {name=l77 lab=RNG_B}
+C {devices/lab_pin.sym} 1880 -440 0 0 {name=l77 lab=RNG_SB}
 C {devices/lab_pin.sym} 1920 -410 0 1 {name=l78 lab=AB_SW}
 C {devices/lab_pin.sym} 1920 -440 0 1 {name=l79 lab=VSS}
 T {switch, about 10 mV drop} 1940 -520 0 0 0.2 0.2 {}
+
+T {Slow range} 2200 -700 0 0 0.3 0.3 {}
+T {RNG_SB ramps over about 20 us, so that the legs' currents change slowly
+enough for the loop to follow: a step in them moved OUT by 0.13 V.} 2200 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -540 0 0 {name=MSLP
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -570 0 1 {name=lSMSLP0 lab=VDD}
+C {devices/lab_pin.sym} 2280 -540 0 0 {name=lSMSLP1 lab=PGATE}
+C {devices/lab_pin.sym} 2320 -510 0 1 {name=lSMSLP2 lab=SLP}
+C {devices/lab_pin.sym} 2320 -540 0 1 {name=lSMSLP3 lab=VDD}
+T {1/16 of M5, 0.3 uA} 2400 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -420 0 0 {name=MSLU
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -450 0 1 {name=lSMSLU0 lab=SLP}
+C {devices/lab_pin.sym} 2280 -420 0 0 {name=lSMSLU1 lab=RNG}
+C {devices/lab_pin.sym} 2320 -390 0 1 {name=lSMSLU2 lab=RNG_SB}
+C {devices/lab_pin.sym} 2320 -420 0 1 {name=lSMSLU3 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -300 0 0 {name=MSLD
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -330 0 1 {name=lSMSLD0 lab=RNG_SB}
+C {devices/lab_pin.sym} 2280 -300 0 0 {name=lSMSLD1 lab=RNG}
+C {devices/lab_pin.sym} 2320 -270 0 1 {name=lSMSLD2 lab=SLN}
+C {devices/lab_pin.sym} 2320 -300 0 1 {name=lSMSLD3 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -180 0 0 {name=MSLN
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -210 0 1 {name=lSMSLN0 lab=SLN}
+C {devices/lab_pin.sym} 2280 -180 0 0 {name=lSMSLN1 lab=NSINK}
+C {devices/lab_pin.sym} 2320 -150 0 1 {name=lSMSLN2 lab=VSS}
+C {devices/lab_pin.sym} 2320 -180 0 1 {name=lSMSLN3 lab=VSS}
+T {one sink unit, 0.25 uA} 2400 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -300 0 0 {name=MSLC
+W=20
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 -330 0 1 {name=lSMSLC0 lab=VSS}
+C {devices/lab_pin.sym} 2580 -300 0 0 {name=lSMSLC1 lab=RNG_SB}
+C {devices/lab_pin.sym} 2620 -270 0 1 {name=lSMSLC2 lab=VSS}
+C {devices/lab_pin.sym} 2620 -300 0 1 {name=lSMSLC3 lab=VSS}
+T {gate capacitor, about 3 pF} 2700 -310 0 0 0.2 0.2 {}

@@ -31,8 +31,6 @@ C {devices/ipin.sym} -880 -840 0 0 {name=p8 lab=SEG_B0}
 C {devices/ipin.sym} -880 -800 0 0 {name=p9 lab=SEG_B1}
 C {devices/ipin.sym} -880 -760 0 0 {name=p10 lab=SEG_B2}
 C {devices/ipin.sym} -880 -720 0 0 {name=p11 lab=SEG_B3}
-C {devices/ipin.sym} -880 -680 0 0 {name=p12 lab=RNG}
-C {devices/ipin.sym} -880 -640 0 0 {name=p13 lab=RNG_B}
 C {devices/iopin.sym} -880 -600 0 0 {name=p14 lab=IB_DAMP}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -440 -1100 0 0 {name=MREF W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -43,8 +41,8 @@ C {devices/lab_pin.sym} -420 -1100 0 1 {name=lMREFb lab=VDD}
 T {diode for the 5 uA that the bias cell sinks,
 Vsg 0.66 V at tt, 0.81 V at ss -20 C} -520 -1020 0 0 0.2 0.2 {}
 
-T {Class 0 : 100 uS headphone, 50 uS line-out} 0 -1200 0 0 0.3 0.3 {}
-T {leg 0.37 uA line + 0.43 uA headphone, return 5 x leg} 0 -1140 0 0 0.2 0.2 {}
+T {Class 0 : 50 uS} 0 -1200 0 0 0.3 0.3 {}
+T {leg 0.37 uA, return 5 x leg} 0 -1140 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1000 0 0 {name=MLA0 W=1.5 L=4.46 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1030 0 1 {name=lMLA0s lab=VDD}
@@ -52,11 +50,6 @@ C {devices/lab_pin.sym} -20 -1000 0 0 {name=lMLA0g lab=IB_DAMP}
 C {devices/lab_pin.sym} 20 -970 0 1 {name=lMLA0d lab=G0}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=lMLA0b lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1000 0 0 {name=MLB0 W=1.76 L=4.46 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -1030 0 1 {name=lMLB0s lab=VDD}
-C {devices/lab_pin.sym} 280 -1000 0 0 {name=lMLB0g lab=IB_DAMP}
-C {devices/lab_pin.sym} 320 -970 0 1 {name=lMLB0d lab=LEG_HP0}
-C {devices/lab_pin.sym} 320 -1000 0 1 {name=lMLB0b lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -1000 0 0 {name=MPA0 W=1.5 L=4.46 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -1030 0 1 {name=lMPA0s lab=RS0}
@@ -64,23 +57,8 @@ C {devices/lab_pin.sym} 580 -1000 0 0 {name=lMPA0g lab=IB_DAMP}
 C {devices/lab_pin.sym} 620 -970 0 1 {name=lMPA0d lab=O2}
 C {devices/lab_pin.sym} 620 -1000 0 1 {name=lMPA0b lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -1000 0 0 {name=MPB0 W=1.76 L=4.46 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 -1030 0 1 {name=lMPB0s lab=RS0}
-C {devices/lab_pin.sym} 880 -1000 0 0 {name=lMPB0g lab=IB_DAMP}
-C {devices/lab_pin.sym} 920 -970 0 1 {name=lMPB0d lab=RET_HP0}
-C {devices/lab_pin.sym} 920 -1000 0 1 {name=lMPB0b lab=VDD}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 -480 0 0 {name=MSB0 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -510 0 1 {name=lMSB0d lab=LEG_HP0}
-C {devices/lab_pin.sym} 280 -480 0 0 {name=lMSB0g lab=RNG_B}
-C {devices/lab_pin.sym} 320 -450 0 1 {name=lMSB0s lab=G0}
-C {devices/lab_pin.sym} 320 -480 0 1 {name=lMSB0b lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -480 0 0 {name=MQB0 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 -510 0 1 {name=lMQB0s lab=RET_HP0}
-C {devices/lab_pin.sym} 880 -480 0 0 {name=lMQB0g lab=RNG}
-C {devices/lab_pin.sym} 920 -450 0 1 {name=lMQB0d lab=O2}
-C {devices/lab_pin.sym} 920 -480 0 1 {name=lMQB0b lab=VDD}
 
 
 
@@ -96,8 +74,8 @@ C {devices/lab_pin.sym} 280 -160 0 0 {name=lMD0g lab=G0}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=lMD0s lab=MDS0}
 C {devices/lab_pin.sym} 320 -160 0 1 {name=lMD0b lab=VSS}
 
-T {MR0 0.8 uA at 0.22 uA per square, gm/Id
-near 21. MD0 = 5 x MR0, 4 uA. G0 stays
+T {MR0 0.37 uA at 0.1 uA per square, weak
+inversion. MD0 = 5 x MR0, 1.9 uA. G0 stays
 biased while the class is off.} 760 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 20 0 0 {name=MTN0 W=24 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -117,10 +95,10 @@ C {devices/lab_pin.sym} 600 -10 0 1 {name=lCD0t lab=CPL0}
 C {devices/lab_pin.sym} 600 50 0 1 {name=lCD0b lab=G0}
 T {TG 330 ohm at ss -20 C, 1.62 V, O2 0.75 V
 (limit 500). CD0 3.4 pF in two plates of
-30 um or less, corner 0.78 MHz at tt.} 760 0 0 0 0.2 0.2 {}
+30 um or less.} 760 0 0 0 0.2 0.2 {}
 
-T {Class 1 : 32 uS headphone, 16 uS line-out} 1500 -1200 0 0 0.3 0.3 {}
-T {leg 0.12 uA line + 0.15 uA headphone, return 5 x leg} 1500 -1140 0 0 0.2 0.2 {}
+T {Class 1 : 16 uS} 1500 -1200 0 0 0.3 0.3 {}
+T {leg 0.12 uA, return 5 x leg} 1500 -1140 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -1000 0 0 {name=MLA1 W=1.5 L=12.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -1030 0 1 {name=lMLA1s lab=VDD}
@@ -128,11 +106,6 @@ C {devices/lab_pin.sym} 1480 -1000 0 0 {name=lMLA1g lab=IB_DAMP}
 C {devices/lab_pin.sym} 1520 -970 0 1 {name=lMLA1d lab=G1}
 C {devices/lab_pin.sym} 1520 -1000 0 1 {name=lMLA1b lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -1000 0 0 {name=MLB1 W=1.82 L=12.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -1030 0 1 {name=lMLB1s lab=VDD}
-C {devices/lab_pin.sym} 1780 -1000 0 0 {name=lMLB1g lab=IB_DAMP}
-C {devices/lab_pin.sym} 1820 -970 0 1 {name=lMLB1d lab=LEG_HP1}
-C {devices/lab_pin.sym} 1820 -1000 0 1 {name=lMLB1b lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -1000 0 0 {name=MPA1 W=1.5 L=12.36 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -1030 0 1 {name=lMPA1s lab=RS1}
@@ -140,23 +113,8 @@ C {devices/lab_pin.sym} 2080 -1000 0 0 {name=lMPA1g lab=IB_DAMP}
 C {devices/lab_pin.sym} 2120 -970 0 1 {name=lMPA1d lab=O2}
 C {devices/lab_pin.sym} 2120 -1000 0 1 {name=lMPA1b lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -1000 0 0 {name=MPB1 W=1.82 L=12.36 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -1030 0 1 {name=lMPB1s lab=RS1}
-C {devices/lab_pin.sym} 2380 -1000 0 0 {name=lMPB1g lab=IB_DAMP}
-C {devices/lab_pin.sym} 2420 -970 0 1 {name=lMPB1d lab=RET_HP1}
-C {devices/lab_pin.sym} 2420 -1000 0 1 {name=lMPB1b lab=VDD}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -480 0 0 {name=MSB1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -510 0 1 {name=lMSB1d lab=LEG_HP1}
-C {devices/lab_pin.sym} 1780 -480 0 0 {name=lMSB1g lab=RNG_B}
-C {devices/lab_pin.sym} 1820 -450 0 1 {name=lMSB1s lab=G1}
-C {devices/lab_pin.sym} 1820 -480 0 1 {name=lMSB1b lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -480 0 0 {name=MQB1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -510 0 1 {name=lMQB1s lab=RET_HP1}
-C {devices/lab_pin.sym} 2380 -480 0 0 {name=lMQB1g lab=RNG}
-C {devices/lab_pin.sym} 2420 -450 0 1 {name=lMQB1d lab=O2}
-C {devices/lab_pin.sym} 2420 -480 0 1 {name=lMQB1b lab=VDD}
 
 
 
@@ -191,10 +149,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 20 0 0 {name=CD1 model=cap_mim_m3_1 W=23 
 C {devices/lab_pin.sym} 2100 -10 0 1 {name=lCD1t lab=CPL1}
 C {devices/lab_pin.sym} 2100 50 0 1 {name=lCD1b lab=G1}
 T {TG 1.0 kohm worst (limit 1.56 k).
-CD1 1.07 pF, corner 0.78 MHz} 2260 0 0 0 0.2 0.2 {}
+CD1 1.07 pF} 2260 0 0 0 0.2 0.2 {}
 
-T {Class 2 : 10 uS headphone, 5 uS line-out} 3000 -1200 0 0 0.3 0.3 {}
-T {leg 39 nA line + 44 nA headphone, two devices in series} 3000 -1140 0 0 0.2 0.2 {}
+T {Class 2 : 5 uS} 3000 -1200 0 0 0.3 0.3 {}
+T {leg 39 nA, two devices in series} 3000 -1140 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -1000 0 0 {name=MLA2_1 W=1 L=13.32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -1030 0 1 {name=lMLA2_1s lab=VDD}
@@ -207,16 +165,6 @@ C {devices/lab_pin.sym} 2980 -880 0 0 {name=lMLA2_2g lab=IB_DAMP}
 C {devices/lab_pin.sym} 3020 -850 0 1 {name=lMLA2_2d lab=G2}
 C {devices/lab_pin.sym} 3020 -880 0 1 {name=lMLA2_2b lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -1000 0 0 {name=MLB2_1 W=1.15 L=13.32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -1030 0 1 {name=lMLB2_1s lab=VDD}
-C {devices/lab_pin.sym} 3280 -1000 0 0 {name=lMLB2_1g lab=IB_DAMP}
-C {devices/lab_pin.sym} 3320 -970 0 1 {name=lMLB2_1d lab=LEG_HP2_S1}
-C {devices/lab_pin.sym} 3320 -1000 0 1 {name=lMLB2_1b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -880 0 0 {name=MLB2_2 W=1.15 L=13.32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -910 0 1 {name=lMLB2_2s lab=LEG_HP2_S1}
-C {devices/lab_pin.sym} 3280 -880 0 0 {name=lMLB2_2g lab=IB_DAMP}
-C {devices/lab_pin.sym} 3320 -850 0 1 {name=lMLB2_2d lab=LEG_HP2}
-C {devices/lab_pin.sym} 3320 -880 0 1 {name=lMLB2_2b lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -1000 0 0 {name=MPA2_1 W=1 L=13.32 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -1030 0 1 {name=lMPA2_1s lab=RS2}
@@ -229,28 +177,8 @@ C {devices/lab_pin.sym} 3580 -880 0 0 {name=lMPA2_2g lab=IB_DAMP}
 C {devices/lab_pin.sym} 3620 -850 0 1 {name=lMPA2_2d lab=O2}
 C {devices/lab_pin.sym} 3620 -880 0 1 {name=lMPA2_2b lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 -1000 0 0 {name=MPB2_1 W=1.15 L=13.32 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3920 -1030 0 1 {name=lMPB2_1s lab=RS2}
-C {devices/lab_pin.sym} 3880 -1000 0 0 {name=lMPB2_1g lab=IB_DAMP}
-C {devices/lab_pin.sym} 3920 -970 0 1 {name=lMPB2_1d lab=RET_HP2_S1}
-C {devices/lab_pin.sym} 3920 -1000 0 1 {name=lMPB2_1b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 -880 0 0 {name=MPB2_2 W=1.15 L=13.32 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3920 -910 0 1 {name=lMPB2_2s lab=RET_HP2_S1}
-C {devices/lab_pin.sym} 3880 -880 0 0 {name=lMPB2_2g lab=IB_DAMP}
-C {devices/lab_pin.sym} 3920 -850 0 1 {name=lMPB2_2d lab=RET_HP2}
-C {devices/lab_pin.sym} 3920 -880 0 1 {name=lMPB2_2b lab=VDD}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -480 0 0 {name=MSB2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -510 0 1 {name=lMSB2d lab=LEG_HP2}
-C {devices/lab_pin.sym} 3280 -480 0 0 {name=lMSB2g lab=RNG_B}
-C {devices/lab_pin.sym} 3320 -450 0 1 {name=lMSB2s lab=G2}
-C {devices/lab_pin.sym} 3320 -480 0 1 {name=lMSB2b lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 -480 0 0 {name=MQB2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3920 -510 0 1 {name=lMQB2s lab=RET_HP2}
-C {devices/lab_pin.sym} 3880 -480 0 0 {name=lMQB2g lab=RNG}
-C {devices/lab_pin.sym} 3920 -450 0 1 {name=lMQB2d lab=O2}
-C {devices/lab_pin.sym} 3920 -480 0 1 {name=lMQB2b lab=VDD}
 
 
 
@@ -284,10 +212,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 20 0 0 {name=CD2 model=cap_mim_m3_1 W=12.
 C {devices/lab_pin.sym} 3600 -10 0 1 {name=lCD2t lab=CPL2}
 C {devices/lab_pin.sym} 3600 50 0 1 {name=lCD2b lab=G2}
 T {TG 3.0 kohm worst (limit 5 k).
-CD2 0.34 pF, corner 0.78 MHz} 3760 0 0 0 0.2 0.2 {}
+CD2 0.34 pF} 3760 0 0 0 0.2 0.2 {}
 
-T {Class 3 : 3.2 uS headphone, 1.6 uS line-out} 4500 -1200 0 0 0.3 0.3 {}
-T {leg 13 nA line + 15 nA headphone, four devices in series} 4500 -1140 0 0 0.2 0.2 {}
+T {Class 3 : 1.6 uS} 4500 -1200 0 0 0.3 0.3 {}
+T {leg 13 nA, four devices in series} 4500 -1140 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 -1000 0 0 {name=MLA3_1 W=1 L=19.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4520 -1030 0 1 {name=lMLA3_1s lab=VDD}
@@ -310,26 +238,6 @@ C {devices/lab_pin.sym} 4480 -640 0 0 {name=lMLA3_4g lab=IB_DAMP}
 C {devices/lab_pin.sym} 4520 -610 0 1 {name=lMLA3_4d lab=G3}
 C {devices/lab_pin.sym} 4520 -640 0 1 {name=lMLA3_4b lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -1000 0 0 {name=MLB3_1 W=1.18 L=19.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 4820 -1030 0 1 {name=lMLB3_1s lab=VDD}
-C {devices/lab_pin.sym} 4780 -1000 0 0 {name=lMLB3_1g lab=IB_DAMP}
-C {devices/lab_pin.sym} 4820 -970 0 1 {name=lMLB3_1d lab=LEG_HP3_S1}
-C {devices/lab_pin.sym} 4820 -1000 0 1 {name=lMLB3_1b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -880 0 0 {name=MLB3_2 W=1.18 L=19.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 4820 -910 0 1 {name=lMLB3_2s lab=LEG_HP3_S1}
-C {devices/lab_pin.sym} 4780 -880 0 0 {name=lMLB3_2g lab=IB_DAMP}
-C {devices/lab_pin.sym} 4820 -850 0 1 {name=lMLB3_2d lab=LEG_HP3_S2}
-C {devices/lab_pin.sym} 4820 -880 0 1 {name=lMLB3_2b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -760 0 0 {name=MLB3_3 W=1.18 L=19.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 4820 -790 0 1 {name=lMLB3_3s lab=LEG_HP3_S2}
-C {devices/lab_pin.sym} 4780 -760 0 0 {name=lMLB3_3g lab=IB_DAMP}
-C {devices/lab_pin.sym} 4820 -730 0 1 {name=lMLB3_3d lab=LEG_HP3_S3}
-C {devices/lab_pin.sym} 4820 -760 0 1 {name=lMLB3_3b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -640 0 0 {name=MLB3_4 W=1.18 L=19.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 4820 -670 0 1 {name=lMLB3_4s lab=LEG_HP3_S3}
-C {devices/lab_pin.sym} 4780 -640 0 0 {name=lMLB3_4g lab=IB_DAMP}
-C {devices/lab_pin.sym} 4820 -610 0 1 {name=lMLB3_4d lab=LEG_HP3}
-C {devices/lab_pin.sym} 4820 -640 0 1 {name=lMLB3_4b lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 -1000 0 0 {name=MPA3_1 W=1 L=19.9 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5120 -1030 0 1 {name=lMPA3_1s lab=RS3}
@@ -352,38 +260,8 @@ C {devices/lab_pin.sym} 5080 -640 0 0 {name=lMPA3_4g lab=IB_DAMP}
 C {devices/lab_pin.sym} 5120 -610 0 1 {name=lMPA3_4d lab=O2}
 C {devices/lab_pin.sym} 5120 -640 0 1 {name=lMPA3_4b lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -1000 0 0 {name=MPB3_1 W=1.18 L=19.9 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 5420 -1030 0 1 {name=lMPB3_1s lab=RS3}
-C {devices/lab_pin.sym} 5380 -1000 0 0 {name=lMPB3_1g lab=IB_DAMP}
-C {devices/lab_pin.sym} 5420 -970 0 1 {name=lMPB3_1d lab=RET_HP3_S1}
-C {devices/lab_pin.sym} 5420 -1000 0 1 {name=lMPB3_1b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -880 0 0 {name=MPB3_2 W=1.18 L=19.9 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 5420 -910 0 1 {name=lMPB3_2s lab=RET_HP3_S1}
-C {devices/lab_pin.sym} 5380 -880 0 0 {name=lMPB3_2g lab=IB_DAMP}
-C {devices/lab_pin.sym} 5420 -850 0 1 {name=lMPB3_2d lab=RET_HP3_S2}
-C {devices/lab_pin.sym} 5420 -880 0 1 {name=lMPB3_2b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -760 0 0 {name=MPB3_3 W=1.18 L=19.9 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 5420 -790 0 1 {name=lMPB3_3s lab=RET_HP3_S2}
-C {devices/lab_pin.sym} 5380 -760 0 0 {name=lMPB3_3g lab=IB_DAMP}
-C {devices/lab_pin.sym} 5420 -730 0 1 {name=lMPB3_3d lab=RET_HP3_S3}
-C {devices/lab_pin.sym} 5420 -760 0 1 {name=lMPB3_3b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -640 0 0 {name=MPB3_4 W=1.18 L=19.9 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 5420 -670 0 1 {name=lMPB3_4s lab=RET_HP3_S3}
-C {devices/lab_pin.sym} 5380 -640 0 0 {name=lMPB3_4g lab=IB_DAMP}
-C {devices/lab_pin.sym} 5420 -610 0 1 {name=lMPB3_4d lab=RET_HP3}
-C {devices/lab_pin.sym} 5420 -640 0 1 {name=lMPB3_4b lab=VDD}
 
-C {sky130_fd_pr/nfet_01v8.sym} 4800 -480 0 0 {name=MSB3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4820 -510 0 1 {name=lMSB3d lab=LEG_HP3}
-C {devices/lab_pin.sym} 4780 -480 0 0 {name=lMSB3g lab=RNG_B}
-C {devices/lab_pin.sym} 4820 -450 0 1 {name=lMSB3s lab=G3}
-C {devices/lab_pin.sym} 4820 -480 0 1 {name=lMSB3b lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -480 0 0 {name=MQB3 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 5420 -510 0 1 {name=lMQB3s lab=RET_HP3}
-C {devices/lab_pin.sym} 5380 -480 0 0 {name=lMQB3g lab=RNG}
-C {devices/lab_pin.sym} 5420 -450 0 1 {name=lMQB3d lab=O2}
-C {devices/lab_pin.sym} 5420 -480 0 1 {name=lMQB3b lab=VDD}
 
 
 
@@ -418,8 +296,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 20 0 0 {name=CD3 model=cap_mim_m3_1 W=7.3
 C {devices/lab_pin.sym} 5100 -10 0 1 {name=lCD3t lab=CPL3}
 C {devices/lab_pin.sym} 5100 50 0 1 {name=lCD3b lab=G3}
 T {TG 6.8 kohm worst (limit 15.6 k).
-CD3 0.11 pF, corner 0.76 MHz, a little
-lower to cover its wider temperature swing} 5260 0 0 0 0.2 0.2 {}
+CD3 0.11 pF} 5260 0 0 0 0.2 0.2 {}
 
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 -340 0 0 {name=MDS0 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -469,7 +346,7 @@ C {devices/lab_pin.sym} 1820 170 0 1 {name=lMKP1s lab=O2F}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=lMKP1g lab=SEG1}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=lMKP1d lab=CPL1}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=lMKP1b lab=VDD}
-T {source switches scaled to the 1.3 uA return} 2260 -400 0 0 0.2 0.2 {}
+T {source switches scaled to the 0.6 uA return} 2260 -400 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -340 0 0 {name=MDS2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -370 0 1 {name=lMDS2d lab=MDS2}

@@ -225,28 +225,39 @@ proc step::settle {times residual start to tolerance} {
 }
 
 # ----------------------------------------------------------------------------
-# Load-class change and return during a tone
+# Changes of load class and range during a tone
 # ----------------------------------------------------------------------------
-# data holds time, out (OUT less mid-rail), lc (LC1 over VDD) and the two
-# settings' SEG over VDD, seg1 and seg2. LC1 rises once for class 1 to 2 and
-# falls once for the return. The tone is fitted over the half cycle that
-# ends 1 us before the first change, and each change's window runs from its
-# LC edge to the next edge or the end of the data. The step is taken from the
-# LC edge, so that the clock burst counts, and the settling from the SEG edge
-# at which damp switches. Returns a dict of step_mv, settle_us and a list of
-# rows {from to peak_mv settle_us}, one a change.
+# data holds time, out (OUT less mid-rail), the requests lc0, lc1 and line,
+# and ctrl's outputs seg0 to seg3, rng and mil, each over VDD. Each edge of a
+# request is one change, from the code {LINE, LC} before it to the code
+# after, and in its window, which runs to the next change or the end of the
+# data, every output of ctrl that the change moves must move once, the right
+# way, and the others not at all. The tone is fitted over the half cycle
+# that ends 1 us before the first change. The step is taken from the request
+# edge, so that the clock burst counts, and the settling from the last
+# output edge. Returns a dict of step_mv, settle_us and a list of rows
+# {from to peak_mv settle_us}, one a change, with the codes as numbers.
 proc step::change_figures {data frequency {tolerance 1e-3}} {
     set times [dict get $data time]
     set out [dict get $data out]
-    set lc_edges [step::edges $times [dict get $data lc]]
-    if {[llength $lc_edges] != 2 || [lindex $lc_edges 0 1] != 1 || [lindex $lc_edges 1 1] != -1} {
-        error "LC1 must rise once and then fall once, not '$lc_edges'"
-    }
-    set first [lindex $lc_edges 0 0]
-    set second [lindex $lc_edges 1 0]
     set end [expr {[lindex $times end] + 1.0}]
 
+    # requests: each edge of LC0, LC1 or LINE is one change
+    set changes {}
+    foreach {input weight} {lc0 1 lc1 2 line 4} {
+        foreach edge [step::edges $times [dict get $data $input]] {
+            lappend changes [list [lindex $edge 0] [expr {[lindex $edge 1] * $weight}]]
+        }
+    }
+    set changes [lsort -real -index 0 $changes]
+    if {[llength $changes] == 0} {
+        error "LC0, LC1 and LINE never move"
+    }
+    set code [expr {round([lindex [dict get $data lc0] 0]) + 2 * round([lindex [dict get $data lc1] 0])
+                    + 4 * round([lindex [dict get $data line] 0])}]
+
     set guard 1e-6
+    set first [lindex $changes 0 0]
     set coefficients [step::fit $times $out $frequency \
         [expr {$first - $guard - 0.5 / $frequency}] [expr {$first - $guard}]]
     set residual [step::residual $times $out $frequency $coefficients]
@@ -254,28 +265,49 @@ proc step::change_figures {data frequency {tolerance 1e-3}} {
     set rows {}
     set step 0.0
     set settle 0.0
-    foreach {from to start stop} [list 1 2 $first $second 2 1 $second $end] {
-        set on_edges {}
-        foreach edge [step::edges $times [dict get $data seg$to]] {
-            if {[lindex $edge 0] >= $start && [lindex $edge 0] < $stop} {
-                lappend on_edges $edge
+    for {set i 0} {$i < [llength $changes]} {incr i} {
+        lassign [lindex $changes $i] start delta
+        set stop [expr {$i + 1 < [llength $changes] ? [lindex $changes [expr {$i + 1}] 0] : $end}]
+        set from $code
+        set code [expr {$code + $delta}]
+
+        # each output that must move moves once, the right way, and no other
+        set wanted [dict create rng [expr {($code >> 2) - ($from >> 2)}] \
+            mil [expr {[step::miller $code] - [step::miller $from]}]]
+        foreach k {0 1 2 3} {
+            dict set wanted seg$k [expr {(($code & 3) == $k) - (($from & 3) == $k)}]
+        }
+        set switched $start
+        dict for {output direction} $wanted {
+            set moves {}
+            foreach edge [step::edges $times [dict get $data $output]] {
+                if {[lindex $edge 0] >= $start && [lindex $edge 0] < $stop} {
+                    lappend moves $edge
+                }
+            }
+            if {$direction == 0 && [llength $moves] != 0
+                    || $direction != 0 && ([llength $moves] != 1 || [lindex $moves 0 1] != $direction)} {
+                error "[step::code_name $from] to [step::code_name $code]: [string toupper $output] must [lindex {{fall once} {stay still} {rise once}} [expr {$direction + 1}]], not '$moves'"
+            }
+            if {$direction != 0} {
+                set switched [expr {max($switched, [lindex $moves 0 0])}]
             }
         }
-        set off_edges {}
-        foreach edge [step::edges $times [dict get $data seg$from]] {
-            if {[lindex $edge 0] >= $start && [lindex $edge 0] < $stop} {
-                lappend off_edges $edge
-            }
-        }
-        if {[llength $on_edges] != 1 || [lindex $on_edges 0 1] != 1
-                || [llength $off_edges] != 1 || [lindex $off_edges 0 1] != -1} {
-            error "class $from to $to: SEG$to must rise once and SEG$from fall once after the LC edge, not '$on_edges' and '$off_edges'"
-        }
+
         set peak [step::peak $times $residual $start $stop]
-        set time [step::settle $times $residual [lindex $on_edges 0 0] $stop $tolerance]
-        lappend rows [list $from $to [expr {$peak * 1e3}] [expr {$time * 1e6}]]
+        set time [step::settle $times $residual $switched $stop $tolerance]
+        lappend rows [list $from $code [expr {$peak * 1e3}] [expr {$time * 1e6}]]
         set step [expr {max($step, abs($peak) * 1e3)}]
         set settle [expr {max($settle, $time * 1e6)}]
     }
     return [dict create step_mv $step settle_us $settle rows $rows]
+}
+
+# The large Miller capacitor of a code {LINE, LC}: line-out, or class 2 or 3
+proc step::miller {code} {
+    return [expr {($code >> 2) || ($code & 3) >= 2}]
+}
+
+proc step::code_name {code} {
+    return "[expr {$code >> 2 ? {line-out} : {headphone}}] class [expr {$code & 3}]"
 }
