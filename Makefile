@@ -2,7 +2,7 @@
 # Makefile : build, simulate and sign off piccolo-drive
 # ============================================================================
 
-CELLS   := bias gm1 gm2 damp classab gm3 rfb
+CELLS   := bias gm1 gm2 damp damp_gp classab gm3 rfb
 CORECELLS = gm1 gm2 damp classab gm3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KITCELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
