@@ -2,8 +2,7 @@
 # Makefile : build, simulate and sign off piccolo-drive
 # ============================================================================
 
-CELLS   := bias gm1 gm2 damp classab gm3 miller rfb
-CORECELLS = gm1 gm2 damp classab gm3 miller
+CELLS   := bias gm1 gm2 damp damp_gp classab gm3 miller rfb
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KITCELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG  ?= signoff/piccolo.toml

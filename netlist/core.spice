@@ -2,7 +2,8 @@
 * core.spice : amplifier core of piccolo-drive
 * ============================================================================
 * Three stages with nested Miller compensation. O2 is the output nmos gate
-* net, driven by gm2, damped by damp and shifted to GP by the class-AB pair.
+* net, driven by gm2, damped by damp and shifted to GP by the class-AB pair,
+* where damp_gp damps the PMOS path for class 3 in the headphone range.
 
 .subckt core VDD VSS INP INN OUT SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3
 + RNG RNG_B MIL MIL_B IB_GM1 IB_GM2 IB_DAMP IB_AB
@@ -14,6 +15,7 @@ xgm1     VDD VSS INP INN O1 IB_GM1                              gm1
 xgm2     VDD VSS O1 O2 IB_GM2                                   gm2
 xdamp    VDD VSS O2 SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3
 +        IB_DAMP                                                damp
+xdamp_gp VDD VSS GP SEG3 SEG_B3 RNG RNG_B IB_DAMP              damp_gp
 xclassab VDD VSS O2 GP SNSP SNSN IB_AB CASN CASP                classab
 xgm3     VDD VSS GP O2 OUT SNSP SNSN CASN CASP                  gm3
 
