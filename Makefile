@@ -3,6 +3,7 @@
 # ============================================================================
 
 CELLS   := bias gm1 gm2 damp damp_gp classab gm3 miller rfb
+CORECELLS = gm1 gm2 damp damp_gp classab gm3 miller
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KITCELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG  ?= signoff/piccolo.toml

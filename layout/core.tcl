@@ -937,6 +937,62 @@ proc draw_miller {y} {
 }
 
 # ----------------------------------------------------------------------------
+# damp_gp: damping unit at GP
+# ----------------------------------------------------------------------------
+# Over band B, where the GP lane ends. The devices on GP stand near the lane,
+# and the unit's six-fold devices are drawn as fingers, or as parallel
+# devices below 0.26 um.
+proc draw_damp_gp {y} {
+    row_begin 2.0 $y
+    mos damp_gp_XMGN1 nfet_01v8     0.42 0.15 1 {ENB SEG3 ENA VSS}
+    mos damp_gp_XMGN2 nfet_01v8     0.42 0.15 1 {ENA RNG_B VSS VSS}
+    mos damp_gp_XMHN1 nfet_01v8     0.42 0.15 1 {EN SEG_B3 VSS VSS}
+    mos damp_gp_XMHN2 nfet_01v8     0.42 0.15 1 {EN RNG VSS VSS}
+    mos damp_gp_XMRD  nfet_01v8     1    0.15 1 {MRS0 VDD VSS VSS}
+    mos damp_gp_XMR   nfet_01v8     1.5  2    1 {G G MRS0 VSS}
+    mos damp_gp_XMBN  nfet_01v8     2    1    1 {FOLB FOLB VSS VSS}
+    mos damp_gp_XMBX  nfet_01v8     2    1    1 {FOLP FOLB VSS VSS}
+    mos damp_gp_XMB7  nfet_01v8     4    4    1 {FOLY FOLY VSS VSS}
+    mos damp_gp_XMB8  nfet_01v8     4    4    1 {GPF FOLY VSS VSS}
+    mos damp_gp_XMBT  nfet_01v8     2    1    1 {FOLT FOLB VSS VSS}
+    mos damp_gp_XMB2  nfet_01v8     2    1    1 {GPF GPF FOLT VSS}
+    mos damp_gp_XMB1  nfet_01v8     2    1    1 {FOLX GP FOLT VSS}
+    mos damp_gp_XMKN  nfet_01v8_lvt 0.42 0.15 1 {CPL ENB GPF VSS}
+    mos damp_gp_XMTN  nfet_01v8_lvt 3    0.15 1 {CPL EN GP VSS}
+    mos damp_gp_XMD   nfet_01v8     9    2    6 {GP G MDS VSS}
+    parallel damp_gp_XMDS nfet_01v8 6 0.15 6 {MDS EN VSS VSS}
+    set y [row_end {SEG3 RNG_B SEG_B3 RNG VDD G FOLB FOLY GPF GP ENB EN} {ENA ENB VSS EN MRS0 G FOLB FOLP FOLY GPF FOLT FOLX CPL GP MDS}]
+
+    row_begin 2.0 $y
+    mos damp_gp_XMGP1 pfet_01v8     0.42 0.15 1 {ENB SEG3 VDD VDD}
+    mos damp_gp_XMGP2 pfet_01v8     0.42 0.15 1 {ENB RNG_B VDD VDD}
+    mos damp_gp_XMHP1 pfet_01v8     0.84 0.15 1 {ENO SEG_B3 VDD VDD}
+    mos damp_gp_XMHP2 pfet_01v8     0.84 0.15 1 {EN RNG ENO VDD}
+    mos damp_gp_XMLS  pfet_01v8     2    0.15 1 {LT VSS VDD VDD}
+    mos damp_gp_XMLA  pfet_01v8_lvt 4    1    1 {LD IB_DAMP LS VDD}
+    mos damp_gp_XMLX  pfet_01v8_lvt 8    0.5  1 {G G LD VDD}
+    mos damp_gp_XMBP  pfet_01v8_lvt 1    4    1 {FOLB IB_DAMP VDD VDD}
+    mos damp_gp_XMBD  pfet_01v8_lvt 4    1    1 {FOLP FOLP VDD VDD}
+    mos damp_gp_XMBU  pfet_01v8_lvt 4    1    1 {FOLU FOLP VDD VDD}
+    mos damp_gp_XMB3  pfet_01v8_lvt 8    4    1 {FOLX FOLX VDD VDD}
+    mos damp_gp_XMB4  pfet_01v8_lvt 8    4    1 {GPF FOLX VDD VDD}
+    mos damp_gp_XMB6  pfet_01v8_lvt 2    1    1 {GPF GPF FOLU VDD}
+    mos damp_gp_XMB5  pfet_01v8_lvt 2    1    1 {FOLY GP FOLU VDD}
+    mos damp_gp_XMKP  pfet_01v8_lvt 0.42 0.35 1 {GPF EN CPL VDD}
+    mos damp_gp_XMTP  pfet_01v8_lvt 8    0.35 1 {GP ENB CPL VDD}
+    mos damp_gp_XMPA  pfet_01v8_lvt 24   1    6 {GP IB_DAMP RSS VDD}
+    parallel damp_gp_XMRS pfet_01v8 12 0.15 6 {RS ENB VDD VDD}
+    set y [row_end {SEG3 RNG_B SEG_B3 RNG VSS IB_DAMP G FOLP FOLX GPF GP EN ENB} {VDD ENB ENO EN LT LS LD G FOLB FOLP FOLU FOLX GPF FOLY CPL GP RSS RS}]
+
+    row_begin 2.0 $y
+    res damp_gp_XRL 0.35 118 6 {LS LT VSS}
+    for {set i 0} {$i < 6} {incr i} {
+        res damp_gp_XRR$i 0.35 118 6 {RSS RS VSS}
+    }
+    return [row_end {LS LT RSS RS} {VSS}]
+}
+
+# ----------------------------------------------------------------------------
 # MIM capacitors
 # ----------------------------------------------------------------------------
 # An array of nx by ny units with its bounding box's lower left at x y. The
@@ -1024,7 +1080,7 @@ proc to_bottom {name x y} {
 set lane(vdd)  0.6
 set lane(out)  149.0
 set lane(vss)  152.0
-set lane(gp)   73.0
+set lane(gp)   70.5
 set lane(o2)   110.0
 
 draw_gm3
@@ -1047,7 +1103,13 @@ mim damp_XCD1 23   23   1 1 76.0  [expr {$band_b + 2}]
 mim damp_XCD2 12.8 12.8 1 1 114.0 [expr {$band_b + 2}]
 mim damp_XCD3 7.3  7.3  1 1 131.0 [expr {$band_b + 2}]
 
-set damp_y [expr {$band_b + 34}]
+# damp_gp over band B, on the GP lane, and its capacitor beside the rows
+set damp_gp_y [expr {$band_b + 32}]
+set y [draw_damp_gp $damp_gp_y]
+set band_g $y
+mim damp_gp_XCD 23.5 23.5 2 1 5.0 [expr {$band_g + 2}]
+
+set damp_y [expr {$band_g + 29}]
 set y [draw_damp_switches $damp_y]
 set y [draw_damp_returns $y]
 set gm1_y $y
@@ -1075,7 +1137,16 @@ proc rail_exit {x rail_y} {
 }
 
 set gp_exit [rail_exit $lane(gp) $array(p,top)]
-tie GP $lane(gp) 0 $band_a 0.4 [list $gp_exit [expr {$band_a + 16}]]
+set gp_low  [expr {$band_b + 1.0}]
+set gp_high [expr {$damp_gp_y - 0.5}]
+tie GP $lane(gp) 0 $band_a 0.4 [list $gp_exit [expr {$band_a + 16}] $gp_low]
+tie GP $lane(gp) $damp_gp_y $band_g 0.4 [list $gp_high]
+# across band B on metal4, over the bridges to damp's G0 and G1
+foreach gp_y [list $gp_low $gp_high] {
+    cbox m3 $lane(gp) $gp_y 0.5 0.5
+    via3 $lane(gp) $gp_y
+}
+rect m4 [expr {$lane(gp) - 0.3}] [expr {$gp_low - 0.3}] [expr {$lane(gp) + 0.3}] [expr {$gp_high + 0.3}]
 to_bottom classab_XCLS2 $lane(gp) [expr {$band_a + 16}]
 to_bottom classab_XCLS1 $lane(gp) [expr {$band_a + 16}]
 
@@ -1148,7 +1219,7 @@ foreach {net x y1 y2} [list \
     SEG_B0 12.0 $damp_y $gm1_y      SEG1 24.0 $damp_y $gm1_y \
     SEG_B1 27.0 $damp_y $gm1_y      SEG2 31.0 $damp_y $gm1_y \
     SEG_B2 34.0 $damp_y $gm1_y      SEG3 41.0 $damp_y $gm1_y \
-    SEG_B3 44.0 $damp_y $gm1_y      IB_DAMP 76.0 $damp_y $field \
+    SEG_B3 44.0 $damp_y $gm1_y      IB_DAMP 76.0 $damp_gp_y $field \
     RS0 77.0 $damp_y $field         RS1 78.0 $damp_y $field \
     RS2 79.0 $damp_y $field         RS3 80.0 $damp_y $field \
     RET2_S1 90.0 $damp_y $field     RET3_S3 91.0 $damp_y $field \
@@ -1158,6 +1229,14 @@ foreach {net x y1 y2} [list \
     SA 15.3 $gm1_y $sources_y       SB 18.0 $gm1_y $sources_y \
     SBX 29.9 $gm1_y $sources_y      SPX 37.6 $gm1_y $sources_y \
     TAIL 7.1 $gm1_y $sources_y      VBN 10.0 $gm1_y $sources_y \
+    RNG 5.0 $damp_gp_y $band_g      RNG_B 6.0 $damp_gp_y $band_g \
+    FOLB 10.0 $damp_gp_y $band_g    FOLY 12.0 $damp_gp_y $band_g \
+    GPF 14.0 $damp_gp_y $band_g     ENB 16.0 $damp_gp_y $band_g \
+    EN 18.0 $damp_gp_y $band_g      FOLP 20.0 $damp_gp_y $band_g \
+    FOLX 22.0 $damp_gp_y $band_g    LT 26.0 $damp_gp_y $band_g \
+    LS 28.0 $damp_gp_y $band_g      RSS 30.0 $damp_gp_y $band_g \
+    RS 32.0 $damp_gp_y $band_g      SEG3 62.0 $damp_gp_y $gm1_y \
+    SEG_B3 63.0 $damp_gp_y $gm1_y   \
     MFB 62.0 $miller_y $field       MFX 65.0 $miller_y $field \
     MHOLD 68.0 $miller_y $field     \
     VCN 13.0 $gm1_y $sources_y      VCP 26.5 $gm1_y $sources_y \
@@ -1199,6 +1278,20 @@ cbox m3 46.0 $ccx_y 0.5 0.5
 via3 46.0 $ccx_y
 top_strap ccl $ccx_y 45.7 [expr {[lindex [bottom_row ccl] end 2] - 3.0}]
 
+# damp_gp's capacitor: G on the bottom plates from the right, CPL on the
+# top plates from a strap below
+set cap damp_gp_XCD
+lassign $dev($cap,box) a b c d
+set g_y [expr {($b + $d) / 2}]
+tie G 58.0 $damp_gp_y $band_g 0.4 [list $g_y]
+to_bottom $cap 58.0 $g_y
+join_bottoms $cap $g_y
+set via_y [expr {$band_g + 0.4}]
+tie CPL 3.4 $damp_gp_y $band_g 0.4 [list $via_y]
+cbox m3 3.4 $via_y 0.5 0.5
+via3 3.4 $via_y
+top_strap $cap $via_y 3.1 [expr {[lindex [bottom_row $cap] end 2] - 3.0}]
+
 # XCAB's top plate to the VDD lane
 lassign [top_plate classab_XCAB] a b c d
 rect m4 0.2 [expr {$b + 2}] [expr {$a + 1.0}] [expr {$b + 2.6}]
@@ -1213,7 +1306,7 @@ tie VSS $lane(vss) 0 $top 2.0 [list 1.0 $top]
 # Ports and output
 # ----------------------------------------------------------------------------
 foreach net {INP INN SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3
-             MIL MIL_B IB_GM1 IB_GM2 IB_DAMP IB_AB} {
+             RNG RNG_B MIL MIL_B IB_GM1 IB_GM2 IB_DAMP IB_AB} {
     lassign [lindex $tracks($net) 0] y x1 x2
     port_label $net metal2 [expr {$x1 + 0.3}] $y
 }
