@@ -111,6 +111,13 @@ crossings: build
 	tclsh crossings/run.tcl $(CROSSING_JOBS) > build/crossings.md
 	mv build/crossings.md doc/crossings.md
 
+# Outside CI: damping at GP and O2 and the large Miller capacitor swept on
+# the extracted core
+SWEEP_JOBS ?= 6
+sweep: build
+	tclsh sweep/run.tcl $(SWEEP_JOBS) > build/damping_sweep.md
+	mv build/damping_sweep.md doc/damping_sweep.md
+
 # Outside CI: THD and class-step records from the model, with the model
 # bench's parameters of MODEL_CORNER, into doc/model_records.md
 MODEL_CORNER ?= tt
@@ -179,4 +186,4 @@ doc/core_layout.png: build/layout/core.gds layout/picture.py
 clean:
 	rm -rf build
 
-.PHONY: all build sim outpath crossings model-records check-scripts test layout layout-png wiring plots flow logic clean
+.PHONY: all build sim outpath crossings sweep model-records check-scripts test layout layout-png wiring plots flow logic clean

@@ -36,10 +36,9 @@ proc run_ngspice {deck log} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|failed|aborted|singular matrix|timestep too small|no such vector|redefinition} $line]} {
-            fail "ngspice on $deck: [string trim $line]"
-        }
+    set bad [settle::log_error $text]
+    if {$bad ne ""} {
+        fail "ngspice on $deck: $bad"
     }
     return $text
 }

@@ -169,3 +169,12 @@ check alone_deck_top_level_rest {llength [lsearch -all -regexp $top_level {^xb }
 set wrapper_held [settle::cards [settle::held $wrapper_net $ports [settle::levels $nets] 1.8]]
 check held_wrapper_instance {llength [lsearch -all -regexp $wrapper_held {^xctrl .* ctrl_held$}]} 1
 check held_wrapper_core_kept {llength [lsearch -all -regexp $wrapper_held {\mcore$}]} 1
+
+# ngspice's log
+check log_clean {settle::log_error "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"} ""
+check log_gmin_recovered {settle::log_error "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed"} ""
+check log_source_recovered {settle::log_error "Warning: Dynamic gmin stepping failed\nNote: Source stepping completed"} ""
+check log_gmin_unrecovered {settle::log_error "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping"} "Warning: Dynamic gmin stepping failed"
+check log_later_failure {settle::log_error "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nError: no such vector loop"} "Error: no such vector loop"
+check log_timestep {settle::log_error "doAnalyses: TRAN:  Timestep too small"} "doAnalyses: TRAN:  Timestep too small"
+

@@ -96,30 +96,36 @@ proc saturation::transistors {cells} {
 # ----------------------------------------------------------------------------
 # Devices left out
 # ----------------------------------------------------------------------------
-# Switches, logic, start-up devices, the damping transistor and return
-# mirrors that the load class leaves off, the legs that the range leaves
-# unselected, the source-side devices of series stacks and the lower device
-# of classab's minimum selector are not biased in saturation. Every class
-# keeps its leg and diode biased. Patterns match the device path, class is
-# the load class and line the range.
+# Switches, logic, start-up devices, the slow range driver and its gate
+# capacitor, the damping transistors and return mirrors that the load class
+# leaves off, the source-side devices of series stacks, damp_gp's always-on
+# copies of its switches and the lower device of classab's minimum selector
+# are not biased in saturation. Every class keeps its leg and diode biased.
+# Patterns match the device path, class is the load class and line the
+# range.
 proc saturation::left_out {class line} {
     set patterns {
         {\.xctrl\.}
         {\.xbias\.xm(7|8|9|12|15|19)\.}
-        {\.xcore\.x(swn|swp|pdn)\.}
-        {\.xdamp\.xm(sb|qb|ds|rs|tn|tp|kn|kp)[0-3]\.}
-        {\.xdamp\.xm(la|lb|pa|pb)2_1\.}
-        {\.xdamp\.xm(la|lb|pa|pb)3_[1-3]\.}
+        {\.xbias\.xmsl[pudnc]\.}
+        {\.xmiller\.xm(swn|swp|kn|kp)\.}
+        {\.xdamp\.xm(ds|rs|tn|tp|kn|kp)[0-3]\.}
+        {\.xdamp\.xm(la|pa)2_1\.}
+        {\.xdamp\.xm(la|pa)3_[1-3]\.}
+        {\.xdamp_gp\.xm(gn1|gn2|gp1|gp2|hn1|hn2|hp1|hp2|ls|rd|ds|rs|tn|tp|kn|kp)\.}
         {\.xgm3\.xm[pn]\[}
         {\.xclassab\.xms1\.}
     }
     foreach other {0 1 2 3} {
         if {$other != $class} {
-            lappend patterns "\\.xdamp\\.xm(pa|pb|d)${other}(_\[1-4\])?\\."
+            lappend patterns "\\.xdamp\\.xm(pa|d)${other}(_\[1-4\])?\\."
         }
     }
+    if {$class != 3 || $line} {
+        lappend patterns {\.xdamp_gp\.xm(d|pa)\.}
+    }
     if {$line} {
-        lappend patterns {\.xbias\.xm(11|14|18)\.} {\.xdamp\.xm(lb|pb)[0-3]}
+        lappend patterns {\.xbias\.xm(11|14|18)\.}
     }
     return $patterns
 }

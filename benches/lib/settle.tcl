@@ -491,3 +491,27 @@ proc settle::check_code {levels class line vdd} {
     }
     return ok
 }
+
+# ----------------------------------------------------------------------------
+# ngspice's log
+# ----------------------------------------------------------------------------
+# Returns the first line of a run's log that shows an error, or "" for none.
+# A failed dynamic gmin stepping is ngspice's first attempt at the operating
+# point; it counts only if no later stepping completes.
+proc settle::log_error {text} {
+    set pending ""
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {dynamic gmin stepping failed} $line]} {
+            if {$pending eq ""} { set pending [string trim $line] }
+            continue
+        }
+        if {[regexp -nocase {(gmin|source) stepping completed} $line]} {
+            set pending ""
+            continue
+        }
+        if {[regexp -nocase {^\s*(error|fatal)\M|failed|aborted|singular matrix|timestep too small|no such vector|redefinition} $line]} {
+            return [string trim $line]
+        }
+    }
+    return $pending
+}
