@@ -38,6 +38,7 @@ check sat_gp_unit_class   {left m.xdut.xamp.xcore.xdamp_gp.xmpa.msky 2 0} 1
 check sat_gp_unit_line    {left m.xdut.xamp.xcore.xdamp_gp.xmd.msky 3 1} 1
 check sat_gp_logic        {left m.xdut.xamp.xcore.xdamp_gp.xmgn1.msky 3 0} 1
 check sat_gp_follower     {left m.xdut.xamp.xcore.xdamp_gp.xmb5.msky 1 1} 0
+check sat_gp_pmos_tail    {left m.xdut.xamp.xcore.xdamp_gp.xmbu.msky 1 1} 1
 check sat_gp_leg          {left m.xdut.xamp.xcore.xdamp_gp.xmlx.msky 1 0} 0
 check sat_gm1_kept        {left m.xdut.xamp.xcore.xgm1.xmm4.msky 1 1} 0
 check sat_selector_lower  {left m.xdut.xamp.xcore.xclassab.xms1.msky 1 0} 1

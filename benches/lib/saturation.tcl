@@ -100,7 +100,10 @@ proc saturation::transistors {cells} {
 # capacitor, the damping transistors and return mirrors that the load class
 # leaves off, the source-side devices of series stacks, damp_gp's always-on
 # copies of its switches and the lower device of classab's minimum selector
-# are not biased in saturation. Every class keeps its leg and diode biased.
+# are not biased in saturation. Nor is the tail of damp_gp's PMOS input pair
+# (XMBU) where GP's rest level lies above that pair's range and the NMOS
+# pair holds the plate, which the gp_follower row covers. Every class keeps
+# its leg and diode biased.
 # Patterns match the device path, class is the load class and line the
 # range.
 proc saturation::left_out {class line} {
@@ -112,7 +115,7 @@ proc saturation::left_out {class line} {
         {\.xdamp\.xm(ds|rs|tn|tp|kn|kp)[0-3]\.}
         {\.xdamp\.xm(la|pa)2_1\.}
         {\.xdamp\.xm(la|pa)3_[1-3]\.}
-        {\.xdamp_gp\.xm(gn1|gn2|gp1|gp2|hn1|hn2|hp1|hp2|ls|rd|ds|rs|tn|tp|kn|kp)\.}
+        {\.xdamp_gp\.xm(gn1|gn2|gp1|gp2|hn1|hn2|hp1|hp2|ls|rd|ds|rs|tn|tp|kn|kp|bu)\.}
         {\.xgm3\.xm[pn]\[}
         {\.xclassab\.xms1\.}
     }
