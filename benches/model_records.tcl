@@ -43,23 +43,15 @@ set doc [file join $root doc]
 # ----------------------------------------------------------------------------
 # Parameters of the corner
 # ----------------------------------------------------------------------------
-# The testbench sets the load itself, and a defparam would override it.
+# The model bench's file must set exactly the values that the model holds.
 set channel [open $option(-params) r]
-set lines [split [read $channel] "\n"]
+set params_text [read $channel]
 close $channel
-set kept {}
-set held {}
-foreach line $lines {
-    if {[regexp {^defparam (amp|net)\.(\w+) = (\S+);$} $line -> instance name value]} {
-        if {$instance eq "amp" && $name in {RLOAD CLOAD}} continue
-        lappend kept $line
-        lappend held "defparam held.$instance.$name = $value;"
-    } elseif {[string trim $line] ne "" && ![string match //* $line]} {
-        fail "cannot read the parameter line '$line'"
-    }
-}
-if {[llength $kept] < 50} {
-    fail "$option(-params) holds [llength $kept] parameters, too few for the model"
+set channel [open [file join $root model piccolo_drive.sv] r]
+set model_text [read $channel]
+close $channel
+if {[catch {model::same_names [model::read_params $params_text] [model::builtin_params $model_text]} message]} {
+    fail "$option(-params): $message"
 }
 set vdd [dict get {tt 1.80 ss_hot 1.62 ss_cold 1.62 ff_cold 1.98} $corner]
 
@@ -69,27 +61,24 @@ set vdd [dict get {tt 1.80 ss_hot 1.62 ss_cold 1.62 ff_cold 1.98} $corner]
 # Returns a dict: harmonics (list of {re im}), samples, and for a class step
 # changes (list of {worst last_miss}) and differences (list of {t value}).
 proc run_case {name overrides} {
-    global folder root ctrl_source kept held vdd
+    global folder root ctrl_source params_text vdd
     set case_folder [file join $folder $name]
     file mkdir $case_folder
-    set text [join $kept "\n"]
-    if {[dict exists $overrides CHANGE]} {
-        append text "\n[join $held \n]"
-    }
-    write_text [file join $case_folder records_params.svh] "$text\n"
-    set flags [list -P model_records_tb.SUPPLY=$vdd]
+    write_text [file join $case_folder model_params.svh] $params_text
+    set flags [list -DPICCOLO_DRIVE_PARAMS -I $case_folder -P model_records_tb.SUPPLY=$vdd]
     dict for {key value} $overrides {
         lappend flags -P model_records_tb.$key=$value
     }
     set binary [file join $case_folder tb.vvp]
-    if {[catch {exec iverilog -g2012 -s model_records_tb -I $case_folder -o $binary {*}$flags \
+    if {[catch {exec iverilog -g2012 -s model_records_tb -o $binary {*}$flags \
             [file join $root model piccolo_drive.sv] [file join $root benches model_records_tb.sv] \
-            $ctrl_source 2>@1} message]} {
+            $ctrl_source 2>@1} message] || [string trim $message] ne ""} {
         error "iverilog: [string range $message 0 300]"
     }
     if {[catch {exec vvp -n $binary 2>@1} text]} {
         error "vvp: [string range $text 0 300]"
     }
+    model::icarus_output $text {code samples harmonic change difference}
     write_text [file join $case_folder tb.log] $text
     return [model::record_run $text]
 }

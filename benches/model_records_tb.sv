@@ -27,7 +27,7 @@ module model_records_tb #(
     localparam real START = 2.0e-6;
 
     real vdd, vss, vref, vin;
-    real out, inn, out_held, inn_held;
+    real out, out_held;
     logic clk, rst_n, line;
     logic [1:0] lc, lc_held;
 
@@ -40,22 +40,18 @@ module model_records_tb #(
     int  samples, step_count, phase;
     bit  changing;
 
-    // amplifier under test, and a copy that holds its class
-    piccolo_amp #(.STEP(STEP), .RLOAD(RLOAD), .CLOAD(CLOAD)) amp (
-        .VDD (vdd), .VSS (vss), .VREF (vref), .INN (inn), .OUT (out),
+    // driver under test, and a copy that holds its class
+    piccolo_drive #(.STEP(STEP), .RLOAD(RLOAD), .CLOAD(CLOAD)) dut (
+        .VDD (vdd), .VSS (vss), .VREF (vref), .IN (vin), .OUT (out),
         .CLK (clk), .RST_N (rst_n), .LC0 (lc[0]), .LC1 (lc[1]), .LINE (line)
     );
-    piccolo_rfb #(.STEP(STEP)) net (.IN (vin), .OUT (out), .INN (inn));
 
     if (CHANGE > 0.0) begin : held
-        piccolo_amp #(.STEP(STEP), .RLOAD(RLOAD), .CLOAD(CLOAD)) amp (
-            .VDD (vdd), .VSS (vss), .VREF (vref), .INN (inn_held), .OUT (out_held),
+        piccolo_drive #(.STEP(STEP), .RLOAD(RLOAD), .CLOAD(CLOAD)) dut (
+            .VDD (vdd), .VSS (vss), .VREF (vref), .IN (vin), .OUT (out_held),
             .CLK (clk), .RST_N (rst_n), .LC0 (lc_held[0]), .LC1 (lc_held[1]), .LINE (line)
         );
-        piccolo_rfb #(.STEP(STEP)) net (.IN (vin), .OUT (out_held), .INN (inn_held));
     end
-
-    `include "records_params.svh"
 
     // ------------------------------------------------------------------------
     // Host: 100 ns clock, reset, class and range
@@ -135,7 +131,7 @@ module model_records_tb #(
         end
 
         if (t > (SETTLE + PERIODS) / FREQUENCY + 2.0 * dt) begin
-            $display("code seg=%b rng=%b", amp.seg, amp.rng);
+            $display("code seg=%b rng=%b mil=%b", dut.seg, dut.rng, dut.mil);
             $display("samples %0d", samples);
             for (int k = 1; k <= HARMONICS; k++)
                 $display("harmonic %0d %.9e %.9e", k, sum_re[k], sum_im[k]);

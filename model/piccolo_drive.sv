@@ -4,168 +4,20 @@
 
 `timescale 1ps / 1ps
 
-// ----------------------------------------------------------------------------
-// Feedback network
-// ----------------------------------------------------------------------------
-// Rin from IN and Rf from OUT meet at INN, which carries gm1's input
-// capacitance. OUT is taken from the previous step, so the loop sees one
-// step of delay.
-module piccolo_rfb #(
-    parameter int  STEP = 1000,
-    parameter real RIN  = 10.0e3,
-    parameter real RF   = 10.0e3,
-    parameter real CIN  = 0.23e-12
-) (
-    input  real IN,
-    input  real OUT,
-    output real INN
-);
-    real dt;
-    real level;
-
-    initial begin
-        dt    = STEP * 1.0e-12;
-        level = 0.0;
-        INN   = 0.0;
-    end
-
-    always #(STEP) begin
-        level = (level * CIN / dt + IN / RIN + OUT / RF) / (CIN / dt + 1.0 / RIN + 1.0 / RF);
-        INN  <= level;
-    end
-endmodule
-
-// ----------------------------------------------------------------------------
-// Amplifier without its feedback resistors
-// ----------------------------------------------------------------------------
-// Nodes, as deviations from the operating point: O1, O2, OUT, the inner
-// node of each damping segment (GmD in series with its blocking capacitance),
-// and two states each for O2 and OUT seen through the class-AB control's
-// pole pair.
-// Every STEP the network C dv/dt + G v = b u is advanced by backward Euler,
-// v(n) = P v(n-1) + q u(n), with P and q rebuilt whenever SEG or RNG moves.
-module piccolo_amp #(
-    parameter int  STEP                = 1000,
-    parameter int  SEED                = 1,
-
-    // load on OUT, returned to mid-rail, and the feedback network's share
-    parameter real RLOAD               = 32.0,
-    parameter real CLOAD               = 100.0e-12,
-    parameter real RFEEDBACK           = 20.0e3,
-
-    // compensation as drawn: CC1 from O1 to OUT, CCX switched in for the
-    // line-out range, CO1 from O1 to VSS, CD2 from OUT to O2
-    parameter real CC1                 = 4.4e-12,
-    parameter real CCX                 = 3.2e-12,
-    parameter real CO1                 = 0.0,
-    parameter real CD2                 = 55.0e-15,
-
-    // stages, headphone range
-    parameter real GM1_HEADPHONE       = 110.0e-6,
-    parameter real GM2_HEADPHONE       = 1.83e-3,
-    parameter real GO1_HEADPHONE       = 46.1e-9,
-    parameter real GO2_HEADPHONE       = 49.8e-6,
-    parameter real CO1N_HEADPHONE      = 50.7e-15,
-    parameter real CO2_HEADPHONE       = 94.1e-15,
-    parameter real CF2_HEADPHONE       = 0.0,
-
-    // stages, line-out range
-    parameter real GM1_LINE            = 79.0e-6,
-    parameter real GM2_LINE            = 866.0e-6,
-    parameter real GO1_LINE            = 34.1e-9,
-    parameter real GO2_LINE            = 27.8e-6,
-    parameter real CO1N_LINE           = 48.9e-15,
-    parameter real CO2_LINE            = 92.1e-15,
-    parameter real CF2_LINE            = 0.0,
-
-    // classab with gm3, O2 to OUT, per entry of the two-port (IN at O2, REV
-    // from OUT to O2, FWD from O2 to OUT, OUT at OUT): a direct part G + sC,
-    // and a part through the class-AB control, (R0 + s R1) / D(s) with
-    // D = 1 + s / (w0 Q) + s^2 / w0^2 and w0 = 2 pi AB_F0
-    parameter real AB_F0_HEADPHONE     = 4.15e6,
-    parameter real AB_Q_HEADPHONE      = 0.462,
-    parameter real Y3IN_G_HEADPHONE    = 93.3e-6,
-    parameter real Y3IN_C_HEADPHONE    = 920.0e-15,
-    parameter real Y3REV_G_HEADPHONE   = 1.97e-6,
-    parameter real Y3REV_C_HEADPHONE   = -72.5e-15,
-    parameter real Y3FWD_G_HEADPHONE   = 14.7e-3,
-    parameter real Y3FWD_C_HEADPHONE   = -6.72e-12,
-    parameter real Y3OUT_G_HEADPHONE   = 1.26e-3,
-    parameter real Y3OUT_C_HEADPHONE   = 1.2e-12,
-    parameter real AB_IN_R0_HEADPHONE  = -42.2e-6,
-    parameter real AB_IN_R1_HEADPHONE  = -2.03e-12,
-    parameter real AB_REV_R0_HEADPHONE = -4.97e-6,
-    parameter real AB_REV_R1_HEADPHONE = -213.0e-15,
-    parameter real AB_FWD_R0_HEADPHONE = 2.72e-3,
-    parameter real AB_FWD_R1_HEADPHONE = 318.0e-12,
-    parameter real AB_OUT_R0_HEADPHONE = -440.0e-6,
-    parameter real AB_OUT_R1_HEADPHONE = 2.25e-12,
-    parameter real AB_F0_LINE          = 1.37e6,
-    parameter real AB_Q_LINE           = 0.439,
-    parameter real Y3IN_G_LINE         = 15.4e-6,
-    parameter real Y3IN_C_LINE         = 902.0e-15,
-    parameter real Y3REV_G_LINE        = 570.0e-9,
-    parameter real Y3REV_C_LINE        = -75.8e-15,
-    parameter real Y3FWD_G_LINE        = 4.01e-3,
-    parameter real Y3FWD_C_LINE        = -417.0e-15,
-    parameter real Y3OUT_G_LINE        = 354.0e-6,
-    parameter real Y3OUT_C_LINE        = 809.0e-15,
-    parameter real AB_IN_R0_LINE       = 2.83e-6,
-    parameter real AB_IN_R1_LINE       = -169.0e-15,
-    parameter real AB_REV_R0_LINE      = -1.36e-6,
-    parameter real AB_REV_R1_LINE      = -191.0e-15,
-    parameter real AB_FWD_R0_LINE      = 1.46e-3,
-    parameter real AB_FWD_R1_LINE      = 78.0e-12,
-    parameter real AB_OUT_R0_LINE      = -121.0e-6,
-    parameter real AB_OUT_R1_LINE      = -2.64e-12,
-
-    // damping network at O2 per class: series GmD and blocking time
-    // constant, then the cell's own conductance and capacitance
-    parameter real GD0_HEADPHONE       = 104.0e-6,
-    parameter real GD1_HEADPHONE       = 33.2e-6,
-    parameter real GD2_HEADPHONE       = 10.3e-6,
-    parameter real GD3_HEADPHONE       = 3.29e-6,
-    parameter real TD0_HEADPHONE       = 194.0e-9,
-    parameter real TD1_HEADPHONE       = 192.0e-9,
-    parameter real TD2_HEADPHONE       = 195.0e-9,
-    parameter real TD3_HEADPHONE       = 201.0e-9,
-    parameter real GP0_HEADPHONE       = 650.0e-9,
-    parameter real GP1_HEADPHONE       = 255.0e-9,
-    parameter real GP2_HEADPHONE       = 89.3e-9,
-    parameter real GP3_HEADPHONE       = 34.3e-9,
-    parameter real CP0_HEADPHONE       = 255.0e-15,
-    parameter real CP1_HEADPHONE       = 125.0e-15,
-    parameter real CP2_HEADPHONE       = 83.7e-15,
-    parameter real CP3_HEADPHONE       = 74.6e-15,
-    parameter real GD0_LINE            = 51.1e-6,
-    parameter real GD1_LINE            = 16.3e-6,
-    parameter real GD2_LINE            = 5.07e-6,
-    parameter real GD3_LINE            = 1.61e-6,
-    parameter real TD0_LINE            = 392.0e-9,
-    parameter real TD1_LINE            = 389.0e-9,
-    parameter real TD2_LINE            = 392.0e-9,
-    parameter real TD3_LINE            = 410.0e-9,
-    parameter real GP0_LINE            = 368.0e-9,
-    parameter real GP1_LINE            = 141.0e-9,
-    parameter real GP2_LINE            = 50.1e-9,
-    parameter real GP3_LINE            = 18.2e-9,
-    parameter real CP0_LINE            = 247.0e-15,
-    parameter real CP1_LINE            = 119.0e-15,
-    parameter real CP2_LINE            = 80.4e-15,
-    parameter real CP3_LINE            = 71.6e-15,
-
-    // output array limits, quiescent current, input offset and noise
-    parameter real IOUT_MAX            = 15.6e-3,
-    parameter real HEADROOM            = 0.31,
-    parameter real IQ_HEADPHONE        = 0.883e-3,
-    parameter real IQ_LINE             = 0.294e-3,
-    parameter real OFFSET              = 0.0,
-    parameter real NOISE_DENSITY       = 0.0
+module piccolo_drive #(
+    parameter int  STEP          = 1000,
+    parameter real RLOAD         = 32.0,
+    parameter real CLOAD         = 100.0e-12,
+    parameter real IQ_HEADPHONE  = 0.883e-3,
+    parameter real IQ_LINE       = 0.294e-3,
+    parameter real OFFSET        = 0.0,
+    parameter real NOISE_DENSITY = 0.0,
+    parameter int  SEED          = 1
 ) (
     input  real  VDD,
     input  real  VSS,
     input  real  VREF,
-    input  real  INN,
+    input  real  IN,
     output real  OUT,
     input  logic CLK,
     input  logic RST_N,
@@ -173,41 +25,370 @@ module piccolo_amp #(
     input  logic LC1,
     input  logic LINE
 );
-    localparam int NODES = 11;
-    localparam int O1    = 0;
-    localparam int O2    = 1;
-    localparam int NOUT  = 2;
-    localparam int AB    = 7;
+
+    // ------------------------------------------------------------------------
+    // Fitted parameters
+    // ------------------------------------------------------------------------
+    // The model bench writes model_params.svh for its corner in its run
+    // folder. Compile with -DPICCOLO_DRIVE_PARAMS and -I that folder to use
+    // it; the built-in values below are the bench's tt fit.
+`ifdef PICCOLO_DRIVE_PARAMS
+    `include "model_params.svh"
+`else
+    // tt fit of the model bench, signoff sim signoff/piccolo.toml model
+    // --corner tt --schematic, run on the schematic core, because the drawn core
+    // has no MIL pins yet (tree 7a751f0 with this commit's model bench)
+    localparam real AB_F0_HEADPHONE          = 3.899560162e+06;
+    localparam real AB_F0_LINE               = 1.310925843e+06;
+    localparam real AB_FWD_R0_HEADPHONE      = 4.785712282e-03;
+    localparam real AB_FWD_R0_LINE           = 1.981241174e-03;
+    localparam real AB_FWD_R1_HEADPHONE      = 2.767101856e-10;
+    localparam real AB_FWD_R1_LINE           = 2.027775978e-11;
+    localparam real AB_IN_R0_HEADPHONE       = -1.876427426e-05;
+    localparam real AB_IN_R0_LINE            = 1.076046234e-05;
+    localparam real AB_IN_R1_HEADPHONE       = -1.590432528e-12;
+    localparam real AB_IN_R1_LINE            = 4.630910759e-13;
+    localparam real AB_OUT_R0_HEADPHONE      = -3.370195745e-04;
+    localparam real AB_OUT_R0_LINE           = -8.760266442e-05;
+    localparam real AB_OUT_R1_HEADPHONE      = 1.741915700e-12;
+    localparam real AB_OUT_R1_LINE           = -2.993865992e-12;
+    localparam real AB_Q_HEADPHONE           = 4.328407342e-01;
+    localparam real AB_Q_LINE                = 4.046050043e-01;
+    localparam real AB_REV_R0_HEADPHONE      = -4.472693162e-06;
+    localparam real AB_REV_R0_LINE           = -1.160858055e-06;
+    localparam real AB_REV_R1_HEADPHONE      = -2.163023275e-13;
+    localparam real AB_REV_R1_LINE           = -1.846325438e-13;
+    localparam real CC1                      = 2.408180000e-12;
+    localparam real CCX                      = 1.012683000e-11;
+    localparam real CD2                      = 5.304500000e-14;
+    localparam real CF2_HEADPHONE            = 1.978122024e-23;
+    localparam real CF2_LINE                 = 7.864111510e-23;
+    localparam real CIN_HEADPHONE            = 2.309133782e-13;
+    localparam real CIN_LINE                 = 2.267935381e-13;
+    localparam real CO1                      = 0.000000000e+00;
+    localparam real CO1N_HEADPHONE           = 5.071038036e-14;
+    localparam real CO1N_LINE                = 4.890759754e-14;
+    localparam real CO2_HEADPHONE            = 9.409046603e-14;
+    localparam real CO2_LINE                 = 9.206711975e-14;
+    localparam real CP0_HEADPHONE            = 2.883052199e-13;
+    localparam real CP0_LINE                 = 2.714965454e-13;
+    localparam real CP1_HEADPHONE            = 1.627498674e-13;
+    localparam real CP1_LINE                 = 1.463437928e-13;
+    localparam real CP2_HEADPHONE            = 1.257718970e-13;
+    localparam real CP2_LINE                 = 1.085030570e-13;
+    localparam real CP3_HEADPHONE            = 1.173182323e-13;
+    localparam real CP3_LINE                 = 1.000170011e-13;
+    localparam real GATE_CP0_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_CP0_LINE            = 0.000000000e+00;
+    localparam real GATE_CP1_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_CP1_LINE            = 0.000000000e+00;
+    localparam real GATE_CP2_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_CP2_LINE            = 0.000000000e+00;
+    localparam real GATE_CP3_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_CP3_LINE            = 0.000000000e+00;
+    localparam real GATE_GD0_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_GD0_LINE            = 0.000000000e+00;
+    localparam real GATE_GD1_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_GD1_LINE            = 0.000000000e+00;
+    localparam real GATE_GD2_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_GD2_LINE            = 0.000000000e+00;
+    localparam real GATE_GD3_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_GD3_LINE            = 0.000000000e+00;
+    localparam real GATE_GP0_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_GP0_LINE            = 0.000000000e+00;
+    localparam real GATE_GP1_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_GP1_LINE            = 0.000000000e+00;
+    localparam real GATE_GP2_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_GP2_LINE            = 0.000000000e+00;
+    localparam real GATE_GP3_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_GP3_LINE            = 0.000000000e+00;
+    localparam real GATE_KO2_D0_HEADPHONE    = -5.502440207e-01;
+    localparam real GATE_KO2_D0_LINE         = -5.585923334e-01;
+    localparam real GATE_KO2_D1_HEADPHONE    = -9.668335275e-11;
+    localparam real GATE_KO2_D1_LINE         = -1.457582286e-10;
+    localparam real GATE_KO2_R0_HEADPHONE    = -5.010783695e-01;
+    localparam real GATE_KO2_R0_LINE         = -4.815886897e-01;
+    localparam real GATE_KO2_R1_HEADPHONE    = -2.421292140e-08;
+    localparam real GATE_KO2_R1_LINE         = -6.951702724e-08;
+    localparam real GATE_KOUT_D0_HEADPHONE   = 1.154136263e+01;
+    localparam real GATE_KOUT_D0_LINE        = 2.643526351e+00;
+    localparam real GATE_KOUT_D1_HEADPHONE   = -6.842588623e-08;
+    localparam real GATE_KOUT_D1_LINE        = -2.922698138e-08;
+    localparam real GATE_KOUT_R0_HEADPHONE   = -1.104799234e+01;
+    localparam real GATE_KOUT_R0_LINE        = -1.984555917e+00;
+    localparam real GATE_KOUT_R1_HEADPHONE   = 2.157061280e-06;
+    localparam real GATE_KOUT_R1_LINE        = 8.393479970e-06;
+    localparam real GATE_O2_D0_HEADPHONE     = 7.093514499e-01;
+    localparam real GATE_O2_D0_LINE          = 6.262970339e-01;
+    localparam real GATE_O2_D1_HEADPHONE     = -6.514757645e-10;
+    localparam real GATE_O2_D1_LINE          = -3.927230401e-10;
+    localparam real GATE_O2_R0_HEADPHONE     = 7.401267626e-01;
+    localparam real GATE_O2_R0_LINE          = 1.168674173e+00;
+    localparam real GATE_O2_R1_HEADPHONE     = 4.281379252e-08;
+    localparam real GATE_O2_R1_LINE          = 1.257328353e-08;
+    localparam real GATE_OUT_D0_HEADPHONE    = -5.568221307e-03;
+    localparam real GATE_OUT_D0_LINE         = 3.349997672e-03;
+    localparam real GATE_OUT_D1_HEADPHONE    = 8.726458376e-11;
+    localparam real GATE_OUT_D1_LINE         = 9.891886599e-11;
+    localparam real GATE_OUT_R0_HEADPHONE    = -5.290952024e-02;
+    localparam real GATE_OUT_R0_LINE         = -5.014558072e-02;
+    localparam real GATE_OUT_R1_HEADPHONE    = 1.196787024e-10;
+    localparam real GATE_OUT_R1_LINE         = -2.853413114e-09;
+    localparam real GATE_TD0_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_TD0_LINE            = 0.000000000e+00;
+    localparam real GATE_TD1_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_TD1_LINE            = 0.000000000e+00;
+    localparam real GATE_TD2_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_TD2_LINE            = 0.000000000e+00;
+    localparam real GATE_TD3_HEADPHONE       = 0.000000000e+00;
+    localparam real GATE_TD3_LINE            = 0.000000000e+00;
+    localparam real GATE_Z_D0_HEADPHONE      = 1.789187990e+03;
+    localparam real GATE_Z_D0_LINE           = 1.587161581e+03;
+    localparam real GATE_Z_D1_HEADPHONE      = -1.053871925e-05;
+    localparam real GATE_Z_D1_LINE           = -1.709515849e-05;
+    localparam real GATE_Z_R0_HEADPHONE      = -1.712894924e+03;
+    localparam real GATE_Z_R0_LINE           = -1.198564650e+03;
+    localparam real GATE_Z_R1_HEADPHONE      = 3.330949383e-04;
+    localparam real GATE_Z_R1_LINE           = 4.940686527e-03;
+    localparam real GD0_HEADPHONE            = 1.001353232e-04;
+    localparam real GD0_LINE                 = 5.014485944e-05;
+    localparam real GD1_HEADPHONE            = 3.174115342e-05;
+    localparam real GD1_LINE                 = 1.593171564e-05;
+    localparam real GD2_HEADPHONE            = 9.999549821e-06;
+    localparam real GD2_LINE                 = 4.986563618e-06;
+    localparam real GD3_HEADPHONE            = 3.445434261e-06;
+    localparam real GD3_LINE                 = 1.636473244e-06;
+    localparam real GM1_HEADPHONE            = 1.101683345e-04;
+    localparam real GM1_LINE                 = 7.897963722e-05;
+    localparam real GM2_HEADPHONE            = 1.828760007e-03;
+    localparam real GM2_LINE                 = 8.653714760e-04;
+    localparam real GO1_HEADPHONE            = 4.610147376e-08;
+    localparam real GO1_LINE                 = 3.406896872e-08;
+    localparam real GO2_HEADPHONE            = 4.996696529e-05;
+    localparam real GO2_LINE                 = 2.789701386e-05;
+    localparam real GP0_HEADPHONE            = 6.610819096e-07;
+    localparam real GP0_LINE                 = 4.003496590e-07;
+    localparam real GP1_HEADPHONE            = 2.474569723e-07;
+    localparam real GP1_LINE                 = 1.437361210e-07;
+    localparam real GP2_HEADPHONE            = 8.579561780e-08;
+    localparam real GP2_LINE                 = 4.989808523e-08;
+    localparam real GP3_HEADPHONE            = 3.390181725e-08;
+    localparam real GP3_LINE                 = 1.822133777e-08;
+    localparam real HEADROOM_HIGH_HEADPHONE  = 5.513832000e-04;
+    localparam real HEADROOM_HIGH_LINE       = 5.257780000e-04;
+    localparam real HEADROOM_LOW_HEADPHONE   = 6.393849795e-04;
+    localparam real HEADROOM_LOW_LINE        = 4.296075592e-04;
+    localparam real I1_DOWN_HEADPHONE        = 5.878513998e-06;
+    localparam real I1_DOWN_LINE             = 4.257557910e-06;
+    localparam real I1_UP_HEADPHONE          = 6.660503942e-06;
+    localparam real I1_UP_LINE               = 4.743795762e-06;
+    localparam real IOUT_SINK_HEADPHONE      = 2.502584457e-02;
+    localparam real IOUT_SINK_LINE           = 2.503132823e-02;
+    localparam real IOUT_SOURCE_HEADPHONE    = 2.354728154e-02;
+    localparam real IOUT_SOURCE_LINE         = 2.354833127e-02;
+    localparam real MILLER0_C11_HEADPHONE    = 6.657080153e-14;
+    localparam real MILLER0_C11_LINE         = 6.698269931e-14;
+    localparam real MILLER0_C12_HEADPHONE    = -1.279660338e-14;
+    localparam real MILLER0_C12_LINE         = -1.393403664e-14;
+    localparam real MILLER0_C21_HEADPHONE    = -2.238301943e-14;
+    localparam real MILLER0_C21_LINE         = -2.294063477e-14;
+    localparam real MILLER0_C22_HEADPHONE    = 1.771834173e-14;
+    localparam real MILLER0_C22_LINE         = 1.861542434e-14;
+    localparam real MILLER0_G11_HEADPHONE    = 2.079916101e-12;
+    localparam real MILLER0_G11_LINE         = 2.084825368e-12;
+    localparam real MILLER0_G12_HEADPHONE    = -3.298528484e-14;
+    localparam real MILLER0_G12_LINE         = -3.781877452e-14;
+    localparam real MILLER0_G21_HEADPHONE    = -3.361844545e-06;
+    localparam real MILLER0_G21_LINE         = -2.235078864e-06;
+    localparam real MILLER0_G22_HEADPHONE    = 2.493724454e-05;
+    localparam real MILLER0_G22_LINE         = 2.514579261e-05;
+    localparam real MILLER1_C11_HEADPHONE    = 7.887014192e-14;
+    localparam real MILLER1_C11_LINE         = 7.803435704e-14;
+    localparam real MILLER1_C12_HEADPHONE    = 1.604991668e-15;
+    localparam real MILLER1_C12_LINE         = 3.042513928e-15;
+    localparam real MILLER1_C21_HEADPHONE    = 7.293795204e-15;
+    localparam real MILLER1_C21_LINE         = 6.008608481e-15;
+    localparam real MILLER1_C22_HEADPHONE    = 1.319932191e-14;
+    localparam real MILLER1_C22_LINE         = 1.438393493e-14;
+    localparam real MILLER1_G11_HEADPHONE    = 9.154320462e-04;
+    localparam real MILLER1_G11_LINE         = 1.014127289e-03;
+    localparam real MILLER1_G12_HEADPHONE    = -9.154320441e-04;
+    localparam real MILLER1_G12_LINE         = -1.014127286e-03;
+    localparam real MILLER1_G21_HEADPHONE    = -9.154320441e-04;
+    localparam real MILLER1_G21_LINE         = -1.014127286e-03;
+    localparam real MILLER1_G22_HEADPHONE    = 9.154320481e-04;
+    localparam real MILLER1_G22_LINE         = 1.014127290e-03;
+    localparam real NL_I0_HEADPHONE          = 2.214525983e-02;
+    localparam real NL_I0_LINE               = 1.464214059e-04;
+    localparam real NL_I10_HEADPHONE         = 7.375914360e-05;
+    localparam real NL_I10_LINE              = 6.562165979e-08;
+    localparam real NL_I11_HEADPHONE         = -5.877270006e-05;
+    localparam real NL_I11_LINE              = 8.970879537e-07;
+    localparam real NL_I12_HEADPHONE         = -7.375799625e-04;
+    localparam real NL_I12_LINE              = 3.198347361e-06;
+    localparam real NL_I13_HEADPHONE         = -2.291366848e-03;
+    localparam real NL_I13_LINE              = 1.044123336e-05;
+    localparam real NL_I14_HEADPHONE         = -4.585320822e-03;
+    localparam real NL_I14_LINE              = 2.846808231e-05;
+    localparam real NL_I15_HEADPHONE         = -8.301232588e-03;
+    localparam real NL_I15_LINE              = 7.996587511e-05;
+    localparam real NL_I16_HEADPHONE         = -1.196224475e-02;
+    localparam real NL_I16_LINE              = 3.320803602e-04;
+    localparam real NL_I1_HEADPHONE          = 1.259428648e-02;
+    localparam real NL_I1_LINE               = 5.980994733e-05;
+    localparam real NL_I2_HEADPHONE          = 7.823816948e-03;
+    localparam real NL_I2_LINE               = 2.625613342e-05;
+    localparam real NL_I3_HEADPHONE          = 4.738029036e-03;
+    localparam real NL_I3_LINE               = 1.119176685e-05;
+    localparam real NL_I4_HEADPHONE          = 2.378162363e-03;
+    localparam real NL_I4_LINE               = 3.218599563e-06;
+    localparam real NL_I5_HEADPHONE          = 9.927950303e-04;
+    localparam real NL_I5_LINE               = 7.576952143e-07;
+    localparam real NL_I6_HEADPHONE          = 1.751904640e-04;
+    localparam real NL_I6_LINE               = 1.440234640e-07;
+    localparam real NL_I7_HEADPHONE          = 0.000000000e+00;
+    localparam real NL_I7_LINE               = 0.000000000e+00;
+    localparam real NL_I8_HEADPHONE          = 0.000000000e+00;
+    localparam real NL_I8_LINE               = 0.000000000e+00;
+    localparam real NL_I9_HEADPHONE          = 0.000000000e+00;
+    localparam real NL_I9_LINE               = 0.000000000e+00;
+    localparam real NL_V0_HEADPHONE          = -4.513336092e-02;
+    localparam real NL_V0_LINE               = -3.010213954e-02;
+    localparam real NL_V10_HEADPHONE         = 3.333705565e-02;
+    localparam real NL_V10_LINE              = 1.018772948e-03;
+    localparam real NL_V11_HEADPHONE         = 8.410734479e-02;
+    localparam real NL_V11_LINE              = 3.186800754e-03;
+    localparam real NL_V12_HEADPHONE         = 1.330034244e-01;
+    localparam real NL_V12_LINE              = 6.635259548e-03;
+    localparam real NL_V13_HEADPHONE         = 1.905067797e-01;
+    localparam real NL_V13_LINE              = 1.301764727e-02;
+    localparam real NL_V14_HEADPHONE         = 2.496991396e-01;
+    localparam real NL_V14_LINE              = 2.291937217e-02;
+    localparam real NL_V15_HEADPHONE         = 3.301588235e-01;
+    localparam real NL_V15_LINE              = 4.258109231e-02;
+    localparam real NL_V16_HEADPHONE         = 7.052195425e-01;
+    localparam real NL_V16_LINE              = 1.096918509e-01;
+    localparam real NL_V1_HEADPHONE          = -3.900130670e-02;
+    localparam real NL_V1_LINE               = -2.207874840e-02;
+    localparam real NL_V2_HEADPHONE          = -3.565035973e-02;
+    localparam real NL_V2_LINE               = -1.624984806e-02;
+    localparam real NL_V3_HEADPHONE          = -3.261942481e-02;
+    localparam real NL_V3_LINE               = -1.120406267e-02;
+    localparam real NL_V4_HEADPHONE          = -2.950331780e-02;
+    localparam real NL_V4_LINE               = -6.649093977e-03;
+    localparam real NL_V5_HEADPHONE          = -2.589859188e-02;
+    localparam real NL_V5_LINE               = -3.483237854e-03;
+    localparam real NL_V6_HEADPHONE          = -1.747728244e-02;
+    localparam real NL_V6_LINE               = -1.181305293e-03;
+    localparam real NL_V7_HEADPHONE          = -2.661962374e-03;
+    localparam real NL_V7_LINE               = -1.181305293e-04;
+    localparam real NL_V8_HEADPHONE          = 0.000000000e+00;
+    localparam real NL_V8_LINE               = 0.000000000e+00;
+    localparam real NL_V9_HEADPHONE          = 3.031237773e-03;
+    localparam real NL_V9_LINE               = 9.841852957e-05;
+    localparam real RF                       = 9.994591613e+03;
+    localparam real RIN                      = 9.994591613e+03;
+    localparam real TD0_HEADPHONE            = 1.935015919e-07;
+    localparam real TD0_LINE                 = 3.914274033e-07;
+    localparam real TD1_HEADPHONE            = 1.908671578e-07;
+    localparam real TD1_LINE                 = 3.878005937e-07;
+    localparam real TD2_HEADPHONE            = 1.899616210e-07;
+    localparam real TD2_LINE                 = 3.875437882e-07;
+    localparam real TD3_HEADPHONE            = 1.873289427e-07;
+    localparam real TD3_LINE                 = 3.961483853e-07;
+    localparam real Y3FWD_C_HEADPHONE        = -4.366741580e-12;
+    localparam real Y3FWD_C_LINE             = -8.012010558e-13;
+    localparam real Y3FWD_G_HEADPHONE        = 1.288038041e-02;
+    localparam real Y3FWD_G_LINE             = 3.593759009e-03;
+    localparam real Y3IN_C_HEADPHONE         = 1.287235544e-12;
+    localparam real Y3IN_C_LINE              = 1.248853765e-12;
+    localparam real Y3IN_G_HEADPHONE         = 8.660304858e-05;
+    localparam real Y3IN_G_LINE              = 1.324059421e-05;
+    localparam real Y3OUT_C_HEADPHONE        = 1.676042720e-12;
+    localparam real Y3OUT_C_LINE             = 1.268773419e-12;
+    localparam real Y3OUT_G_HEADPHONE        = 1.133421986e-03;
+    localparam real Y3OUT_G_LINE             = 3.179164183e-04;
+    localparam real Y3REV_C_HEADPHONE        = -7.100196383e-14;
+    localparam real Y3REV_C_LINE             = -7.449288593e-14;
+    localparam real Y3REV_G_HEADPHONE        = 1.711857298e-06;
+    localparam real Y3REV_G_LINE             = 4.953353245e-07;
+`endif
+
+    // ------------------------------------------------------------------------
+    // Network
+    // ------------------------------------------------------------------------
+    // Unknowns, as deviations from the operating point with VREF as zero:
+    // node voltages INN, O1, O2, OUT, CCX and GP, the current J that the
+    // cells at GP push into it, the inner node of each damping unit at O2
+    // and at GP, and two states each for O2, OUT and J seen through the
+    // class-AB control's pole pair.
+    localparam int INN   = 0;
+    localparam int O1    = 1;
+    localparam int O2    = 2;
+    localparam int NOUT  = 3;
+    localparam int NCCX  = 4;
+    localparam int GP    = 5;
+    localparam int J     = 6;
+    localparam int DAMP  = 7;
+    localparam int GATE  = 11;
+    localparam int AB    = 15;
+    localparam int NODES = 21;
+
+    // inputs: IN, gm1's input error, the output stage's nonlinear current
+    // into OUT, and gm1's current into O1 while it is at its limit
+    localparam int U_IN     = 0;
+    localparam int U_ERROR  = 1;
+    localparam int U_EXCESS = 2;
+    localparam int U_LIMIT  = 3;
+    localparam int INPUTS   = 4;
+
+    localparam real PI = 3.14159265358979;
 
     logic [3:0] seg;
     logic       rng;
+    logic       mil;
 
     real dt;
-    real v      [0:NODES-1];
-    real next   [0:NODES-1];
-    real g      [0:NODES-1][0:NODES-1];
-    real c      [0:NODES-1][0:NODES-1];
-    real a      [0:NODES-1][0:2*NODES-1];
-    real p      [0:NODES-1][0:NODES-1];
-    real q      [0:NODES-1];
-    int  terms;
-    int  term_row   [0:NODES*NODES-1];
-    int  term_col   [0:NODES*NODES-1];
-    real term_value [0:NODES*NODES-1];
-    real gu     [0:NODES-1];
-    real gd     [0:3];
-    real td     [0:3];
-    real gp     [0:3];
-    real cp     [0:3];
-    real load_current;
-    real error_in;
+    real v          [0:NODES-1];
+    real next       [0:NODES-1];
+    real g          [0:NODES-1][0:NODES-1];
+    real c          [0:NODES-1][0:NODES-1];
+    real b          [0:NODES-1][0:INPUTS-1];
+    real a          [0:NODES-1][0:2*NODES-1];
+    real p          [0:NODES-1][0:NODES-1];
+    real q          [0:NODES-1][0:INPUTS-1];
+
+    // The step works on the live nodes alone, from flat arrays with one
+    // block a system: an unselected unit's inner node and, while no cell
+    // at GP conducts, J and its states stay out.
+    bit  live       [0:NODES-1];
+    int  live_count;
+    int  live_node  [0:NODES-1];
+    real force_in   [0:2*NODES-1];
+    real force_bend [0:2*NODES-1];
+    real force_more [0:2*NODES-1];
+    int  terms      [0:1];
+    int  term_row   [0:2*NODES*NODES-1];
+    int  term_col   [0:2*NODES*NODES-1];
+    real term_value [0:2*NODES*NODES-1];
+
+    // values of the present range
+    real gm1;
+    real i1_up, i1_down;
+    real iout_source, iout_sink, headroom_high, headroom_low;
+    real nl_v [0:16];
+    real nl_i [0:16];
+
+    real u_in, error_in, excess, bend, limited, i1, o2_next;
     real noise_sigma;
-    real swing_high;
-    real swing_low;
-    real low;
-    real high;
+    real swing_high, swing_low, low, high;
     integer seed;
     bit rebuild;
+    int segment;
+    int active;
+    int base;
+    int node;
+    real more;
 
     // ------------------------------------------------------------------------
     // Control
@@ -218,10 +399,11 @@ module piccolo_amp #(
         .LC    ({LC1, LC0}),
         .LINE  (LINE),
         .SEG   (seg),
-        .RNG   (rng)
+        .RNG   (rng),
+        .MIL   (mil)
     );
 
-    always @(seg or rng) rebuild = 1;
+    always @(seg or rng or mil) rebuild = 1;
 
     // tt figures of the iq bench, not fitted and constant over corner,
     // class and signal
@@ -230,7 +412,7 @@ module piccolo_amp #(
     endfunction
 
     // ------------------------------------------------------------------------
-    // Network of the range and damping setting
+    // Network of the range, class and Miller state
     // ------------------------------------------------------------------------
     task automatic stamp_g(input int m, input int n, input real value);
         g[m][m] += value;
@@ -246,127 +428,250 @@ module piccolo_amp #(
         c[n][m] -= value;
     endtask
 
-    task automatic build();
+    // One system a call: 0 with gm1 linear, 1 with gm1 at its limit, where
+    // its current enters O1 as the input U_LIMIT.
+    task automatic assemble(input int which);
         bit  line_range;
-        real gm1, gm2;
+        real go1, co1n, gm2, go2, co2, cf2, cin;
         real tau, damping;
         real direct_g [0:1][0:1];
         real direct_c [0:1][0:1];
         real path_r0  [0:1][0:1];
         real path_r1  [0:1][0:1];
+        real gate_d0  [0:1];
+        real gate_d1  [0:1];
+        real gate_r0  [0:1];
+        real gate_r1  [0:1];
+        real kick_d0  [0:1];
+        real kick_d1  [0:1];
+        real kick_r0  [0:1];
+        real kick_r1  [0:1];
+        real z_d0, z_d1, z_r0, z_r1;
+        real miller_g [0:1][0:1];
+        real miller_c [0:1][0:1];
+        real gd [0:3], td [0:3], gp [0:3], cp [0:3];
+        real gg [0:3], tg [0:3], gl [0:3], cl [0:3];
         int  port [0:1];
-        real pivot, factor;
+        int  driver [0:2];
+        int  miller_port [0:1];
         int  k, m, n, best, state;
 
         line_range = (rng === 1'b1);
-        gm1 = line_range ? GM1_LINE : GM1_HEADPHONE;
-        gm2 = line_range ? GM2_LINE : GM2_HEADPHONE;
-        port = '{O2, NOUT};
         if (line_range) begin
-            tau      = 1.0 / (2.0 * 3.14159265358979 * AB_F0_LINE);
+            go1 = GO1_LINE;  co1n = CO1N_LINE;  cin = CIN_LINE;
+            gm2 = GM2_LINE;  go2  = GO2_LINE;   co2 = CO2_LINE;  cf2 = CF2_LINE;
+            tau      = 1.0 / (2.0 * PI * AB_F0_LINE);
             damping  = 1.0 / AB_Q_LINE;
             direct_g = '{'{Y3IN_G_LINE, Y3REV_G_LINE}, '{Y3FWD_G_LINE, Y3OUT_G_LINE}};
             direct_c = '{'{Y3IN_C_LINE, Y3REV_C_LINE}, '{Y3FWD_C_LINE, Y3OUT_C_LINE}};
             path_r0  = '{'{AB_IN_R0_LINE, AB_REV_R0_LINE}, '{AB_FWD_R0_LINE, AB_OUT_R0_LINE}};
             path_r1  = '{'{AB_IN_R1_LINE, AB_REV_R1_LINE}, '{AB_FWD_R1_LINE, AB_OUT_R1_LINE}};
+            gate_d0  = '{GATE_O2_D0_LINE, GATE_OUT_D0_LINE};
+            gate_d1  = '{GATE_O2_D1_LINE, GATE_OUT_D1_LINE};
+            gate_r0  = '{GATE_O2_R0_LINE, GATE_OUT_R0_LINE};
+            gate_r1  = '{GATE_O2_R1_LINE, GATE_OUT_R1_LINE};
+            kick_d0  = '{GATE_KO2_D0_LINE, GATE_KOUT_D0_LINE};
+            kick_d1  = '{GATE_KO2_D1_LINE, GATE_KOUT_D1_LINE};
+            kick_r0  = '{GATE_KO2_R0_LINE, GATE_KOUT_R0_LINE};
+            kick_r1  = '{GATE_KO2_R1_LINE, GATE_KOUT_R1_LINE};
+            z_d0 = GATE_Z_D0_LINE;  z_d1 = GATE_Z_D1_LINE;
+            z_r0 = GATE_Z_R0_LINE;  z_r1 = GATE_Z_R1_LINE;
+            gd = '{GD0_LINE, GD1_LINE, GD2_LINE, GD3_LINE};
+            td = '{TD0_LINE, TD1_LINE, TD2_LINE, TD3_LINE};
+            gp = '{GP0_LINE, GP1_LINE, GP2_LINE, GP3_LINE};
+            cp = '{CP0_LINE, CP1_LINE, CP2_LINE, CP3_LINE};
+            gg = '{GATE_GD0_LINE, GATE_GD1_LINE, GATE_GD2_LINE, GATE_GD3_LINE};
+            tg = '{GATE_TD0_LINE, GATE_TD1_LINE, GATE_TD2_LINE, GATE_TD3_LINE};
+            gl = '{GATE_GP0_LINE, GATE_GP1_LINE, GATE_GP2_LINE, GATE_GP3_LINE};
+            cl = '{GATE_CP0_LINE, GATE_CP1_LINE, GATE_CP2_LINE, GATE_CP3_LINE};
+            if (mil === 1'b1) begin
+                miller_g = '{'{MILLER1_G11_LINE, MILLER1_G12_LINE}, '{MILLER1_G21_LINE, MILLER1_G22_LINE}};
+                miller_c = '{'{MILLER1_C11_LINE, MILLER1_C12_LINE}, '{MILLER1_C21_LINE, MILLER1_C22_LINE}};
+            end else begin
+                miller_g = '{'{MILLER0_G11_LINE, MILLER0_G12_LINE}, '{MILLER0_G21_LINE, MILLER0_G22_LINE}};
+                miller_c = '{'{MILLER0_C11_LINE, MILLER0_C12_LINE}, '{MILLER0_C21_LINE, MILLER0_C22_LINE}};
+            end
         end else begin
-            tau      = 1.0 / (2.0 * 3.14159265358979 * AB_F0_HEADPHONE);
+            go1 = GO1_HEADPHONE;  co1n = CO1N_HEADPHONE;  cin = CIN_HEADPHONE;
+            gm2 = GM2_HEADPHONE;  go2  = GO2_HEADPHONE;   co2 = CO2_HEADPHONE;  cf2 = CF2_HEADPHONE;
+            tau      = 1.0 / (2.0 * PI * AB_F0_HEADPHONE);
             damping  = 1.0 / AB_Q_HEADPHONE;
             direct_g = '{'{Y3IN_G_HEADPHONE, Y3REV_G_HEADPHONE}, '{Y3FWD_G_HEADPHONE, Y3OUT_G_HEADPHONE}};
             direct_c = '{'{Y3IN_C_HEADPHONE, Y3REV_C_HEADPHONE}, '{Y3FWD_C_HEADPHONE, Y3OUT_C_HEADPHONE}};
             path_r0  = '{'{AB_IN_R0_HEADPHONE, AB_REV_R0_HEADPHONE}, '{AB_FWD_R0_HEADPHONE, AB_OUT_R0_HEADPHONE}};
             path_r1  = '{'{AB_IN_R1_HEADPHONE, AB_REV_R1_HEADPHONE}, '{AB_FWD_R1_HEADPHONE, AB_OUT_R1_HEADPHONE}};
-        end
-        if (line_range) begin
-            gd = '{GD0_LINE, GD1_LINE, GD2_LINE, GD3_LINE};
-            td = '{TD0_LINE, TD1_LINE, TD2_LINE, TD3_LINE};
-            gp = '{GP0_LINE, GP1_LINE, GP2_LINE, GP3_LINE};
-            cp = '{CP0_LINE, CP1_LINE, CP2_LINE, CP3_LINE};
-        end else begin
+            gate_d0  = '{GATE_O2_D0_HEADPHONE, GATE_OUT_D0_HEADPHONE};
+            gate_d1  = '{GATE_O2_D1_HEADPHONE, GATE_OUT_D1_HEADPHONE};
+            gate_r0  = '{GATE_O2_R0_HEADPHONE, GATE_OUT_R0_HEADPHONE};
+            gate_r1  = '{GATE_O2_R1_HEADPHONE, GATE_OUT_R1_HEADPHONE};
+            kick_d0  = '{GATE_KO2_D0_HEADPHONE, GATE_KOUT_D0_HEADPHONE};
+            kick_d1  = '{GATE_KO2_D1_HEADPHONE, GATE_KOUT_D1_HEADPHONE};
+            kick_r0  = '{GATE_KO2_R0_HEADPHONE, GATE_KOUT_R0_HEADPHONE};
+            kick_r1  = '{GATE_KO2_R1_HEADPHONE, GATE_KOUT_R1_HEADPHONE};
+            z_d0 = GATE_Z_D0_HEADPHONE;  z_d1 = GATE_Z_D1_HEADPHONE;
+            z_r0 = GATE_Z_R0_HEADPHONE;  z_r1 = GATE_Z_R1_HEADPHONE;
             gd = '{GD0_HEADPHONE, GD1_HEADPHONE, GD2_HEADPHONE, GD3_HEADPHONE};
             td = '{TD0_HEADPHONE, TD1_HEADPHONE, TD2_HEADPHONE, TD3_HEADPHONE};
             gp = '{GP0_HEADPHONE, GP1_HEADPHONE, GP2_HEADPHONE, GP3_HEADPHONE};
             cp = '{CP0_HEADPHONE, CP1_HEADPHONE, CP2_HEADPHONE, CP3_HEADPHONE};
+            gg = '{GATE_GD0_HEADPHONE, GATE_GD1_HEADPHONE, GATE_GD2_HEADPHONE, GATE_GD3_HEADPHONE};
+            tg = '{GATE_TD0_HEADPHONE, GATE_TD1_HEADPHONE, GATE_TD2_HEADPHONE, GATE_TD3_HEADPHONE};
+            gl = '{GATE_GP0_HEADPHONE, GATE_GP1_HEADPHONE, GATE_GP2_HEADPHONE, GATE_GP3_HEADPHONE};
+            cl = '{GATE_CP0_HEADPHONE, GATE_CP1_HEADPHONE, GATE_CP2_HEADPHONE, GATE_CP3_HEADPHONE};
+            if (mil === 1'b1) begin
+                miller_g = '{'{MILLER1_G11_HEADPHONE, MILLER1_G12_HEADPHONE}, '{MILLER1_G21_HEADPHONE, MILLER1_G22_HEADPHONE}};
+                miller_c = '{'{MILLER1_C11_HEADPHONE, MILLER1_C12_HEADPHONE}, '{MILLER1_C21_HEADPHONE, MILLER1_C22_HEADPHONE}};
+            end else begin
+                miller_g = '{'{MILLER0_G11_HEADPHONE, MILLER0_G12_HEADPHONE}, '{MILLER0_G21_HEADPHONE, MILLER0_G22_HEADPHONE}};
+                miller_c = '{'{MILLER0_C11_HEADPHONE, MILLER0_C12_HEADPHONE}, '{MILLER0_C21_HEADPHONE, MILLER0_C22_HEADPHONE}};
+            end
         end
 
         for (m = 0; m < NODES; m++) begin
-            gu[m] = 0.0;
             for (n = 0; n < NODES; n++) begin
                 g[m][n] = 0.0;
                 c[m][n] = 0.0;
             end
+            for (n = 0; n < INPUTS; n++) b[m][n] = 0.0;
         end
 
-        // gm1: O1 follows INN
-        gu[O1]     = -gm1;
-        g[O1][O1] += line_range ? GO1_LINE : GO1_HEADPHONE;
-        c[O1][O1] += (line_range ? CO1N_LINE : CO1N_HEADPHONE) + CO1;
+        // feedback network, with gm1's input capacitance at INN
+        g[INN][INN]   += 1.0 / RIN;
+        b[INN][U_IN]   = 1.0 / RIN;
+        stamp_g(INN, NOUT, 1.0 / RF);
+        c[INN][INN]   += cin;
+
+        // gm1: current gm1 (INN - error) into O1, or its limit
+        if (which == 0) begin
+            g[O1][INN]     -= gm1;
+            b[O1][U_ERROR]  = -gm1;
+        end else begin
+            b[O1][U_LIMIT]  = 1.0;
+        end
+        g[O1][O1] += go1;
+        c[O1][O1] += co1n + CO1;
 
         // gm2: O2 follows O1
         g[O2][O1] -= gm2;
-        g[O2][O2] += line_range ? GO2_LINE : GO2_HEADPHONE;
-        c[O2][O2] += line_range ? CO2_LINE : CO2_HEADPHONE;
-        stamp_c(O1, O2, line_range ? CF2_LINE : CF2_HEADPHONE);
+        g[O2][O2] += go2;
+        c[O2][O2] += co2;
+        stamp_c(O1, O2, cf2);
 
         // classab and gm3, direct part
+        port = '{O2, NOUT};
         for (m = 0; m < 2; m++)
             for (n = 0; n < 2; n++) begin
                 g[port[m]][port[n]] += direct_g[m][n];
                 c[port[m]][port[n]] += direct_c[m][n];
             end
 
-        // Path through the class-AB control: two states x1, x2 per driving
-        // port with tau x1' = x2 and tau x2' + x2 / Q + x1 = v, so that
-        // x1 = v / D(s) and s x1 = x2 / tau.
-        for (n = 0; n < 2; n++) begin
-            state = AB + 2 * n;
+        // Path through the class-AB control: two states x1, x2 for each of
+        // O2, OUT and J, with tau x1' = x2 and tau x2' + x2 / Q + x1 = d, so
+        // that x1 = d / D(s) and s x1 = x2 / tau.
+        driver = '{O2, NOUT, J};
+        for (k = 0; k < 3; k++) begin
+            state = AB + 2 * k;
             c[state][state]         += tau;
             g[state][state + 1]     -= 1.0;
             c[state + 1][state + 1] += tau;
             g[state + 1][state + 1] += damping;
             g[state + 1][state]     += 1.0;
-            g[state + 1][port[n]]   -= 1.0;
-            for (m = 0; m < 2; m++) begin
-                g[port[m]][state]     += path_r0[m][n];
-                g[port[m]][state + 1] += path_r1[m][n] / tau;
+            g[state + 1][driver[k]] -= 1.0;
+        end
+        for (m = 0; m < 2; m++) begin
+            for (n = 0; n < 2; n++) begin
+                g[port[m]][AB + 2 * n]     += path_r0[m][n];
+                g[port[m]][AB + 2 * n + 1] += path_r1[m][n] / tau;
             end
+            // the current J at GP reaches the ports
+            g[port[m]][J]         += kick_d0[m];
+            c[port[m]][J]         += kick_d1[m];
+            g[port[m]][AB + 4]    += kick_r0[m];
+            g[port[m]][AB + 5]    += kick_r1[m] / tau;
         end
 
-        // Load, feedback network and inner damping at OUT. The network is
-        // taken as Rin + Rf to mid-rail, which holds with IN at mid-rail; in
-        // closed loop INN sits at VREF and OUT really sees Rf alone.
-        g[NOUT][NOUT] += 1.0 / RLOAD + 1.0 / RFEEDBACK;
-        c[NOUT][NOUT] += CLOAD;
-        stamp_c(O2, NOUT, CD2);
+        // GP as the stage sets it from O2, OUT and J
+        g[GP][GP] += 1.0;
+        for (n = 0; n < 2; n++) begin
+            g[GP][port[n]]       -= gate_d0[n];
+            c[GP][port[n]]       -= gate_d1[n];
+            g[GP][AB + 2 * n]     -= gate_r0[n];
+            g[GP][AB + 2 * n + 1] -= gate_r1[n] / tau;
+        end
+        g[GP][J]      -= z_d0;
+        c[GP][J]      -= z_d1;
+        g[GP][AB + 4] -= z_r0;
+        g[GP][AB + 5] -= z_r1 / tau;
 
-        // Nested Miller. The line-out switch is taken as ideal: CCX adds
-        // to CC1 in the line-out range and is absent in the headphone range,
-        // where the drawn units really hang from OUT to the held CCX node.
-        stamp_c(O1, NOUT, CC1 + (line_range ? CCX : 0.0));
-
-        // damping: the lowest selected segment sets the cell's own load; an
-        // unselected segment's inner node is held at O2 in the time step
+        // Cells at GP draw -J: the selected class's unit in series with its
+        // blocking capacitance, and the cells' own load. A unit that the fit
+        // reads as off has its inner node tied to zero.
         best = 3;
         for (k = 3; k >= 0; k--)
             if (seg[k] === 1'b1) best = k;
+        g[J][J]  += 1.0;
+        g[J][GP] += gl[best];
+        c[J][GP] += cl[best];
+        for (k = 0; k < 4; k++) begin
+            if (gg[k] * tg[k] > 0.0) c[GATE + k][GATE + k] += gg[k] * tg[k];
+            else                      g[GATE + k][GATE + k] += 1.0;
+            if (seg[k] === 1'b1 && gg[k] > 0.0) begin
+                g[J][GP]              += gg[k];
+                g[J][GATE + k]        -= gg[k];
+                g[GATE + k][GATE + k] += gg[k];
+                g[GATE + k][GP]       -= gg[k];
+            end
+        end
+
+        // load, the output stage's nonlinear current, and inner damping at
+        // OUT
+        b[NOUT][U_EXCESS] = 1.0;
+        g[NOUT][NOUT] += 1.0 / RLOAD;
+        c[NOUT][NOUT] += CLOAD;
+        stamp_c(O2, NOUT, CD2);
+
+        // Nested Miller: CC1 from O1 to OUT, and CCX from OUT to the node
+        // CCX, which the miller cell joins to O1 with MIL high and holds by
+        // its follower of O1 with MIL low.
+        stamp_c(O1, NOUT, CC1);
+        stamp_c(NCCX, NOUT, CCX);
+        miller_port = '{O1, NCCX};
+        for (m = 0; m < 2; m++)
+            for (n = 0; n < 2; n++) begin
+                g[miller_port[m]][miller_port[n]] += miller_g[m][n];
+                c[miller_port[m]][miller_port[n]] += miller_c[m][n];
+            end
+
+        // Damping at O2. The lowest selected segment sets the cell's own
+        // load, and an unselected segment's inner node follows O2 (build).
         g[O2][O2] += gp[best];
         c[O2][O2] += cp[best];
         for (k = 0; k < 4; k++) begin
-            c[3+k][3+k] += gd[k] * td[k];
-            if (seg[k] === 1'b1) stamp_g(O2, 3 + k, gd[k]);
+            c[DAMP + k][DAMP + k] += gd[k] * td[k];
+            if (seg[k] === 1'b1) stamp_g(O2, DAMP + k, gd[k]);
         end
+    endtask
 
-        // P = (G + C/dt)^-1 C/dt and q = -(G + C/dt)^-1 gu, by Gauss-Jordan
+    // P = (G + C/dt)^-1 C/dt and Q = (G + C/dt)^-1 B, by Gauss-Jordan
+    task automatic invert(input int which);
+        real pivot, factor, magnitude, largest;
+        int  k, m, n, best;
+
         for (m = 0; m < NODES; m++)
             for (n = 0; n < NODES; n++) begin
                 a[m][n]         = g[m][n] + c[m][n] / dt;
                 a[m][NODES + n] = (m == n) ? 1.0 : 0.0;
             end
         for (k = 0; k < NODES; k++) begin
-            best = k;
-            for (m = k + 1; m < NODES; m++)
-                if ((a[m][k] < 0 ? -a[m][k] : a[m][k]) > (a[best][k] < 0 ? -a[best][k] : a[best][k]))
-                    best = m;
+            best    = k;
+            largest = (a[k][k] < 0) ? -a[k][k] : a[k][k];
+            for (m = k + 1; m < NODES; m++) begin
+                magnitude = (a[m][k] < 0) ? -a[m][k] : a[m][k];
+                if (magnitude > largest) begin
+                    best    = m;
+                    largest = magnitude;
+                end
+            end
             if (best != k)
                 for (n = 0; n < 2 * NODES; n++) begin
                     factor     = a[k][n];
@@ -374,37 +679,138 @@ module piccolo_amp #(
                     a[best][n] = factor;
                 end
             pivot = a[k][k];
-            if (pivot == 0.0) $fatal(1, "piccolo_amp: singular network");
+            if (pivot == 0.0) $fatal(1, "piccolo_drive: singular network");
             for (n = 0; n < 2 * NODES; n++) a[k][n] /= pivot;
             for (m = 0; m < NODES; m++)
                 if (m != k) begin
                     factor = a[m][k];
-                    for (n = 0; n < 2 * NODES; n++) a[m][n] -= factor * a[k][n];
+                    if (factor != 0.0)
+                        for (n = 0; n < 2 * NODES; n++) a[m][n] -= factor * a[k][n];
                 end
         end
         for (m = 0; m < NODES; m++) begin
-            q[m] = 0.0;
+            for (n = 0; n < INPUTS; n++) begin
+                q[m][n] = 0.0;
+                for (k = 0; k < NODES; k++) q[m][n] += a[m][NODES + k] * b[k][n];
+            end
             for (n = 0; n < NODES; n++) begin
                 p[m][n] = 0.0;
-                q[m]   -= a[m][NODES + n] * gu[n];
+                for (k = 0; k < NODES; k++) p[m][n] += a[m][NODES + k] * c[k][n] / dt;
             end
-            for (k = 0; k < NODES; k++)
-                for (n = 0; n < NODES; n++)
-                    p[m][n] += a[m][NODES + k] * c[k][n] / dt;
         end
 
-        // P's nonzero terms only, because the step dominates the run time
-        // and the idle damping segments leave whole rows and columns empty.
-        // Terms below 1e-30 are roundoff and are dropped.
-        terms = 0;
+        // P's nonzero terms among the live nodes only. Terms below 1e-30
+        // are roundoff and are dropped.
+        for (m = 0; m < NODES; m++) begin
+            force_in[which * NODES + m]   = q[m][U_IN];
+            force_bend[which * NODES + m] = q[m][U_EXCESS];
+            force_more[which * NODES + m] = (which == 0) ? q[m][U_ERROR] : q[m][U_LIMIT];
+        end
+        terms[which] = 0;
         for (m = 0; m < NODES; m++)
             for (n = 0; n < NODES; n++)
-                if (p[m][n] > 1.0e-30 || p[m][n] < -1.0e-30) begin
-                    term_row[terms]   = m;
-                    term_col[terms]   = n;
-                    term_value[terms] = p[m][n];
-                    terms++;
+                if (live[m] && live[n] && (p[m][n] > 1.0e-30 || p[m][n] < -1.0e-30)) begin
+                    term_row[which * NODES * NODES + terms[which]]   = m;
+                    term_col[which * NODES * NODES + terms[which]]   = n;
+                    term_value[which * NODES * NODES + terms[which]] = p[m][n];
+                    terms[which]++;
                 end
+    endtask
+
+    task automatic build();
+        bit line_range;
+        bit conducting;
+        int best;
+        bit was_live [0:NODES-1];
+
+        line_range    = (rng === 1'b1);
+        gm1           = line_range ? GM1_LINE           : GM1_HEADPHONE;
+        i1_up         = line_range ? I1_UP_LINE         : I1_UP_HEADPHONE;
+        i1_down       = line_range ? I1_DOWN_LINE       : I1_DOWN_HEADPHONE;
+        iout_source   = line_range ? IOUT_SOURCE_LINE   : IOUT_SOURCE_HEADPHONE;
+        iout_sink     = line_range ? IOUT_SINK_LINE     : IOUT_SINK_HEADPHONE;
+        headroom_high = line_range ? HEADROOM_HIGH_LINE : HEADROOM_HIGH_HEADPHONE;
+        headroom_low  = line_range ? HEADROOM_LOW_LINE  : HEADROOM_LOW_HEADPHONE;
+        if (line_range) begin
+            nl_v = '{NL_V0_LINE, NL_V1_LINE, NL_V2_LINE, NL_V3_LINE, NL_V4_LINE, NL_V5_LINE,
+                     NL_V6_LINE, NL_V7_LINE, NL_V8_LINE, NL_V9_LINE, NL_V10_LINE, NL_V11_LINE,
+                     NL_V12_LINE, NL_V13_LINE, NL_V14_LINE, NL_V15_LINE, NL_V16_LINE};
+            nl_i = '{NL_I0_LINE, NL_I1_LINE, NL_I2_LINE, NL_I3_LINE, NL_I4_LINE, NL_I5_LINE,
+                     NL_I6_LINE, NL_I7_LINE, NL_I8_LINE, NL_I9_LINE, NL_I10_LINE, NL_I11_LINE,
+                     NL_I12_LINE, NL_I13_LINE, NL_I14_LINE, NL_I15_LINE, NL_I16_LINE};
+        end else begin
+            nl_v = '{NL_V0_HEADPHONE, NL_V1_HEADPHONE, NL_V2_HEADPHONE, NL_V3_HEADPHONE,
+                     NL_V4_HEADPHONE, NL_V5_HEADPHONE, NL_V6_HEADPHONE, NL_V7_HEADPHONE,
+                     NL_V8_HEADPHONE, NL_V9_HEADPHONE, NL_V10_HEADPHONE, NL_V11_HEADPHONE,
+                     NL_V12_HEADPHONE, NL_V13_HEADPHONE, NL_V14_HEADPHONE, NL_V15_HEADPHONE,
+                     NL_V16_HEADPHONE};
+            nl_i = '{NL_I0_HEADPHONE, NL_I1_HEADPHONE, NL_I2_HEADPHONE, NL_I3_HEADPHONE,
+                     NL_I4_HEADPHONE, NL_I5_HEADPHONE, NL_I6_HEADPHONE, NL_I7_HEADPHONE,
+                     NL_I8_HEADPHONE, NL_I9_HEADPHONE, NL_I10_HEADPHONE, NL_I11_HEADPHONE,
+                     NL_I12_HEADPHONE, NL_I13_HEADPHONE, NL_I14_HEADPHONE, NL_I15_HEADPHONE,
+                     NL_I16_HEADPHONE};
+        end
+        // live nodes; a unit's inner node that comes alive starts where its
+        // follower held it
+        best = 3;
+        for (int k = 3; k >= 0; k--)
+            if (seg[k] === 1'b1) best = k;
+        conducting = line_range
+            ? (GATE_GD0_LINE != 0.0 || GATE_GD1_LINE != 0.0 || GATE_GD2_LINE != 0.0 || GATE_GD3_LINE != 0.0 ||
+               GATE_GP0_LINE != 0.0 || GATE_GP1_LINE != 0.0 || GATE_GP2_LINE != 0.0 || GATE_GP3_LINE != 0.0 ||
+               GATE_CP0_LINE != 0.0 || GATE_CP1_LINE != 0.0 || GATE_CP2_LINE != 0.0 || GATE_CP3_LINE != 0.0)
+            : (GATE_GD0_HEADPHONE != 0.0 || GATE_GD1_HEADPHONE != 0.0 || GATE_GD2_HEADPHONE != 0.0 ||
+               GATE_GD3_HEADPHONE != 0.0 || GATE_GP0_HEADPHONE != 0.0 || GATE_GP1_HEADPHONE != 0.0 ||
+               GATE_GP2_HEADPHONE != 0.0 || GATE_GP3_HEADPHONE != 0.0 || GATE_CP0_HEADPHONE != 0.0 ||
+               GATE_CP1_HEADPHONE != 0.0 || GATE_CP2_HEADPHONE != 0.0 || GATE_CP3_HEADPHONE != 0.0);
+        for (int m = 0; m < NODES; m++) was_live[m] = live[m];
+        for (int m = 0; m < NODES; m++) live[m] = 1'b1;
+        for (int k = 0; k < 4; k++) begin
+            live[DAMP + k] = (seg[k] === 1'b1);
+            live[GATE + k] = (seg[k] === 1'b1) && conducting;
+            if (live[DAMP + k] && !was_live[DAMP + k]) v[DAMP + k] = v[O2];
+            if (live[GATE + k] && !was_live[GATE + k]) v[GATE + k] = v[GP];
+        end
+        if (!conducting) begin
+            live[J]      = 1'b0;
+            live[AB + 4] = 1'b0;
+            live[AB + 5] = 1'b0;
+            v[J]      = 0.0;
+            v[AB + 4] = 0.0;
+            v[AB + 5] = 0.0;
+        end
+        live_count = 0;
+        for (int m = 0; m < NODES; m++)
+            if (live[m]) begin
+                live_node[live_count] = m;
+                live_count++;
+            end
+
+        for (int which = 0; which < 2; which++) begin
+            assemble(which);
+            invert(which);
+        end
+    endtask
+
+    // One backward-Euler step of the system active, with the output
+    // stage's nonlinear current solved for O2 at the end of the step
+    task take_step();
+        base = active * NODES;
+        more = (active == 0) ? error_in : limited;
+        for (int i = 0; i < live_count; i++) begin
+            node       = live_node[i];
+            next[node] = force_in[base + node] * u_in + force_bend[base + node] * excess
+                       + force_more[base + node] * more;
+        end
+        base = active * NODES * NODES;
+        for (int k = 0; k < terms[active]; k++)
+            next[term_row[base + k]] += term_value[base + k] * v[term_col[base + k]];
+        base    = active * NODES;
+        o2_next = next[O2] / (1.0 - force_bend[base + O2] * bend);
+        for (int i = 0; i < live_count; i++) begin
+            node        = live_node[i];
+            next[node] += force_bend[base + node] * bend * o2_next;
+        end
     endtask
 
     // ------------------------------------------------------------------------
@@ -414,7 +820,11 @@ module piccolo_amp #(
         dt          = STEP * 1.0e-12;
         seed        = SEED;
         noise_sigma = NOISE_DENSITY * $sqrt(0.5 / dt);
-        for (int m = 0; m < NODES; m++) v[m] = 0.0;
+        for (int m = 0; m < NODES; m++) begin
+            v[m]    = 0.0;
+            next[m] = 0.0;
+            live[m] = 1'b0;
+        end
         rebuild = 1;
         OUT     = 0.0;
     end
@@ -425,22 +835,40 @@ module piccolo_amp #(
             rebuild = 0;
         end
 
-        error_in = INN - VREF - OFFSET;
+        u_in     = IN - VREF;
+        error_in = OFFSET;
         if (NOISE_DENSITY > 0.0)
-            error_in -= noise_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+            error_in += noise_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
-        for (int m = 0; m < NODES; m++) next[m] = q[m] * error_in;
-        for (int k = 0; k < terms; k++) next[term_row[k]] += term_value[k] * v[term_col[k]];
+        // The output stage's nonlinear current into OUT is tabled against
+        // O2. It is linearised about O2 of the last step, i = f0 + f1 (v - v0),
+        // and f1 v enters the step as a rank-one change of the network
+        // (Sherman-Morrison), so that the steep side of the table stays
+        // implicit. Outside the table the end segments go on.
+        segment = 0;
+        while (segment < 15 && v[O2] > nl_v[segment + 1]) segment++;
+        bend   = (nl_i[segment + 1] - nl_i[segment]) / (nl_v[segment + 1] - nl_v[segment]);
+        excess = nl_i[segment] + bend * (v[O2] - nl_v[segment]) - bend * v[O2];
 
-        // Output swing, then the array's current into the load, as hard
-        // limits at the specification's 0.31 V and 15.6 mA. The model has no
-        // other nonlinearity, so it gives no distortion inside them.
-        swing_high = VDD - HEADROOM - VREF;
-        swing_low  = VSS + HEADROOM - VREF;
+        active = 0;
+        take_step();
+        i1 = gm1 * (next[INN] - error_in);
+        if (i1 > i1_up || i1 < -i1_down) begin
+            // gm1 at its largest current slews O1 and, through the Miller
+            // capacitors, OUT; the step is then taken again with that current
+            limited = (i1 > 0.0) ? i1_up : -i1_down;
+            active  = 1;
+            take_step();
+        end
+
+        // Output swing, then the array's current into the load, as the
+        // output stage's sweep gives them at the corner
+        swing_high = VDD - headroom_high - VREF;
+        swing_low  = VSS + headroom_low - VREF;
         if (next[NOUT] > swing_high) next[NOUT] = swing_high;
         if (next[NOUT] < swing_low)  next[NOUT] = swing_low;
-        low  = (-IOUT_MAX + CLOAD * v[NOUT] / dt) / (1.0 / RLOAD + CLOAD / dt);
-        high = ( IOUT_MAX + CLOAD * v[NOUT] / dt) / (1.0 / RLOAD + CLOAD / dt);
+        low  = (-iout_sink   + CLOAD * v[NOUT] / dt) / (1.0 / RLOAD + CLOAD / dt);
+        high = ( iout_source + CLOAD * v[NOUT] / dt) / (1.0 / RLOAD + CLOAD / dt);
         if (next[NOUT] > high) next[NOUT] = high;
         if (next[NOUT] < low)  next[NOUT] = low;
 
@@ -450,47 +878,7 @@ module piccolo_amp #(
             if (next[m] < -(VDD - VSS)) next[m] = -(VDD - VSS);
         end
 
-        // an unselected segment's plate follows O2 through the follower O2F,
-        // so its inner node carries no charge into O2 when it is selected
-        for (int k = 0; k < 4; k++)
-            if (seg[k] !== 1'b1) next[3 + k] = next[O2];
-
-        load_current = next[NOUT] / RLOAD + CLOAD * (next[NOUT] - v[NOUT]) / dt;
-        for (int m = 0; m < NODES; m++) v[m] = next[m];
+        for (int i = 0; i < live_count; i++) v[live_node[i]] = next[live_node[i]];
         OUT <= VREF + v[NOUT];
     end
-endmodule
-
-// ----------------------------------------------------------------------------
-// Top cell
-// ----------------------------------------------------------------------------
-module piccolo_drive #(
-    parameter int  STEP  = 1000,
-    parameter real RIN   = 10.0e3,
-    parameter real RF    = 10.0e3,
-    parameter real CIN   = 0.23e-12,
-    parameter real RLOAD = 32.0,
-    parameter real CLOAD = 100.0e-12
-) (
-    input  real  VDD,
-    input  real  VSS,
-    input  real  VREF,
-    input  real  IN,
-    output real  OUT,
-    input  logic CLK,
-    input  logic RST_N,
-    input  logic LC0,
-    input  logic LC1,
-    input  logic LINE
-);
-    real inn;
-
-    piccolo_amp #(.STEP(STEP), .RLOAD(RLOAD), .CLOAD(CLOAD), .RFEEDBACK(RIN + RF)) u_amp (
-        .VDD (VDD), .VSS (VSS), .VREF (VREF), .INN (inn), .OUT (OUT),
-        .CLK (CLK), .RST_N (RST_N), .LC0 (LC0), .LC1 (LC1), .LINE (LINE)
-    );
-
-    piccolo_rfb #(.STEP(STEP), .RIN(RIN), .RF(RF), .CIN(CIN)) u_rfb (
-        .IN (IN), .OUT (OUT), .INN (inn)
-    );
 endmodule

@@ -31,9 +31,9 @@ proc model::finite {word} {
 # ----------------------------------------------------------------------------
 # Compensation capacitors of the core netlist
 # ----------------------------------------------------------------------------
-# Returns one {instance node node w l} per MIM unit, continuation lines
-# joined. MF other than 1 is refused, because the model counts units.
-proc model::mim_units {text} {
+# SPICE cards with continuation lines joined, comments and blank lines
+# dropped
+proc model::cards {text} {
     set cards {}
     foreach line [split $text "\n"] {
         if {[regexp {^\+(.*)$} $line -> rest] && [llength $cards]} {
@@ -42,8 +42,14 @@ proc model::mim_units {text} {
             lappend cards $line
         }
     }
+    return $cards
+}
+
+# Returns one {instance node node w l} per MIM unit, continuation lines
+# joined. MF other than 1 is refused, because the model counts units.
+proc model::mim_units {text} {
     set units {}
-    foreach card $cards {
+    foreach card [model::cards $text] {
         set words [regexp -all -inline {\S+} $card]
         if {[string tolower [lindex $words 3]] ne "sky130_fd_pr__cap_mim_m3_1"} continue
         if {![string match -nocase x* [lindex $words 0]]} continue
@@ -100,6 +106,101 @@ proc model::compensation {units unit_farads} {
         error "the core netlist has no capacitor from OUT to O2"
     }
     return $sums
+}
+
+# ----------------------------------------------------------------------------
+# Subcircuits of a netlist
+# ----------------------------------------------------------------------------
+# names of the subcircuits that a netlist defines, in lower case
+proc model::subckt_names {text} {
+    set names {}
+    foreach card [model::cards $text] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $card -> name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    return $names
+}
+
+# Ports and cards of one subcircuit: {ports cards}, names in upper case
+proc model::subckt {text name} {
+    set found {}
+    set inside 0
+    foreach card [model::cards $text] {
+        set words [regexp -all -inline {\S+} $card]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            if {$found ne ""} {
+                error "the netlist defines $name twice"
+            }
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} break
+                lappend ports [string toupper $word]
+            }
+            set found [list $ports {}]
+            set inside 1
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside} {
+            lset found 1 end+1 $card
+        }
+    }
+    if {$found eq ""} {
+        error "the netlist defines no subcircuit $name"
+    }
+    if {$inside} {
+        error "subcircuit $name has no .ends"
+    }
+    return $found
+}
+
+# The core's instances of the project's own cells, kit devices left out:
+# one {instance cell nets} each, nets in upper case.
+proc model::leaf_cells {text} {
+    lassign [model::subckt $text core] ports cards
+    set cells {}
+    foreach card $cards {
+        set words [regexp -all -inline {\S+} $card]
+        if {![string match -nocase x* [lindex $words 0]]} continue
+        set nets {}
+        set cell ""
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} break
+            lappend nets $word
+        }
+        set cell [string tolower [lindex $nets end]]
+        set nets [lmap net [lrange $nets 0 end-1] {string toupper $net}]
+        if {[string match sky130_* $cell]} continue
+        lappend cells [list [lindex $words 0] $cell $nets]
+    }
+    return $cells
+}
+
+# The instance of a leaf cell in a fixture: each of the core's nets goes to
+# the fixture's net that mapping names. A net that mapping lacks is refused,
+# because the fixture would leave that pin floating.
+proc model::fixture_card {cell mapping} {
+    lassign $cell instance name nets
+    set mapped {}
+    foreach net $nets {
+        if {![dict exists $mapping $net]} {
+            error "$instance ($name) joins the core's net $net, which its fixture does not hold"
+        }
+        lappend mapped [dict get $mapping $net]
+    }
+    return "$instance [join $mapped { }] $name"
+}
+
+# The core subcircuit under another name, its ports put in the order given.
+# The core must have exactly those ports.
+proc model::renamed_core {text name order} {
+    lassign [model::subckt $text core] ports cards
+    set order [lmap port $order {string toupper $port}]
+    if {[lsort $ports] ne [lsort $order]} {
+        error "the core's ports are {$ports}, not the fixture's {$order}"
+    }
+    return ".subckt $name [join $order { }]\n[join $cards \n]\n.ends $name"
 }
 
 # ----------------------------------------------------------------------------
@@ -198,21 +299,35 @@ proc model::stage {low_y mid_y sign} {
 # ----------------------------------------------------------------------------
 # Damping network
 # ----------------------------------------------------------------------------
-# Y = gp + GD s tau / (1 + s tau) + s cp, from the admittance at three
+# Y = gp + GD s tau / (1 + s tau) + s cp, from the admittance at four
 # frequencies: gp from the lowest, GD and tau from the real parts at the
-# middle two, cp from the imaginary part at the highest.
-proc model::damping {points} {
+# middle two, cp from the imaginary part at the highest. With may_be_off, a
+# real part that rises by less than 0.1 uS up to the third frequency reads
+# as a cell whose series branch is off (GD and tau zero), because a switched
+# off unit leaves only junctions, whose real part stays at nS.
+proc model::damping {points {may_be_off 0}} {
     variable pi
     if {[llength $points] != 4} {
         error "the damping fit takes four points, not [llength $points]"
     }
     lassign $points p0 p1 p2 p3
+    foreach point $points {
+        foreach value [concat [lindex $point 0] [lindex $point 1]] {
+            if {![model::finite $value]} {
+                error "the damping admittance holds '$value', not a number"
+            }
+        }
+    }
     set gp [lindex $p0 1 0]
     set f1 [lindex $p1 0]
     set f2 [lindex $p2 0]
     set f3 [lindex $p3 0]
+    set w3 [expr {2 * $pi * $f3}]
     set r1 [expr {[lindex $p1 1 0] - $gp}]
     set r2 [expr {[lindex $p2 1 0] - $gp}]
+    if {$may_be_off && $r2 < 1e-7} {
+        return [dict create gp $gp gd 0.0 tau 0.0 cp [expr {[lindex $p3 1 1] / $w3}]]
+    }
     if {$r1 <= 0 || $r2 <= $r1} {
         error "the damping conductance does not rise with frequency ([format %.4g $r1], [format %.4g $r2] S)"
     }
@@ -225,44 +340,127 @@ proc model::damping {points} {
     }
     set tau [expr {sqrt($x) / (2 * $pi * $f1)}]
     set gd [expr {$r1 * (1 + $x) / $x}]
-    set w3 [expr {2 * $pi * $f3}]
     set series [expr {$gd * $w3 * $tau / (1 + ($w3 * $tau) ** 2)}]
     set cp [expr {([lindex $p3 1 1] - $series) / $w3}]
     return [dict create gp $gp gd $gd tau $tau cp $cp]
 }
 
 # ----------------------------------------------------------------------------
+# Miller cell
+# ----------------------------------------------------------------------------
+# The two-port of the Miller switch and plate holder as G + sC per entry:
+# G from the real parts at the lowest frequency, C from the imaginary parts
+# at the middle one. Entries 11, 12, 21 and 22, currents into the cell, port
+# 1 at O1 and port 2 at CCX.
+proc model::admittance {low_y mid_y} {
+    variable pi
+    variable mid
+    set omega [expr {2 * $pi * $mid}]
+    set result [dict create]
+    foreach name {11 12 21 22} low $low_y middle $mid_y {
+        foreach value [concat $low $middle] {
+            if {![model::finite $value]} {
+                error "the two-port holds '$value', not a number"
+            }
+        }
+        dict set result g$name [lindex $low 0]
+        dict set result c$name [expr {[lindex $middle 1] / $omega}]
+    }
+    if {[dict get $result g22] <= 0} {
+        error [format "the conductance at CCX comes out at %.3g S, not positive" [dict get $result g22]]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
-# One defparam a value, for the instances that the testbench names.
-proc model::defparams {instance values} {
+# One localparam a value, for the include in model/piccolo_drive.sv
+proc model::params_text {values} {
     set lines {}
     foreach name [lsort [dict keys $values]] {
         set value [dict get $values $name]
+        if {![regexp {^[A-Z][A-Z0-9_]*$} $name]} {
+            error "parameter name '$name' is not an upper-case identifier"
+        }
         if {![model::finite $value]} {
             error "parameter $name is '$value', not a number"
         }
-        lappend lines [format "defparam %s.%s = %.9e;" $instance $name $value]
+        lappend lines [format "localparam real %s = %.9e;" $name $value]
     }
     return [join $lines "\n"]
+}
+
+# Reads localparam lines back into a dict. Comments and blank lines are
+# skipped, and any other line, or a name given twice, is refused.
+proc model::read_params {text} {
+    set values [dict create]
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string match //* $line]} continue
+        if {![regexp {^localparam\s+real\s+([A-Z][A-Z0-9_]*)\s*=\s*(\S+?)\s*;$} $line -> name value]} {
+            error "cannot read the parameter line '$line'"
+        }
+        if {![model::finite $value]} {
+            error "parameter $name is '$value', not a number"
+        }
+        if {[dict exists $values $name]} {
+            error "parameter $name is given twice"
+        }
+        dict set values $name $value
+    }
+    if {[dict size $values] == 0} {
+        error "the parameter text holds no parameter"
+    }
+    return $values
+}
+
+# The built-in block of model/piccolo_drive.sv: the lines between the
+# `else and `endif of its `ifdef PICCOLO_DRIVE_PARAMS
+proc model::builtin_params {source} {
+    set start [string first "`ifdef PICCOLO_DRIVE_PARAMS" $source]
+    set other [string first "`else" $source $start]
+    set end [string first "`endif" $source $other]
+    if {$start < 0 || $other < 0 || $end < 0} {
+        error "the model source has no `ifdef PICCOLO_DRIVE_PARAMS block with built-in values"
+    }
+    return [model::read_params [string range $source [expr {$other + 5}] [expr {$end - 1}]]]
+}
+
+# The names of two parameter sets must agree, so that the file that the
+# bench writes sets every value that the model holds.
+proc model::same_names {written builtin} {
+    set missing {}
+    set extra {}
+    foreach name [dict keys $builtin] {
+        if {![dict exists $written $name]} {lappend missing $name}
+    }
+    foreach name [dict keys $written] {
+        if {![dict exists $builtin $name]} {lappend extra $name}
+    }
+    if {[llength $missing] || [llength $extra]} {
+        error "the fit and the model's built-in values differ: missing {[lsort $missing]}, extra {[lsort $extra]}"
+    }
+    return [dict size $written]
 }
 
 # ----------------------------------------------------------------------------
 # Model output
 # ----------------------------------------------------------------------------
-# The testbench prints "code seg=B rng=B" once and one "tone" line a tone:
-# frequency, then the sums of the drive, the amplifier's OUT and the
-# network's INN, each as real and imaginary parts. Returns {seg rng tones}.
-proc model::read_tones {text} {
-    set codes [regexp -all -inline -line {^code seg=([01xz]{4}) rng=([01xz])\s*$} $text]
-    if {[llength $codes] != 3} {
-        error "the model printed its code [expr {[llength $codes] / 3}] times, not once"
+# The testbench prints, for each driver under test NAME, "code NAME seg=B
+# rng=B mil=B" once and one "tone NAME" line a tone: frequency, then the
+# sums of IN and of OUT, each as real and imaginary parts. Returns
+# {seg rng mil tones}.
+proc model::read_tones {text name} {
+    set codes [regexp -all -inline -line "^code $name seg=(\[01xz\]{4}) rng=(\[01xz\]) mil=(\[01xz\])\\s*\$" $text]
+    if {[llength $codes] != 4} {
+        error "the model printed the code of $name [expr {[llength $codes] / 4}] times, not once"
     }
     set tones {}
     foreach line [split $text "\n"] {
-        if {![regexp {^tone\s} $line]} continue
-        set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
-        if {[llength $fields] != 7} {
+        if {![regexp "^tone $name\\s" $line]} continue
+        set fields [lrange [regexp -all -inline {\S+} $line] 2 end]
+        if {[llength $fields] != 5} {
             error "cannot read the tone line '$line'"
         }
         foreach field $fields {
@@ -276,27 +474,50 @@ proc model::read_tones {text} {
         lappend tones $fields
     }
     if {[llength $tones] < 2} {
-        error "the model printed fewer than two tones"
+        error "the model printed fewer than two tones for $name"
     }
-    return [list [lindex $codes 1] [lindex $codes 2] $tones]
+    return [list {*}[lrange $codes 1 3] $tones]
 }
 
-# Loop gain T = -(OUT / INN drive) (network INN / OUT drive), as
-# {frequency re im} points for margins.tcl.
-proc model::loop_points {tones} {
+# Icarus only warns about a parameter or port that it cannot match, so the
+# run's output may hold nothing but the testbench's own lines (their first
+# words in names) and vvp's note of $finish.
+proc model::icarus_output {text names} {
+    foreach line [split $text "\n"] {
+        if {[string trim $line] eq ""} continue
+        if {[regexp {^\S+:\d+: \$finish called at \d+ \(\w+\)$} $line]} continue
+        if {[regexp -nocase {warning|error|sorry} $line] || [lindex [split [string trim $line]] 0] ni $names} {
+            error "unexpected output: [string trim $line]"
+        }
+    }
+    return $text
+}
+
+# Loop gain from the closed loop. The network gives INN = b (r IN + OUT)
+# with r = Rf / Rin, so with G = OUT / IN the loop gain A b is
+# T = -G / (G + r), as {frequency re im} points for margins.tcl.
+proc model::loop_points {tones ratio} {
+    if {$ratio <= 0} {
+        error "the feedback ratio is $ratio, not positive"
+    }
     set points {}
     foreach tone $tones {
-        lassign $tone frequency dr di or oi nr ni
-        set norm [expr {$dr * $dr + $di * $di}]
+        lassign $tone frequency ir ii or oi
+        set norm [expr {$ir * $ir + $ii * $ii}]
         if {$norm == 0} {
-            error "the drive has no tone at $frequency Hz"
+            error "IN has no tone at $frequency Hz"
         }
-        # a = out / drive, b = inn / drive
-        set ar [expr {($or * $dr + $oi * $di) / $norm}]
-        set ai [expr {($oi * $dr - $or * $di) / $norm}]
-        set br [expr {($nr * $dr + $ni * $di) / $norm}]
-        set bi [expr {($ni * $dr - $nr * $di) / $norm}]
-        lappend points [list $frequency [expr {-($ar * $br - $ai * $bi)}] [expr {-($ar * $bi + $ai * $br)}]]
+        # G = out / in
+        set gr [expr {($or * $ir + $oi * $ii) / $norm}]
+        set gi [expr {($oi * $ir - $or * $ii) / $norm}]
+        # T = -G / (G + r)
+        set dr [expr {$gr + $ratio}]
+        set di $gi
+        set dn [expr {$dr * $dr + $di * $di}]
+        if {$dn == 0} {
+            error "the loop gain is infinite at $frequency Hz"
+        }
+        lappend points [list $frequency [expr {-($gr * $dr + $gi * $di) / $dn}] [expr {-($gi * $dr - $gr * $di) / $dn}]]
     }
     return $points
 }
@@ -544,6 +765,243 @@ proc model::class_ab_check {fit} {
         }
     }
     return $fit
+}
+
+# The gate GP of the output stage, with the pole pair of the class-AB fit.
+# rows: one {frequency value value ...} a frequency, each value {re im}.
+# Each entry is fitted as d0 + d1 s + (r0 + r1 s) / D(s), the form of the
+# two-port's entries, and the result holds d0_N d1_N r0_N r1_N and error_N
+# for each name N in names.
+proc model::ab_transfer {rows f0 q names} {
+    variable ab_scale
+    variable pi
+    if {[llength $rows] < 6} {
+        error "the transfer fit takes six frequencies or more, not [llength $rows]"
+    }
+    if {$f0 <= 0 || $q <= 0} {
+        error "the pole pair ($f0 Hz, q $q) is not positive"
+    }
+    set xs [lmap row $rows {expr {2 * $pi * [lindex $row 0] / $ab_scale}}]
+    set bases [model::ab_bases $xs [expr {2 * $pi * $f0 / $ab_scale}] $q]
+    set result [dict create]
+    set index 1
+    foreach name $names {
+        set values {}
+        foreach row $rows {
+            if {[llength $row] != [llength $names] + 1} {
+                error "transfer row at [lindex $row 0] Hz has [expr {[llength $row] - 1}] entries, not [llength $names]"
+            }
+            lassign [lindex $row $index] re im
+            if {![model::finite $re] || ![model::finite $im] || hypot($re, $im) == 0} {
+                error "the transfer $name is zero or not a number at [lindex $row 0] Hz"
+            }
+            lappend values [list $re $im]
+        }
+        lassign [model::ab_entry $values $bases] cost worst z
+        lassign $z d0 d1 r0 r1
+        dict set result d0_$name $d0
+        dict set result d1_$name [expr {$d1 / $ab_scale}]
+        dict set result r0_$name $r0
+        dict set result r1_$name [expr {$r1 / $ab_scale}]
+        dict set result error_$name $worst
+        incr index
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# DC sweeps
+# ----------------------------------------------------------------------------
+# wrdata of a sweep of real vectors: the scale (a swept value or time), then
+# one column a vector. Returns a dict of the scale ("sweep") and each vector
+# to its list of values.
+proc model::read_table {path vectors} {
+    if {![file readable $path]} {
+        error "sweep table $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set columns [expr {1 + [llength $vectors]}]
+    set result [dict create sweep {}]
+    foreach vector $vectors {
+        dict set result $vector {}
+    }
+    set rows 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != $columns} {
+            error "sweep table $path: [llength $fields] columns, not $columns"
+        }
+        foreach field $fields {
+            if {![model::finite $field]} {
+                error "sweep table $path: '$field' is not a number"
+            }
+        }
+        if {$rows && [lindex $fields 0] <= [lindex [dict get $result sweep] end]} {
+            error "sweep table $path: the swept value [lindex $fields 0] does not rise"
+        }
+        dict lappend result sweep [lindex $fields 0]
+        foreach vector $vectors field [lrange $fields 1 end] {
+            dict lappend result $vector $field
+        }
+        incr rows
+    }
+    if {$rows < 3} {
+        error "sweep table $path holds $rows rows, fewer than 3"
+    }
+    return $result
+}
+
+# The falling part of a ramp as a sweep: xs, the ramped value at each time
+# of table, must fall throughout; the result holds "sweep" and each of names
+# in the order of rising xs.
+proc model::falling {xs table names} {
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        if {[lindex $xs $k] >= [lindex $xs [expr {$k - 1}]]} {
+            error "the ramp does not fall at [lindex $xs $k] V"
+        }
+    }
+    set result [dict create sweep [lreverse $xs]]
+    foreach name $names {
+        if {![dict exists $table $name]} {
+            error "no vector $name in the ramp"
+        }
+        dict set result $name [lreverse [dict get $table $name]]
+    }
+    return $result
+}
+
+# linear interpolation of ys at x, xs rising
+proc model::interpolate {xs ys x} {
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "$x lies outside the sweep from [lindex $xs 0] to [lindex $xs end]"
+    }
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        set x1 [lindex $xs $k]
+        if {$x <= $x1} {
+            set x0 [lindex $xs [expr {$k - 1}]]
+            set y0 [lindex $ys [expr {$k - 1}]]
+            set y1 [lindex $ys $k]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
+# Output stage swept at O2 with a load rl to vcom: the largest current that
+# it sources and sinks into the load, and how close OUT comes to each rail.
+# Returns a dict of source, sink (both positive, A), high and low (V).
+proc model::output_limits {levels rl vcom vdd vss} {
+    if {$rl <= 0} {
+        error "the load is $rl ohm, not positive"
+    }
+    set high [tcl::mathfunc::max {*}$levels]
+    set low  [tcl::mathfunc::min {*}$levels]
+    set source [expr {($high - $vcom) / $rl}]
+    set sink   [expr {($vcom - $low) / $rl}]
+    if {$source <= 0 || $sink <= 0} {
+        error [format "OUT spans %.3f to %.3f V and does not pass mid-rail %.3f V" $low $high $vcom]
+    }
+    if {$high > $vdd || $low < $vss} {
+        error [format "OUT spans %.3f to %.3f V, beyond the rails" $low $high]
+    }
+    return [dict create source $source sink $sink high [expr {$vdd - $high}] low [expr {$low - $vss}]]
+}
+
+# Nonlinear part of the output stage, as the current that the model adds at
+# OUT against O2's deviation v from its level o2. The sweep gives OUT
+# against O2 with the load; g is the load plus the stage's own conductance
+# at OUT, slope the sweep's gain at o2 over +-step. Then
+#   i(v) = g (out(o2 + v) - out(o2) - slope v)
+# is tabled at the O2 where OUT has travelled each of fractions of its way
+# from its level to either end, so that the points crowd where OUT moves
+# fastest. The points nearest the level are set to zero, so that a small
+# signal sees the two-port's fit alone. Returns lists v and i, rising in v,
+# and slope.
+namespace eval model {
+    variable bend_fractions {0.002 0.02 0.06 0.12 0.22 0.35 0.55 0.95}
+}
+
+proc model::nonlinearity {o2s levels o2 g {step 0.005}} {
+    variable bend_fractions
+    if {[llength $o2s] != [llength $levels] || [llength $o2s] < 9} {
+        error "the output stage's sweep holds [llength $o2s] O2 and [llength $levels] OUT values"
+    }
+    set level [model::interpolate $o2s $levels $o2]
+    set slope [expr {([model::interpolate $o2s $levels [expr {$o2 + $step}]] - \
+                      [model::interpolate $o2s $levels [expr {$o2 - $step}]]) / (2 * $step)}]
+    if {$slope >= 0} {
+        error [format "the output stage does not invert at O2 = %.3f V (slope %.3g)" $o2 $slope]
+    }
+    set top [tcl::mathfunc::max {*}$levels]
+    set bottom [tcl::mathfunc::min {*}$levels]
+
+    # targets from the top end down to the bottom end, so O2 rises
+    set targets {}
+    foreach fraction [lreverse $bend_fractions] {
+        lappend targets [expr {$level + $fraction * ($top - $level)}]
+    }
+    lappend targets $level
+    foreach fraction $bend_fractions {
+        lappend targets [expr {$level - $fraction * ($level - $bottom)}]
+    }
+
+    set vs {}
+    set is {}
+    foreach target $targets {
+        # first crossing of the target as O2 rises
+        set found ""
+        for {set k 1} {$k < [llength $o2s]} {incr k} {
+            set y0 [lindex $levels [expr {$k - 1}]]
+            set y1 [lindex $levels $k]
+            if {($y0 - $target) * ($y1 - $target) <= 0 && $y0 != $y1} {
+                set x0 [lindex $o2s [expr {$k - 1}]]
+                set found [expr {$x0 + ([lindex $o2s $k] - $x0) * ($target - $y0) / ($y1 - $y0)}]
+                break
+            }
+        }
+        if {$found eq ""} {
+            error [format "OUT never reaches %.3f V in the output stage's sweep" $target]
+        }
+        set v [expr {$found - $o2}]
+        if {[llength $vs] && $v <= [lindex $vs end]} {
+            error [format "OUT does not fall steadily with O2 near %.3f V" $found]
+        }
+        lappend vs $v
+        lappend is [expr {$g * ($target - $level - $slope * $v)}]
+    }
+    # OUT must fall all the way between the ends of the table
+    set first [expr {$o2 + [lindex $vs 0]}]
+    set last [expr {$o2 + [lindex $vs end]}]
+    for {set k 1} {$k < [llength $o2s]} {incr k} {
+        set x [lindex $o2s $k]
+        if {$x <= $first || [lindex $o2s [expr {$k - 1}]] >= $last} continue
+        if {[lindex $levels $k] > [lindex $levels [expr {$k - 1}]] + 1e-6} {
+            error [format "OUT does not fall steadily with O2 near %.3f V" $x]
+        }
+    }
+
+    set centre [llength $bend_fractions]
+    lset vs $centre 0.0
+    foreach index [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] {
+        lset is $index 0.0
+    }
+    return [dict create v $vs i $is slope $slope]
+}
+
+# Largest output current of a stage swept at its input, from the currents
+# that ngspice gives for the source holding its output node (the current
+# that the stage pushes into that node): up is the most it pushes, down the
+# most it pulls, both positive.
+proc model::current_limits {currents} {
+    set up [tcl::mathfunc::max {*}$currents]
+    set down [expr {-[tcl::mathfunc::min {*}$currents]}]
+    if {$up <= 0 || $down <= 0} {
+        error [format "the stage's output current spans %.3g to %.3g A and does not change sign" [expr {-$up}] $down]
+    }
+    return [dict create up $up down $down]
 }
 
 # ----------------------------------------------------------------------------

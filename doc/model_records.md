@@ -9,17 +9,17 @@ says otherwise, and failures are recorded with the rest.
 
 ## 1 Conditions
 
-The testbench closes the loop through piccolo_rfb and drives IN with a sine
-of the level wanted at OUT, because the gain is -1. CLK runs at 100 ns
-through the reset, so ctrl_model holds the class before the tone starts.
-The THD runs use a step of 50 ns, and the class step a step of 10 ns. THD
-counts harmonics 2 to 10 over one period, after one period of settling.
+The testbench drives IN of piccolo_drive with a sine of the level wanted
+at OUT, because the gain is -1. CLK runs at 100 ns through the reset, so
+ctrl_model holds the class before the tone starts. The THD runs use a step
+of 50 ns, and the class step a step of 10 ns. THD counts harmonics 2 to 10
+over one period, after one period of settling.
 
-The model is linear inside its output limits (15.6 mA and 0.31 V, section
-6.4 of the README). Below those limits its THD is the arithmetic floor of
-the simulation and says nothing about the transistors, whose THD row is
-judged by the thd bench. Above them, the THD shows where the clamps act.
-Into 32 ohm the 15.6 mA limit is reached at 1.0 Vpp.
+The model's distortion comes from the output stage's transfer, which the
+model bench takes from a slow ramp of O2 on transistors at the corner and
+tables against O2, and from the stage's current and swing limits, from the
+same ramp. The thd bench on transistors judges the THD row. The model's
+THD at the row's point is the model bench's figure model.thd_db.
 
 ## 2 THD against level
 
@@ -30,22 +30,22 @@ target is `make model-records`, and the data are in doc/model_thd_level.txt
 
 | level (Vpp) | fundamental at OUT (Vpp) | THD (dB) | against -60 dB |
 |---|---|---|---|
-| 0.1 | 0.100 | -299.5 | met |
-| 0.2 | 0.200 | -300.2 | met |
-| 0.3 | 0.300 | -295.9 | met |
-| 0.4 | 0.400 | -299.8 | met |
-| 0.5 | 0.500 | -299.8 | met |
-| 0.6 | 0.600 | -296.4 | met |
-| 0.7 | 0.700 | -298.3 | met |
-| 0.8 | 0.800 | -300.9 | met |
-| 0.9 | 0.900 | -297.6 | met |
-| 1.0 | 1.000 | -77.1 | met |
-| 1.1 | 1.063 | -28.3 | missed |
-| 1.2 | 1.103 | -22.6 | missed |
-| 1.3 | 1.132 | -19.6 | missed |
-| 1.4 | 1.153 | -17.7 | missed |
-| 1.5 | 1.170 | -16.3 | missed |
-| 1.6 | 1.183 | -15.2 | missed |
+| 0.1 | 0.100 | -93.9 | met |
+| 0.2 | 0.200 | -94.7 | met |
+| 0.3 | 0.300 | -95.6 | met |
+| 0.4 | 0.400 | -96.4 | met |
+| 0.5 | 0.500 | -97.2 | met |
+| 0.6 | 0.600 | -97.8 | met |
+| 0.7 | 0.700 | -98.3 | met |
+| 0.8 | 0.800 | -98.8 | met |
+| 0.9 | 0.900 | -99.2 | met |
+| 1.0 | 1.000 | -99.2 | met |
+| 1.1 | 1.100 | -98.9 | met |
+| 1.2 | 1.200 | -98.6 | met |
+| 1.3 | 1.300 | -98.2 | met |
+| 1.4 | 1.400 | -97.9 | met |
+| 1.5 | 1.500 | -97.7 | met |
+| 1.6 | 1.587 | -35.4 | missed |
 
 ## 3 THD against frequency
 
@@ -56,32 +56,34 @@ doc/model_thd_frequency.txt (frequency in Hz, THD in dB).
 
 | frequency (Hz) | fundamental at OUT (Vpp) | THD (dB) | against -60 dB |
 |---|---|---|---|
-| 100 | 1.000 | -77.1 | met |
-| 200 | 1.000 | -77.1 | met |
-| 500 | 1.000 | -77.1 | met |
-| 1000 | 1.000 | -77.1 | met |
-| 2000 | 1.000 | -77.1 | met |
-| 5000 | 1.000 | -77.1 | met |
-| 10000 | 1.000 | -77.0 | met |
-| 20000 | 1.000 | -76.8 | met |
+| 100 | 1.000 | -102.0 | met |
+| 200 | 1.000 | -101.8 | met |
+| 500 | 1.000 | -101.1 | met |
+| 1000 | 1.000 | -99.2 | met |
+| 2000 | 1.000 | -95.3 | met |
+| 5000 | 1.000 | -88.2 | met |
+| 10000 | 1.000 | -82.3 | met |
+| 20000 | 1.000 | -76.3 | met |
 
 ## 4 Class change
 
 LC is moved from 1 to 2 at 0.25 ms and back at 0.75 ms during a 1 kHz tone
 of 0.5 Vpp into 32 ohm and 1 nF, and OUT is compared with a second copy of
-the model that holds class 1. The level stays below the 15.6 mA limit so
-that only the class change shows. The table below gives, from the model
-with tt parameters, the largest step that each change adds to OUT and
-the time from the change of LC until the difference stays within 1 mV. The
-time includes ctrl_model's synchroniser. The make target is
-`make model-records`, and the difference is in doc/model_class_step.txt
-(time in us from the first change, difference in mV), at every step for
-10 us after each change and every 1 us elsewhere. The model holds the inner node of
-an unselected damping segment at O2, as the drawn follower holds its plate,
-so it shows the change of damping alone and none of the switches' charge;
-the transistors' step is the change bench's (change_step row).
+the model that holds class 1, so that only the class change shows. The
+table below gives, from the model with tt parameters, the largest
+step that each change adds to OUT and the time from the change of LC until
+the difference stays within 1 mV. The time includes ctrl_model's
+synchroniser. The make target is `make model-records`, and the difference
+is in doc/model_class_step.txt (time in us from the first change,
+difference in mV), at every step for 10 us after each change and every
+1 us elsewhere. The model holds the inner node of an unselected damping
+segment at O2, as the drawn follower holds its plate, and holds CCX with
+the miller cell's fitted follower while MIL is low. Class 2 sets MIL, so
+the step from 1 to 2 carries the charge of the CCX plate joining O1; the
+switches' own charge is left out. The transistors' step is the change
+bench's (change_step row).
 
 | LC | largest step at OUT (mV) | settled within 1 mV after (us) |
 |---|---|---|
-| 1 to 2 | 0.04 | within 1 mV throughout |
-| 2 to 1 | 0.04 | within 1 mV throughout |
+| 1 to 2 | 9.36 | 0.93 |
+| 2 to 1 | 0.00 | within 1 mV throughout |
