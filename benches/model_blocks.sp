@@ -57,7 +57,7 @@ xwires   0 0 0 0 O2 GP OUT snsp snsn casn casp  core_wires
 xctl   seg0 seg1 seg2 seg3 segb0 segb1 segb2 segb3 rng rngb mil milb
 +      held_controls range={range} class={class}
 xbias  VDD 0 rng rngb ib_gm1 ib_gm2 ib_damp ib_ab                      bias
-xdamp  VDD 0 O2 seg0 seg1 seg2 seg3 segb0 segb1 segb2 segb3 rng rngb ib_damp  damp
+xdamp  VDD 0 O2 seg0 seg1 seg2 seg3 segb0 segb1 segb2 segb3 ib_damp  damp
 .ends fix_damp
 
 vdd    vdd    0  {vdd}
