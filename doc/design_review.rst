@@ -301,10 +301,14 @@ run that covers it.
        ff_cold and the gain margin 4.9 to 6.0 dB, while damping at O2 moves
        the gain margin by 0.2 dB at most.
      - high
-     - Open. Damping at GP and a Miller capacitor switched in for the
-       largest loads are the next circuit change. The redrawn core is
-       expected to recover part of the gain margin.
-     - gm and gm_headphone_unloaded, pending with their attempts.
+     - Fixed. A Miller capacitor of 10.1 pF (CCX, the miller cell) joins
+       Cc1 for classes 2 and 3 and the line-out range, and damp_gp damps
+       GP for class 3 in the headphone range. On the extraction the worst
+       figures are GM_PM_FIGURES. make sweep shows the network now setting
+       the gain margin at 10 nF: every SEG low costs 8.3 dB at ss_cold and
+       1.1 to 1.7 dB at the fast corners.
+     - gm, gm_headphone_unloaded, gm_aim and pm_aim rows; make sweep
+       (doc/damping_sweep.md).
    * - R28
      - OUT, VDD and VSS reached the array through thin spines and straps up
        to 540 um long, about 35 ohm in series with 32 ohm at full swing.
@@ -357,46 +361,69 @@ run that covers it.
        and about 53 pF, against 71 uA of current margin and 20 pF for all
        compensation.
      - high
-     - Open until damping at GP, the next circuit change, is built.
-     - iq_headphone_mismatch.
+     - Fixed. The ideal-element runs and make sweep show that classes 0 to
+       2 lack nothing at GP once the large Miller capacitor serves class 2,
+       so damp_gp holds one unit, for class 3 in the headphone range, of
+       about 100 uS in series with 16 pF and 8.4 uA at tt.
+     - iq_headphone_mismatch; make sweep; doc/notes/damping-at-gp.md.
    * - R34
      - A GmD device at GP draws its current from MD or the floating pair,
        and at 63 uA one of them cuts off.
      - high
-     - Open, as R33.
-     - iq_headphone_mismatch and gm.
+     - Fixed. MSK stays GP's only bias. damp_gp's return repeats its leg
+       six times with the leg's resistor and switches, and the net DC
+       current into GP is 0.32 uA or less at the four corners, 0.8 % of
+       MSK's 40 uA.
+     - gp_return (damp_gp testbench, every corner); iq rows.
    * - R35
      - Unselected GP units add about 0.5 pF at GP, and a transmission gate
        cannot hold 5% of 1/GmD over GP's 0.32 to 1.50 V.
      - medium
-     - Open, as R33.
-     - gm.
+     - Fixed. damp_gp's unit is switched at its sources, and only its
+       drain, the plate switch and the follower's two gates touch GP: 29 to
+       34 fF from the devices (damp_gp testbench) and about 42 fF of lane
+       and tracks (make wiring), 76 fF or less in all.
+     - cgp_ff of the damp_gp testbench; make wiring.
    * - R36
      - A follower of O2 stops near 0.5 V, so at GP's 0.32 V crest an
        unselected plate is 0.15 to 0.2 V off and dumps about 0.5 pC.
      - high
-     - Open, as R33.
-     - change_step.
+     - Fixed. damp_gp's follower has an NMOS and a PMOS input pair and
+       holds the plate within 11.6 mV of GP from 0.3 to 1.55 V at the four
+       corners. The change testbench switches to class 3 where GP is
+       lowest, and moves LINE. The range change first stepped OUT by 151
+       mV, which the bias legs' slow switching and the removal of damp's
+       headphone legs mended (note on the range change).
+     - gp_follower; change_step.
    * - R37
      - An ideal 50 uS at GP cost 12.6 degrees at 10 nF on the schematic, and
        damping does not raise the loop gain at 20 kHz.
      - high
-     - Open, as R33.
-     - pm and psrr_20k.
+     - Fixed. CCX brings the crossover with 10 nF down to about 0.7 MHz,
+       and Cc1 fell from 4.4 to 2.4 pF for the headphone classes 0 and 1,
+       which the supply-rejection rows use. The sizes come from make sweep
+       on the extracted core.
+     - pm_aim, pm_aim_headphone_unloaded, psrr_20k_aim; make sweep.
    * - R38
      - The model bench wrote defparams for instance names that
        piccolo_drive lacks, and Icarus only warned, so the corner figures
        were dropped and the UGB was 27 to 59% off.
      - high
-     - Open. The model is to be repaired with the damping at GP.
-     - model_ugb.
+     - Fixed. piccolo_drive includes the parameter file that the model
+       bench writes for its corner, its built-in values are the tt fit, the
+       model_ugb tones run through piccolo_drive, and any Icarus warning
+       fails the bench (doc/notes/model-parameters.md).
+     - model_ugb; tests/test_model.tcl.
    * - R39
      - IOUT_MAX of 15.6 mA is below the 15.625 mA peak of 1.0 Vpp into
        32 ohm, so the model gives -77 dB of THD. Slew is neither modelled
        nor listed.
      - medium
-     - Open, as R38.
-     - model_ugb.
+     - Fixed. The output stage's limits and its transfer come from ramps
+       of classab with gm3 at the bench's corner, the bench prints
+       model.thd_db at the THD row's point, and slew follows gm1's largest
+       current into the Miller capacitance.
+     - model_thd.
    * - R40
      - The pop-free enable sequence is not built, and the power-up bench
        saved OUT only from 1.5 ms, so the power-up excursion was never

@@ -6,13 +6,15 @@
        |                                                      |
 IN ---/\/\/--+--(-)                                            |
    Rin 10k   |   gm1 --O1--> gm2 --O2--+--> classab --GP--+    |
-VREF --------+--(+)   |                |                  gm3 -+--> OUT
+VREF --------+--(+)   |                |          |       gm3 -+--> OUT
+                      |                |          +-- damp_gp  |
                       |                +------ O2 (GN) ---+    |
-                      +--- Cc1 (+ Cc line) ----------------)----+
+                      +--- Cc1 ----------------------------)----+
+                      +--- miller (MIL) --- CCX -----------)----+
                                        +-- damp (GmD by SEG)   |
                                        +-- CD2 ---------------+
 bias (beta multiplier, start-up, legs scaled by RNG) feeds every stage.
-CLK, RST_N, LC1 LC0, LINE --> ctrl (sky130_fd_sc_hd, routed) --> SEG[3:0], RNG
+CLK, RST_N, LC1 LC0, LINE --> ctrl (sky130_fd_sc_hd, routed) --> SEG[3:0], RNG, MIL
 ```
 
 piccolo-drive is a class-AB driver for 32 ohm headphones and 10 kohm line
@@ -20,7 +22,9 @@ inputs, delivered as hard IP in SKY130 for one 1.8 V rail (1.62 to 1.98 V,
 -20 to 85 C). It is an inverting amplifier of gain -1 with three stages,
 nested Miller compensation and a damping network at the second stage whose
 conductance follows the load class, so that the loop keeps its phase margin
-for every load from 1 pF to 10 nF. A 2-bit load-class input from the host's
+for every load from 1 pF to 10 nF. For the largest loads a second Miller
+capacitor is switched in and a second damping unit acts on GP, the gate net
+of the PMOS output devices. A 2-bit load-class input from the host's
 load detection selects one of four damping settings, one per decade of load,
 and a range pin selects the headphone or the line-out range. The design
 follows the load-capacitance-aware compensation of V. Dhanasekaran, "Baseband
@@ -54,54 +58,65 @@ gives the worst value at that corner.
 | row | limit | source | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|
 | function_tt: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 |  |  |  | met |
-| function: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 | -0.99997 | -0.99998 | -0.99998 | met |
-| pm: loop phase margin, 1 pF to 10 nF, RL of the range (deg) | 45 min | extracted | 47.4 | 47.9 | 63.5 | 45.4 | met |
-| pm_headphone_unloaded: RL open and 10 kohm (deg) | 45 min | extracted | 49.5 | 48.0 | 63.2 | 47.3 | met |
-| pm_decade_tops: top of each decade (deg) | 45 min | extracted | 47.4 | 47.9 | 63.5 | 45.4 | met |
-| gm: gain margin, loads of pm (dB) | 10 min | extracted | 9.3 | 11.7 | 9.2 | 9.0 | missed |
-| gm_headphone_unloaded (dB) | 10 min | extracted | 7.7 | 9.4 | 7.6 | 8.0 | missed |
-| classab_pm: class-AB loop margin (deg) | 45 min | schematic | 72.3 | 74.8 | 74.5 | 59.0 | met |
-| startup: settling after the ramp (us) | 0 to 50 | schematic | 0.11 | 0.16 | 0.17 | 0.09 | met |
-| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -99.8 | -93.3 | -101.1 | -102.6 | met |
-| thd_stretch (dB), stretch | -75 max | extracted | -99.8 |  |  |  | met |
-| psrr_1k (dB) | 60 min | extracted | 64.5 | 61.8 | 62.6 | 66.8 | met |
-| psrr_20k (dB) | 35 min | extracted | 38.6 | 35.8 | 36.6 | 41.3 | met |
-| psrr_1m (dB), stretch | 20 min | extracted | 5.4 | 3.8 | 4.1 | 7.7 | missed |
+| function: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 | -0.99996 | -0.99998 | -0.99998 | met |
+| pm: loop phase margin, 1 pF to 10 nF, RL of the range (deg) | 45 min | extracted | 65.7 | 63.7 | 74.3 | 62.4 | met |
+| pm_headphone_unloaded: RL open and 10 kohm (deg) | 45 min | extracted | 71.2 | 70.0 | 76.2 | 69.0 | met |
+| pm_decade_tops: top of each decade (deg) | 45 min | extracted | 65.7 | 63.7 | 74.3 | 62.4 | met |
+| gm: gain margin, loads of pm (dB) | 10 min | extracted | 15.7 | 17.0 | 14.7 | 14.9 | met |
+| gm_headphone_unloaded (dB) | 10 min | extracted | 22.7 | 24.5 | 17.3 | 19.9 | met |
+| pm_aim: phase margin, loads of pm (deg) | 55 min | extracted | 65.7 | 63.7 | 74.3 | 62.4 | met |
+| pm_aim_headphone_unloaded (deg) | 55 min | extracted | 71.2 | 70.0 | 76.2 | 69.0 | met |
+| gm_aim: gain margin, loads of pm (dB) | 12 min | extracted | 15.7 | 17.0 | 14.7 | 14.9 | met |
+| gm_aim_headphone_unloaded (dB) | 12 min | extracted | 22.7 | 24.5 | 17.3 | 19.9 | met |
+| gm_aim_decade_ends: RL open, ends of the decades (dB) | 12 min | extracted | 22.7 | 24.5 | 17.3 | 20.1 | met |
+| classab_pm: class-AB loop margin (deg) | 45 min | schematic | 72.2 | 74.7 | 74.5 | 59.0 | met |
+| startup: settling after the ramp (us) | 0 to 50 | schematic | 3.3 | 4.4 | 4.4 | 3.6 | met |
+| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -103.3 | -97.2 | -105.2 | -104.8 | met |
+| thd_stretch (dB), stretch | -75 max | extracted | -103.3 |  |  |  | met |
+| psrr_1k (dB) | 60 min | extracted | 69.4 | 66.9 | 67.7 | 70.8 | met |
+| psrr_20k (dB) | 35 min | extracted | 43.6 | 40.9 | 41.7 | 46.4 | met |
+| psrr_20k_aim (dB) | 38 min | extracted | 43.6 | 40.9 | 41.7 | 46.4 | met |
+| psrr_1m (dB), stretch | 20 min | extracted | 9.7 | 7.3 | 8.0 | 12.4 | missed |
 | noise, 20 Hz to 20 kHz (uVrms) | 20 max | schematic | 12.3 | 13.8 | 12.3 | 11.2 | met |
-| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -6.09, 7.69 | -6.15, 7.82 | -6.48, 7.95 | -5.96, 7.59 | met |
-| saturation: smallest Vds - Vdsat (mV) | 50 min | schematic | 122.2 | 88.7 | 78.6 | 95.3 | met |
-| iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.819 |  |  |  | met |
-| iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.279 |  |  |  | met |
-| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.021 |  |  |  | met |
-| change_step: OUT step of a class change, 1 kHz tone (mV) | 10 max | extracted | 2.5 | 3.5 | 2.1 | 1.9 | met |
-| thd_outpath: THD with 2 ohm in VDD, VSS and OUT (dB) | -60 max | extracted | | -90.3 | -91.5 | | met |
-| outpath: largest pin-to-unit resistance, 15.6 mA (ohm) | 2 max | extracted, with resistance | 1.07 | | | | met |
+| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -5.38, 7.45 | -5.43, 7.58 | -5.66, 7.63 | -5.27, 7.36 | met |
+| saturation: smallest Vds - Vdsat (mV) | 50 min | schematic | 122.2 | 88.5 | 78.4 | 95.3 | met |
+| iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.822 |  |  |  | met |
+| iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.284 |  |  |  | met |
+| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 0.975 |  |  |  | met |
+| change_step: OUT step of class and range changes, 1 kHz tone (mV) | 10 max | extracted | 4.9 | 6.2 | 5.6 | 5.8 | met |
+| thd_outpath: THD with 2 ohm in VDD, VSS and OUT (dB) | -60 max | extracted |  | -94.7 | -96.4 |  | met |
+| outpath: largest pin-to-unit resistance, 15.6 mA (ohm) | 2 max | extracted, with resistance | 1.07 |  |  |  | met |
 | model_ugb: model against extracted UGB, 100 pF (%) | -20 to 20 | model | 6.5 | 6.2 | 5.6 | 7.3 | met |
-| logic_bench: mismatches against the model (count) | 0 max | RTL, Icarus | 0 | | | | met |
-| logic_reset: unknown outputs after reset (count) | 0 max | routed netlist, Icarus | 0 | | | | met |
-| flow_slack_slow: worst setup or hold slack (ns) | 0 min | routed, slow Liberty | 0.687 | | | | met |
-| flow_slack_fast (ns) | 0 min | routed, fast Liberty | 0.215 | | | | met |
-| flow_violations: detailed-route DRC and antenna (count) | 0 max | routed | 0 | | | | met |
+| model_thd: the model's THD at the thd row's point (dB) | -60 max | model | | | | | met |
+| gp_follower: damp_gp's held plate less GP, 0.3 to 1.55 V (mV) | 20 max | schematic | 6.1 | 11.6 | 11.3 | 7.0 | met |
+| gp_return: damp_gp's net current into GP (uA) | 1 max | schematic | 0.28 | 0.28 | 0.23 | 0.32 | met |
+| logic_bench: mismatches against the model (count) | 0 max | RTL, Icarus | 0 |  |  |  | met |
+| logic_reset: unknown outputs after reset (count) | 0 max | routed netlist, Icarus | 0 |  |  |  | met |
+| flow_slack_slow: worst setup or hold slack (ns) | 0 min | routed, slow Liberty | 0.695 |  |  |  | met |
+| flow_slack_fast (ns) | 0 min | routed, fast Liberty | 0.218 |  |  |  | met |
+| flow_violations: detailed-route DRC and antenna (count) | 0 max | routed | 0 |  |  |  | met |
 
 The logic and flow rows sit at tt because no corner bears on them or
 because the flow times its own corners. doc/ctrl.md describes ctrl, its
 flow settings and its testbenches. Where a row has two ranges, the cell
-gives the worse of the two. The pm rows are least at 10 nF, in line-out and
-with RL open. The gain margin misses 10 dB at 10 nF (and with RL open at
-4.7 nF), and stays pending with its attempts. The redrawn core, whose O2
-and GP carry less wiring, raised the worst gain margin from 6.0 to 9.0 dB
-and the unloaded case from 4.9 to 7.6 dB, and took the worst phase margin
-from 48.4 to 45.4 degrees (ff_cold, 10 nF, line-out), as
-doc/notes/gain-margin-10n.md records. The supply current at rest spreads
-1.42 times across the corners in the headphone range and 1.47 times in
-line-out, as the table below gives (iq testbench, 10 pF, class 0, extracted
-core; tt from the CI run, the other corners from signoff sim of the same
-testbench on the same tree).
+gives the worse of the two. The phase margin is least in line-out at 10 nF
+and the gain margin in line-out at 4.7 nF (ff_cold), where the large Miller
+capacitor CCX serves with the line-out range's halved currents. Damping at
+GP and CCX, switched in for classes 2 and 3 and the line-out range, raised
+the worst gain margin from 9.0 to 14.7 dB and the unloaded case from 7.6 to
+17.3 dB, and the worst phase margin from 45.4 to 62.4 degrees, while Cc1 of
+2.4 pF for the headphone classes 0 and 1 raised psrr_20k from 35.8 to 40.9
+dB at ss_hot. doc/notes/damping-at-gp.md and doc/damping_sweep.md (`make
+sweep`) give the sizes and what each part is worth. The supply current at
+rest spreads 1.42 times across the corners in the headphone range and 1.47
+times in line-out, as the table below gives (iq testbench, 10 pF, class 0,
+extracted core; tt from the CI run, the other corners from signoff sim of
+the same testbench on the same tree).
 
 | range | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| headphone (mA) | 0.819 | 0.694 | 0.692 | 0.980 |
-| line-out (mA) | 0.279 | 0.233 | 0.233 | 0.342 |
+| headphone (mA) | 0.822 | 0.696 | 0.694 | 0.984 |
+| line-out (mA) | 0.284 | 0.237 | 0.237 | 0.348 |
 
 The same run ends `signoff run signoff/core.toml`, the drawn core alone, in
 SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, and the pm
@@ -135,32 +150,35 @@ The top cell piccolo_drive has the ports below.
 
 After reset the driver runs class 3 in the headphone range. Class 3's
 setting keeps the highest margin over the whole load range. With the
-settings reversed, so that a 10 nF load gets class 0's setting, the loop
-fails pm_decade_tops, which the planted fault gmd_reversed shows in every
-CI run. CLK must give 4 rising edges after the last change of LC or LINE,
-after which it may stop and the setting holds. SEG and RNG change only when two successive synchronised
+settings reversed, so that a 1 pF load with RL open gets class 3's setting
+at O2, the gain margin falls to 10.9 dB at ss_cold and fails
+gm_aim_decade_ends, which the planted fault gmd_reversed shows in every CI
+run. CLK must give 4 rising edges after the last change of LC or LINE,
+after which it may stop and the setting holds. SEG, RNG and MIL change only when two successive synchronised
 samples agree, so LC bits that change one CLK period apart never select the
 intermediate class.
 
 ## 3 Layout
 
-The core (gm1, gm2, damp, classab, gm3 and the compensation capacitors)
-measures 153.5 by 564.8 um (0.087 mm2) and is drawn by layout/core.tcl,
-which Magic runs in batch (`make layout`, which writes build/layout/core.gds).
-Every device comes from the kit's generators. The script places each block
-at coordinates of its own in signal order, from the output array on the
-bottom edge (with the VDD, OUT and VSS pins) through classab, its
-capacitors, damp's switch rows with gm2 and gm1, up to Cc1 and the line-out
-capacitor at the top. It lists each row's metal-2 tracks and the metal-3
-column of each net that joins rows, and draws GP, O2, OUT and the supplies
-by hand. The output array is two rows of 20 units side by side, with the
-sense replica (one finger of a unit) in the middle of each row, supply
-plates on metal 3 and an OUT plate on metal 4 of 10 um or more, a double
-guard ring round each half and 12 um between the halves. The largest
-resistance from a pin to the farthest unit is 1.07 ohm (`make outpath`),
-and `make wiring` prints the wiring of O1, O2 and GP. The datasheet's
-layout section gives the current densities, the guard rings and the
-wiring. `make layout-png` draws the picture below.
+The core (gm1, gm2, damp, damp_gp, miller, classab, gm3 and the
+compensation capacitors) measures 153.5 by 635.0 um (0.097 mm2) and is drawn
+by layout/core.tcl, which Magic runs in batch (`make layout`, which writes
+build/layout/core.gds). Every device comes from the kit's generators. The
+script places each block at coordinates of its own in signal order, from
+the output array on the bottom edge (with the VDD, OUT and VSS pins) through
+classab and its capacitors, damp's capacitors, damp_gp's rows and
+capacitor, damp's switch rows with gm2, gm1, damp's sources and the miller
+row, up to Cc1 and CCX at the top. It lists each row's metal-2 tracks and
+the metal-3 column of each net that joins rows, and draws GP, O2, OUT and
+the supplies by hand; GP rises from the array to damp_gp on a lane of its
+own and crosses damp's capacitor band on metal 4. The output array is two
+rows of 20 units side by side, with the sense replica (one finger of a unit)
+in the middle of each row, supply plates on metal 3 and an OUT plate on
+metal 4 of 10 um or more, a double guard ring round each half and 12 um
+between the halves. The largest resistance from a pin to the farthest unit
+is 1.07 ohm (`make outpath`), and `make wiring` prints the wiring of O1, O2
+and GP. The datasheet's layout section gives the current densities, the
+guard rings and the wiring. `make layout-png` draws the picture below.
 
 ![core layout](doc/core_layout.png)
 
@@ -179,7 +197,10 @@ Two commands do everything on a fresh machine:
 
 `make sim BENCH=loop CORNER=tt` runs one bench at one corner while designing,
 and `make crossings` runs each block's shortest bench at corners that cross
-the sign-off corners, outside CI, into doc/crossings.md. `make
+the sign-off corners, outside CI, into doc/crossings.md. `make sweep` reruns
+the loop testbench on the extracted core at ss_cold, ff_cold and ff_hot_low
+with damp_gp, damp's class-3 unit and CCX scaled or switched off, outside
+CI, into doc/damping_sweep.md. `make
 model-records` runs the model bench at MODEL_CORNER (tt unless set) and
 then the model's THD and class-change records, also outside CI, into
 doc/model_records.md with the data beside it. .ci/run installs the

@@ -26,13 +26,15 @@ The blocks are shown below.
        |                                                      |
 IN ---/\/\/--+--(-)                                            |
    Rin 10k   |   gm1 --O1--> gm2 --O2--+--> classab --GP--+    |
-VREF --------+--(+)   |                |                  gm3 -+--> OUT
+VREF --------+--(+)   |                |          |       gm3 -+--> OUT
+                      |                |          +-- damp_gp  |
                       |                +------ O2 (GN) ---+    |
-                      +--- Cc1 (+ Cc line) ----------------)----+
+                      +--- Cc1 ----------------------------)----+
+                      +--- miller (MIL) --- CCX -----------)----+
                                        +-- damp (GmD by SEG)   |
                                        +-- CD2 ---------------+
 bias (beta multiplier, start-up, legs scaled by RNG) feeds every stage.
-CLK, RST_N, LC1 LC0, LINE --> ctrl (sky130_fd_sc_hd) --> SEG[3:0], RNG
+CLK, RST_N, LC1 LC0, LINE --> ctrl (sky130_fd_sc_hd) --> SEG[3:0], RNG, MIL
 ```
 
 The blocks are listed in the table below.
@@ -41,13 +43,15 @@ The blocks are listed in the table below.
 |---|---|---|
 | gm1 | folded cascode, pfet_01v8_lvt input pair | xschem, drawn in the core |
 | gm2 | common source, drives O2 | xschem, drawn in the core |
-| damp | four GmD settings with RD and CD, switched by SEG; a follower of O2 holds the plates of the unselected ones | xschem, drawn in the core |
+| damp | four GmD settings at O2 with RD and CD, switched by SEG; a follower of O2 holds the plates of the unselected ones | xschem, drawn in the core |
+| damp_gp | one GmD unit at GP for class 3 in the headphone range, with its return, and a complementary follower of GP for its plate | xschem, drawn in the core |
+| miller | switch of CCX to O1 under MIL, and a follower of O1 that holds CCX while it is off | xschem, drawn in the core |
 | classab | folded-mesh control of the output pair's quiescent current | xschem, drawn in the core |
 | gm3 | output array, 40 units with sense replicas | xschem, drawn in the core |
-| Cc1, Cc line, CD2 | outer Miller (4.4 pF), line-out addition (3.2 pF), inner damping (55 fF) | MIM, drawn in the core |
-| bias | beta multiplier with start-up, legs per range | xschem |
+| Cc1, CCX, CD2 | outer Miller (2.4 pF), large Miller for classes 2 and 3 and line-out (10.1 pF), inner damping (55 fF) | MIM, drawn in the core |
+| bias | beta multiplier with start-up, legs per range that ramp over about 20 us | xschem |
 | rfb | Rin and Rf | xschem |
-| ctrl | synchronisers, decoding, reset code | SystemVerilog, sky130_fd_sc_hd |
+| ctrl | synchronisers, decoding of SEG, RNG and MIL, reset code | SystemVerilog, sky130_fd_sc_hd |
 
 ## 2 Pins
 
@@ -66,7 +70,7 @@ The top cell piccolo_drive has the ports below.
 
 After reset the driver runs class 3 in the headphone range, whose setting
 keeps the most margin over the whole load range. LC and LINE pass two
-synchronising flops, and SEG and RNG load a new code only when two
+synchronising flops, and SEG, RNG and MIL load a new code only when two
 successive synchronised samples agree. A change therefore takes effect at
 the fourth rising edge of CLK after it, and CLK may stop after that edge.
 LC bits that change one CLK period apart never select the intermediate
@@ -101,34 +105,43 @@ at that corner.
 | row | limit | source | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|
 | function_tt: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 |  |  |  | met |
-| function: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 | -0.99997 | -0.99998 | -0.99998 | met |
-| pm: loop phase margin, 1 pF to 10 nF, RL of the range (deg) | 45 min | extracted | 47.4 | 47.9 | 63.5 | 45.4 | met |
-| pm_headphone_unloaded: RL open and 10 kohm (deg) | 45 min | extracted | 49.5 | 48.0 | 63.2 | 47.3 | met |
-| pm_decade_tops: top of each decade (deg) | 45 min | extracted | 47.4 | 47.9 | 63.5 | 45.4 | met |
-| gm: gain margin, loads of pm (dB) | 10 min | extracted | 9.3 | 11.7 | 9.2 | 9.0 | missed |
-| gm_headphone_unloaded (dB) | 10 min | extracted | 7.7 | 9.4 | 7.6 | 8.0 | missed |
-| classab_pm: class-AB loop margin (deg) | 45 min | schematic | 72.3 | 74.8 | 74.5 | 59.0 | met |
-| startup: settling after the ramp (us) | 0 to 50 | schematic | 0.11 | 0.16 | 0.17 | 0.09 | met |
-| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -99.8 | -93.3 | -101.1 | -102.6 | met |
-| thd_stretch (dB), stretch | -75 max | extracted | -99.8 |  |  |  | met |
-| psrr_1k (dB) | 60 min | extracted | 64.5 | 61.8 | 62.6 | 66.8 | met |
-| psrr_20k (dB) | 35 min | extracted | 38.6 | 35.8 | 36.6 | 41.3 | met |
-| psrr_1m (dB), stretch | 20 min | extracted | 5.4 | 3.8 | 4.1 | 7.7 | missed |
+| function: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 | -0.99996 | -0.99998 | -0.99998 | met |
+| pm: loop phase margin, 1 pF to 10 nF, RL of the range (deg) | 45 min | extracted | 65.7 | 63.7 | 74.3 | 62.4 | met |
+| pm_headphone_unloaded: RL open and 10 kohm (deg) | 45 min | extracted | 71.2 | 70.0 | 76.2 | 69.0 | met |
+| pm_decade_tops: top of each decade (deg) | 45 min | extracted | 65.7 | 63.7 | 74.3 | 62.4 | met |
+| gm: gain margin, loads of pm (dB) | 10 min | extracted | 15.7 | 17.0 | 14.7 | 14.9 | met |
+| gm_headphone_unloaded (dB) | 10 min | extracted | 22.7 | 24.5 | 17.3 | 19.9 | met |
+| pm_aim: phase margin, loads of pm (deg) | 55 min | extracted | 65.7 | 63.7 | 74.3 | 62.4 | met |
+| pm_aim_headphone_unloaded (deg) | 55 min | extracted | 71.2 | 70.0 | 76.2 | 69.0 | met |
+| gm_aim: gain margin, loads of pm (dB) | 12 min | extracted | 15.7 | 17.0 | 14.7 | 14.9 | met |
+| gm_aim_headphone_unloaded (dB) | 12 min | extracted | 22.7 | 24.5 | 17.3 | 19.9 | met |
+| gm_aim_decade_ends: RL open, ends of the decades (dB) | 12 min | extracted | 22.7 | 24.5 | 17.3 | 20.1 | met |
+| classab_pm: class-AB loop margin (deg) | 45 min | schematic | 72.2 | 74.7 | 74.5 | 59.0 | met |
+| startup: settling after the ramp (us) | 0 to 50 | schematic | 3.3 | 4.4 | 4.4 | 3.6 | met |
+| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -103.3 | -97.2 | -105.2 | -104.8 | met |
+| thd_stretch (dB), stretch | -75 max | extracted | -103.3 |  |  |  | met |
+| psrr_1k (dB) | 60 min | extracted | 69.4 | 66.9 | 67.7 | 70.8 | met |
+| psrr_20k (dB) | 35 min | extracted | 43.6 | 40.9 | 41.7 | 46.4 | met |
+| psrr_20k_aim (dB) | 38 min | extracted | 43.6 | 40.9 | 41.7 | 46.4 | met |
+| psrr_1m (dB), stretch | 20 min | extracted | 9.7 | 7.3 | 8.0 | 12.4 | missed |
 | noise, 20 Hz to 20 kHz (uVrms) | 20 max | schematic | 12.3 | 13.8 | 12.3 | 11.2 | met |
-| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -6.09, 7.69 | -6.15, 7.82 | -6.48, 7.95 | -5.96, 7.59 | met |
-| saturation: smallest Vds - Vdsat (mV) | 50 min | schematic | 122.2 | 88.7 | 78.6 | 95.3 | met |
-| iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.819 |  |  |  | met |
-| iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.279 |  |  |  | met |
-| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.021 |  |  |  | met |
-| change_step: OUT step of a class change, 1 kHz tone (mV) | 10 max | extracted | 2.5 | 3.5 | 2.1 | 1.9 | met |
-| thd_outpath: THD with 2 ohm in VDD, VSS and OUT (dB) | -60 max | extracted | | -90.3 | -91.5 | | met |
-| outpath: largest pin-to-unit resistance, 15.6 mA (ohm) | 2 max | extracted, with resistance | 1.07 | | | | met |
+| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -5.38, 7.45 | -5.43, 7.58 | -5.66, 7.63 | -5.27, 7.36 | met |
+| saturation: smallest Vds - Vdsat (mV) | 50 min | schematic | 122.2 | 88.5 | 78.4 | 95.3 | met |
+| iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.822 |  |  |  | met |
+| iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.284 |  |  |  | met |
+| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 0.975 |  |  |  | met |
+| change_step: OUT step of class and range changes, 1 kHz tone (mV) | 10 max | extracted | 4.9 | 6.2 | 5.6 | 5.8 | met |
+| thd_outpath: THD with 2 ohm in VDD, VSS and OUT (dB) | -60 max | extracted |  | -94.7 | -96.4 |  | met |
+| outpath: largest pin-to-unit resistance, 15.6 mA (ohm) | 2 max | extracted, with resistance | 1.07 |  |  |  | met |
 | model_ugb: model against extracted UGB, 100 pF (%) | -20 to 20 | model | 6.5 | 6.2 | 5.6 | 7.3 | met |
-| logic_bench: mismatches against the model (count) | 0 max | RTL, Icarus | 0 | | | | met |
-| logic_reset: unknown outputs after reset (count) | 0 max | routed netlist, Icarus | 0 | | | | met |
-| flow_slack_slow: worst setup or hold slack (ns) | 0 min | routed, slow Liberty | 0.687 | | | | met |
-| flow_slack_fast (ns) | 0 min | routed, fast Liberty | 0.215 | | | | met |
-| flow_violations: detailed-route DRC and antenna (count) | 0 max | routed | 0 | | | | met |
+| model_thd: the model's THD at the thd row's point (dB) | -60 max | model | | | | | met |
+| gp_follower: damp_gp's held plate less GP, 0.3 to 1.55 V (mV) | 20 max | schematic | 6.1 | 11.6 | 11.3 | 7.0 | met |
+| gp_return: damp_gp's net current into GP (uA) | 1 max | schematic | 0.28 | 0.28 | 0.23 | 0.32 | met |
+| logic_bench: mismatches against the model (count) | 0 max | RTL, Icarus | 0 |  |  |  | met |
+| logic_reset: unknown outputs after reset (count) | 0 max | routed netlist, Icarus | 0 |  |  |  | met |
+| flow_slack_slow: worst setup or hold slack (ns) | 0 min | routed, slow Liberty | 0.695 |  |  |  | met |
+| flow_slack_fast (ns) | 0 min | routed, fast Liberty | 0.218 |  |  |  | met |
+| flow_violations: detailed-route DRC and antenna (count) | 0 max | routed | 0 |  |  |  | met |
 
 The CI run (2026-12-22) took 20.6 minutes on 8 cores and ended `signoff run
 signoff/piccolo.toml` in SIGNOFF OPEN for the two gain-margin rows alone.
@@ -139,32 +152,35 @@ times its own slow and fast Liberty corners.
 
 ## 5 Damping settings and load classes
 
-Each setting is designed at the top of its decade, where the inner pole
-pair of gm2 and gm3 is least damped. RD times CD is the same in every
-setting, so the blocking corner of the damping path stays well below the
-loop's crossover. Every GmD unit has a bias leg of its own. The settings
-are given below (damp schematic).
+Each setting of damp at O2 is designed at the top of its decade, where the
+inner pole pair of gm2 and gm3 is least damped. RD times CD is the same in
+every setting. Every GmD unit has a bias leg of its own, and the GmD is the
+same in both ranges. The settings are given below (damp schematic).
 
-| class | loads | GmD headphone | GmD line-out | CD |
-|---|---|---|---|---|
-| 0 | 1 to 10 pF | 100 uS | 50 uS | 2 x 28.9 x 28.9 um MIM |
-| 1 | 12 to 100 pF | 32 uS | 16 uS | 23 x 23 um MIM |
-| 2 | 120 pF to 1 nF | 10 uS | 5 uS | 12.8 x 12.8 um MIM |
-| 3 | 1.2 to 10 nF | 3.2 uS | 1.6 uS | 7.3 x 7.3 um MIM |
+| class | loads | GmD at O2 | CD | Miller capacitance | GmD at GP (damp_gp) |
+|---|---|---|---|---|---|
+| 0 | 1 to 10 pF | 50 uS | 2 x 28.9 x 28.9 um MIM | 2.4 pF (12.5 pF line-out) | off |
+| 1 | 12 to 100 pF | 16 uS | 23 x 23 um MIM | 2.4 pF (12.5 pF line-out) | off |
+| 2 | 120 pF to 1 nF | 5 uS | 12.8 x 12.8 um MIM | 12.5 pF | off |
+| 3 | 1.2 to 10 nF | 1.6 uS | 7.3 x 7.3 um MIM | 12.5 pF | about 100 uS with 16 pF in the headphone range, off in line-out |
 
 Every setting keeps its bias leg and its gate node biased whether it is
 selected or not. SEG switches the coupling gate between O2 and CD, and the
 damping transistor and its return mirror at their sources. While a setting
 is off, a follower of O2 (O2F, 0.3 uA) holds its plate through a minimum
-switch, so that CD keeps the charge that it has when selected. A change of
-load class during a tone then steps OUT by 1.8 to 3.7 mV at the four
-corners, against the 10 mV of the project's change_step row (change
-testbench: LC from 1 to 2 and back during a 1 kHz tone of 1.0 Vpp into
-32 ohm and 1 nF, ctrl clocked on transistors, extracted core, the CI run of
-section 4). OUT is back within 1 mV of the tone 0.025 to 0.047 us after the
-step (signoff sim of the same testbench).
-doc/notes/class-change-step.md gives the switches that came before and why
-they stepped OUT by up to 38 mV.
+switch, so that CD keeps the charge that it has when selected. damp_gp is
+built the same way at GP, with a follower that has both an NMOS and a PMOS
+input pair, because GP swings from 0.3 to 1.55 V, and the miller cell holds
+CCX at O1's level while MIL is low. The bias legs of the range change over
+about 20 us. The change testbench takes class 1 to 3 where GP is lowest,
+back to class 1, and then LINE to the line-out range and back, during a
+1 kHz tone of 1.0 Vpp into 32 ohm and 1 nF with ctrl clocked on transistors;
+OUT leaves the tone by CHANGE_STEP, against the 10 mV of the project's
+change_step row (extracted core, the CI run of section 4). The notes on the
+class change and on the range change give the switches that came before and
+why they stepped OUT by up to 38 and 151 mV. The damping sweep
+(doc/damping_sweep.md, `make sweep`) and the note on damping at GP give the
+sizes and what each part is worth.
 
 The phase margin against load is shown below for both ranges at tt and at
 ff_cold, where it is least (loop testbench, extracted core, `make plots`).
