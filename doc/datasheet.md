@@ -203,14 +203,16 @@ the project's own gm rows ask, and stays open with its attempts recorded.
 The supply current at rest, with no signal and CLK stopped, is given below
 for each range and class at tt (iq testbench, extracted core, `signoff sim
 signoff/piccolo.toml iq --corner tt --at line=0,1 --at cload=10p,100p,1n,10n`).
-Class 0 draws the most, because its damping transistor and return carry the
-most current; the legs of all four classes and the follower of O2 draw about
-2 uA in every class.
+Class 3 in the headphone range draws the most, because damp_gp's unit and
+its return conduct there (about 6 uA); among the others class 0 draws the
+most, because its damping transistor and return at O2 carry the most
+current. The legs of all four classes, the followers of O1, O2 and GP and
+damp_gp's leg draw a few uA in every class.
 
 | range | class 0 | class 1 | class 2 | class 3 |
 |---|---|---|---|---|
-| headphone (mA) | 0.819 | 0.816 | 0.815 | 0.815 |
-| line-out (mA) | 0.279 | 0.278 | 0.277 | 0.277 |
+| headphone (mA) | 0.822 | 0.821 | 0.820 | 0.826 |
+| line-out (mA) | 0.284 | 0.283 | 0.282 | 0.282 |
 
 Across the corners the class-0 current spreads 1.42 times in the headphone
 range and 1.47 times in line-out, as the table below gives (iq testbench,
@@ -219,8 +221,8 @@ the same testbench).
 
 | range | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| headphone (mA) | 0.819 | 0.694 | 0.692 | 0.980 |
-| line-out (mA) | 0.279 | 0.233 | 0.233 | 0.342 |
+| headphone (mA) | 0.822 | 0.696 | 0.694 | 0.984 |
+| line-out (mA) | 0.284 | 0.237 | 0.237 | 0.348 |
 
 ## 7 Supply rejection and noise
 
@@ -237,27 +239,27 @@ below (noise testbench, schematic, `make plots`).
 
 ## 8 Layout
 
-The core (gm1, gm2, damp, classab, gm3 and the compensation capacitors)
-measures 153.5 by 564.8 um (0.087 mm2). layout/core.tcl draws it in Magic
-from the kit's device generators (`make layout`). Each block is placed at
-coordinates of its own, each row's metal-2 tracks are listed in the
-script, and each net that joins rows rises on a metal-3 column at an x that
-the script gives. From the bottom edge up, the core holds the output array
-with the VDD, OUT and VSS pins on that edge, classab, the capacitors of
-classab, the damping capacitors, damp's switch rows with gm2, the last
-stages of damp's return sources (whose drains are O2), gm1 with the range
-switch, the rest of damp's sources, and Cc1 with the line-out capacitor.
-GP and O2 leave the array's gate rails on columns of their own, the two
-halves of CLS sit either side of GP's column and COY beside O2's, and OUT
-rises on a metal-4 lane at the right edge. The right of classab's PMOS
-row beside GP's and O2's devices (x from 126 to 146 um) and the right of
-damp's switch rows (x from 112 to 146 um, crossed only by metal-3 columns)
-are kept free of devices for about eight more damping units, and the field
-beside Cc1 holds 6 pF more of MIM. gm1's input pair is split A B B A between
-dummies in a well of its own, and its mirrors, cascodes, sinks and the
-sinks' degeneration resistors XR1 and XR2 are split the same way. bias, rfb
-and ctrl are not drawn. The core passes DRC in KLayout and Magic with zero
-errors and matches its schematic in LVS (`signoff run signoff/core.toml`).
+The core (gm1, gm2, damp, damp_gp, miller, classab, gm3 and the
+compensation capacitors) measures 153.5 by 635.0 um (0.097 mm2).
+layout/core.tcl draws it in Magic from the kit's device generators (`make
+layout`). Each block is placed at coordinates of its own, each row's metal-2
+tracks are listed in the script, and each net that joins rows rises on a
+metal-3 column at an x that the script gives. From the bottom edge up, the
+core holds the output array with the VDD, OUT and VSS pins on that edge,
+classab, the capacitors of classab, damp's capacitors, damp_gp's three rows
+(NMOS, PMOS and its poly resistors) with its capacitor, damp's switch rows
+with gm2, the last stages of damp's return sources (whose drains are O2),
+gm1, the rest of damp's sources, the miller row, and Cc1 with CCX. GP and
+O2 leave the array's gate rails on columns of their own, the two halves of
+CLS sit either side of GP's column and COY beside O2's, and GP crosses
+damp's capacitor band on metal 4, over the metal-3 bridges to damp's
+plates, to reach damp_gp's devices on GP, which stand at the right end of
+their rows beside the lane. OUT rises on a metal-4 lane at the right edge.
+gm1's input pair is split A B B A between dummies in a well of its own, and
+its mirrors, cascodes, sinks and the sinks' degeneration resistors XR1 and
+XR2 are split the same way. bias, rfb and ctrl are not drawn. The core
+passes DRC in KLayout and Magic with zero errors and matches its schematic
+in LVS (`signoff run signoff/core.toml`).
 
 ![core layout](core_layout.png)
 
@@ -323,21 +325,23 @@ no latch-up rules, so none of this is checked in CI.
 
 `make wiring` prints the wiring capacitance of O1, O2 and GP from the
 extraction that sign-off simulates. Magic also extracts a coupling between
-the two plates of each MIM capacitor (48 fF for a 23.25 um unit of Cc1,
-79 fF for a 30 um unit of CLS or COY), which belongs to the capacitor. The
-table below gives both parts.
+the two plates of each MIM capacitor (about 27 fF for a 17.2 um unit of
+Cc1, 79 fF for a 30 um unit of CLS or COY), which belongs to the capacitor.
+The table below gives both parts for the core as drawn now.
 
 | net | total (fF) | plates of its own capacitors (fF) | rest (fF) | to OUT (fF) |
 |---|---|---|---|---|
-| O1 | 270.5 | 192 (Cc1) | 78.5 | 198.2, of which 192 is Cc1 |
-| O2 | 393.3 | 82 (COY, CD2) | 311 | 13.5 |
-| GP | 337.2 | 158 (CLS) | 179 | 18.2 |
+| O1 | 184.6 | about 108 (Cc1) | about 77 | 111.6, mostly Cc1's plates |
+| O2 | 390.0 | 82 (COY, CD2) | 308 | 13.5 |
+| GP | 379.4 | 158 (CLS) | 221 | |
 
 O1 is under 100 fF once Cc1's own plates are set aside, and O2 and GP are
 not. O2's remainder lies mostly in the damping rows, whose O2 tracks run
 the length of the long return sources, and GP's in the PMOS array's gate
-rails. signoff/pending holds both. netlist/wires.spice gives each net's
-remainder to the testbenches that stay on the schematic.
+rails and in the lane to damp_gp, which added about 42 fF; with damp_gp's
+own 29 to 34 fF (its testbench) the GP network adds under 100 fF.
+signoff/pending holds both. netlist/wires.spice gives each net's remainder
+to the testbenches that stay on the schematic.
 
 ## 9 Model
 

@@ -114,3 +114,23 @@ between O2 and GP by separate runs. The gain margin stays under 10 dB in the hea
 32 ohm at tt, ss_cold and ff_cold, and with RL open or 10 kohm at 10 nF at
 every corner and at 4.7 nF at tt, ss_cold and ff_cold. Both rows stay
 pending with their attempts.
+
+## 6 Damping at GP and the large Miller capacitor
+
+The two changes that the attempts above pointed to were built: damp_gp,
+a GmD unit at GP for class 3 in the headphone range, and CCX, 10.1 pF of
+Miller capacitance switched in for classes 2 and 3 and the line-out range,
+with Cc1 cut to 2.4 pF. The note on damping at GP gives the design and
+the sweep. The table below gives the worst margins per corner over the
+loads of the pm row and of the unloaded headphone case, from the
+clean-clone CI run of 2026-12-22 on the core with damp_gp drawn (`signoff
+run signoff/piccolo.toml`, extracted core).
+
+| corner | pm, RL of the range (deg) | pm, headphone unloaded (deg) | gm, RL of the range (dB) | gm, headphone unloaded (dB) |
+|---|---|---|---|---|
+| tt | 65.7 | 71.2 | 15.7 | 22.7 |
+| ss_hot | 63.7 | 70.0 | 17.0 | 24.5 |
+| ss_cold | 74.3 | 76.2 | 14.7 | 17.3 |
+| ff_cold | 62.4 | 69.0 | 14.9 | 19.9 |
+
+Both gain-margin rows are met, and their pending rows were removed.
