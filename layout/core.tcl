@@ -695,7 +695,7 @@ proc draw_classab {y} {
     mos classab_XMCD   nfet_01v8     8   2    2  {CTLN CTLN VSS VSS}
     mos classab_XMCM   nfet_01v8     8   2    2  {VABP CTLN VSS VSS}
     mos classab_XMNR   nfet_01v8     20  2    4  {NB NB VSS VSS}
-    mos classab_XMSK   nfet_01v8     160 2    16 {GP NB VSS VSS}
+    mos classab_XMSK   nfet_01v8     110 2    11 {GP NB VSS VSS}
     row_gap 1.0
     mos classab_XMABN  nfet_01v8_lvt 10  0.5  1  {GY VABN O2 VSS}
     parallel classab_XMRN1 nfet_01v8 12 0.15 2 {NV NV VSS VSS}
@@ -718,15 +718,15 @@ proc draw_classab {y} {
 
     row_begin 2.0 $y
     mos classab_XMPD   pfet_01v8_lvt 16  1    2  {IB_AB IB_AB VDD VDD}
-    mos classab_XMPT   pfet_01v8_lvt 256 1    16 {GY IB_AB VDD VDD}
+    mos classab_XMPT   pfet_01v8_lvt 208 1    13 {GY IB_AB VDD VDD}
     mos classab_XMBC   pfet_01v8_lvt 16  1    2  {CASN IB_AB VDD VDD}
     mos classab_XMPR   pfet_01v8_lvt 16  1    2  {NB IB_AB VDD VDD}
-    mos classab_XMCT1  pfet_01v8_lvt 96  2    12 {VABN VCTL VDD VDD}
-    mos classab_XMCT2  pfet_01v8_lvt 96  2    12 {CTLN VCTL VDD VDD}
+    mos classab_XMCT1  pfet_01v8_lvt 96  1    12 {VABN VCTL VDD VDD}
+    mos classab_XMCT2  pfet_01v8_lvt 96  1    12 {CTLN VCTL VDD VDD}
     mos classab_XMDN   pfet_01v8_lvt 40  1    10 {SNSN SNSN VDD VDD}
     mos classab_XMCY   pfet_01v8_lvt 16  1    4  {VN SNSN VDD VDD}
-    mos classab_XMRD   pfet_01v8_lvt 4   2    1  {STK STK VDD VDD}
-    mos classab_XMRM   pfet_01v8_lvt 4   2    1  {VCTL STK VDD VDD}
+    mos classab_XMRD   pfet_01v8_lvt 4   1    1  {STK STK VDD VDD}
+    mos classab_XMRM   pfet_01v8_lvt 4   1    1  {VCTL STK VDD VDD}
     return [row_end {IB_AB VCTL SNSN STK} {VDD IB_AB GY CASN NB VABN CTLN SNSN VN STK VCTL}]
 }
 
@@ -931,13 +931,13 @@ proc draw_gm1 {y} {
     row_begin 2.0 $y
     mos gm1_XMPD    pfet_01v8_lvt 4    1   1 {IB_GM1 IB_GM1 VDD VDD}
     mos gm1_XMPT    pfet_01v8_lvt 11.2 1   1 {TAIL IB_GM1 VDD VDD}
-    mos gm1_XMPB    pfet_01v8_lvt 8    1   1 {VBN IB_GM1 VDD VDD}
+    mos gm1_XMPB    pfet_01v8_lvt 8    1.2 1 {VBN IB_GM1 VDD VDD}
     mos gm1_XMPC    pfet_01v8_lvt 2    1   1 {VCN IB_GM1 VDD VDD}
-    mos gm1_XMPP    pfet_01v8_lvt 2    3   1 {VCP VCP VDD VDD}
-    mos gm1_XMM1A   pfet_01v8_lvt 3    5   1 {MA CA VDD VDD}
-    mos gm1_XMM2A   pfet_01v8_lvt 3    5   1 {MB CA VDD VDD}
-    mos gm1_XMM2B   pfet_01v8_lvt 3    5   1 {MB CA VDD VDD}
-    mos gm1_XMM1B   pfet_01v8_lvt 3    5   1 {MA CA VDD VDD}
+    mos gm1_XMPP    pfet_01v8_lvt 2    0.9 1 {VCP VCP VDD VDD}
+    mos gm1_XMM1A   pfet_01v8_lvt 3    3   1 {MA CA VDD VDD}
+    mos gm1_XMM2A   pfet_01v8_lvt 3    3   1 {MB CA VDD VDD}
+    mos gm1_XMM2B   pfet_01v8_lvt 3    3   1 {MB CA VDD VDD}
+    mos gm1_XMM1B   pfet_01v8_lvt 3    3   1 {MA CA VDD VDD}
     mos gm1_XMM3A   pfet_01v8_lvt 4    0.5 1 {CA VCP MA VDD}
     mos gm1_XMM4A   pfet_01v8_lvt 4    0.5 1 {O1 VCP MB VDD}
     mos gm1_XMM4B   pfet_01v8_lvt 4    0.5 1 {O1 VCP MB VDD}

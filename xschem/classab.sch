@@ -26,7 +26,7 @@ C {lab_pin.sym} -20 -1000 0 0 {name=l2 lab=IB_AB}
 C {lab_pin.sym} 20 -1000 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -970 0 1 {name=l4 lab=IB_AB}
 T {MPD: reference diode, low density for 0.1 V of Vdsat} -20 -1075 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPT W=256 L=1 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPT W=208 L=1 nf=13 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 420 -1030 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 380 -1000 0 0 {name=l6 lab=IB_AB}
 C {lab_pin.sym} 420 -1000 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 420 -970 0 1 {name=l8 lab=GY}
-T {MPT: 16 units: 40 uA pair, 40 uA level shift} 380 -1075 0 0 0.2 0.2 {}
+T {MPT: 13 units: 37.5 uA pair, 27.5 uA level shift; cut by 3 units with MSK, so the pair current and the headroom of MCT1 hold} 380 -1075 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -1000 0 0 {name=MBC W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ C {lab_pin.sym} -20 -700 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 20 -700 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 -670 0 1 {name=l20 lab=VSS}
 T {MNR: diode, L of 2 so that the copies hold their ratio from 0.3 to 1.5 V} -20 -775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MSK W=160 L=2 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MSK W=110 L=2 nf=22 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 420 -730 0 1 {name=l21 lab=GP}
 C {lab_pin.sym} 380 -700 0 0 {name=l22 lab=NB}
 C {lab_pin.sym} 420 -700 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 -670 0 1 {name=l24 lab=VSS}
-T {MSK: 8 units: level shift current, GP at 0.33 V at full drive} 380 -775 0 0 0.2 0.2 {}
+T {MSK: 5.5 units: level shift current, GP at 0.32 V at full drive; below 8 units MD's Vsg lets GP rise far enough to hold the PMOS array at its minimum current at ff, 85 C} 380 -775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -700 0 0 {name=MBP W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -158,7 +158,7 @@ C {lab_pin.sym} 780 -100 0 0 {name=l60 lab=VABP}
 C {lab_pin.sym} 820 -100 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 820 -70 0 1 {name=l62 lab=VABP}
 T {MRP: 16 fingers of the PMOS array, 1/5; wide so VABP stays fast at nA} 780 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MCT1 W=96 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MCT1 W=96 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,8 +166,8 @@ C {lab_pin.sym} 1220 -130 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1180 -100 0 0 {name=l64 lab=VCTL}
 C {lab_pin.sym} 1220 -100 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1220 -70 0 1 {name=l66 lab=VABN}
-T {MCT1: control current to the NMOS stack; L of 2 so its copy MCT2 holds the ratio at any drain voltage, W of 96 for 50 mV of headroom at ss_cold} 1180 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -100 0 0 {name=MCT2 W=96 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {MCT1: control current to the NMOS stack; W/L of 96 for 50 mV of headroom at ss, -20 C, 1.62 V with low resistors, where VABN sits 0.16 V below VDD} 1180 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -100 0 0 {name=MCT2 W=96 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 1620 -130 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1580 -100 0 0 {name=l68 lab=VCTL}
 C {lab_pin.sym} 1620 -100 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 1620 -70 0 1 {name=l70 lab=CTLN}
-T {MCT2: copy of MCT1 for the PMOS stack} 1580 -175 0 0 0.2 0.2 {}
+T {MCT2: copy of MCT1 for the PMOS stack, same L} 1580 -175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=MCD W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -250,7 +250,7 @@ C {lab_pin.sym} 2020 200 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 2020 230 0 1 {name=l102 lab=MID}
 T {MS2: selector, PMOS side; STK is the loop break} 1980 125 0 0 0.2 0.2 {}
 T {regulating amplifier: selected current against 2.5 uA at VCTL} 0 360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MRD W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MRD W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -258,8 +258,8 @@ C {lab_pin.sym} 20 470 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} -20 500 0 0 {name=l104 lab=STK}
 C {lab_pin.sym} 20 500 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 20 530 0 1 {name=l106 lab=STK}
-T {MRD: selector load} -20 425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=MRM W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {MRD: selector load; L of 1 as MRM} -20 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=MRM W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 420 470 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 380 500 0 0 {name=l108 lab=STK}
 C {lab_pin.sym} 420 500 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} 420 530 0 1 {name=l110 lab=VCTL}
-T {MRM: copy against MNM} 380 425 0 0 0.2 0.2 {}
+T {MRM: copy against MNM; L of 1 keeps it saturated under the smaller Vsg of MCT at ff, 85 C} 380 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 500 0 0 {name=CAB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 470 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 800 530 0 1 {name=l112 lab=VCTL}

@@ -78,8 +78,9 @@ C {lab_pin.sym} 620 90 0 1 {name=l28 lab=SB}
 C {lab_pin.sym} 620 150 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 600 120 0 0 {name=l30 lab=VSS}
 
-T {sink bias, replica of a sink at the same current: 2x reference leaves 2.3 to 2.9 uA in each cascode branch} 800 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=MPB W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {sink bias, replica of a sink at the same current: MPB at L 1.2 gives 1.7x reference, which leaves 0.6 to 1.6 uA in each cascode branch} 800 -60 0 0 0.25 0.25 {}
+T {MPB: L of 1.2 lowers the branch current, so the mirror and its cascode fit below O1 at ff, 85 C and 1.62 V} 780 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=MPB W=8 L=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -140,8 +141,9 @@ C {lab_pin.sym} 1020 90 0 1 {name=l58 lab=VCS}
 C {lab_pin.sym} 1020 150 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1000 120 0 0 {name=l60 lab=VSS}
 
-T {cascoded pmos mirror, 30 um2 at W/L 1.2: low gm per current keeps its offset near half the pair's} 400 -760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=MM1 W=6 L=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {cascoded pmos mirror, 18 um2 at W/L 2 with the lower branch current: offset and noise stay as at L 5, and Vdsat is 0.15 V at ff, 85 C} 400 -760 0 0 0.25 0.25 {}
+T {MM1, MM2: L of 3 because O1 sits only 0.45 V below VDD at ff, 85 C and 1.62 V} 380 -775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=MM1 W=6 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -149,7 +151,7 @@ C {lab_pin.sym} 420 -730 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 420 -700 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 380 -700 0 0 {name=l63 lab=CA}
 C {lab_pin.sym} 420 -670 0 1 {name=l64 lab=MA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -700 0 0 {name=MM2 W=6 L=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -700 0 0 {name=MM2 W=6 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -174,8 +176,9 @@ C {lab_pin.sym} 620 -600 0 1 {name=l74 lab=VDD}
 C {lab_pin.sym} 580 -600 0 0 {name=l75 lab=VCP}
 C {lab_pin.sym} 620 -570 0 1 {name=l76 lab=O1}
 
-T {pmos cascode bias, half-current sink replica into a diode: the mirror keeps 0.1 V over its Vdsat} 800 -760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -700 0 0 {name=MPP W=2 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {pmos cascode bias, half-current sink replica into a diode: the mirror and the cascodes keep 60 mV or more over their Vdsat at every corner} 800 -760 0 0 0.25 0.25 {}
+T {MPP: L of 0.9 sets VCP, which shares the headroom under O1 between MM2 and MM4 at ff, 85 C} 780 -775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -700 0 0 {name=MPP W=2 L=0.9 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
