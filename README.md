@@ -221,17 +221,16 @@ transistors in a deck (doc/notes/setup-time.md).
 ## 5 Real-number model
 
 model/piccolo_drive.sv is a real-number model of the driver for the chip's
-own simulations in Icarus (iverilog -g2012). It has no analog solver. Every
-STEP picoseconds (a count, 1000 by default) it advances the small-signal
-network of the amplifier by one backward-Euler step. The network holds the
-nodes O1, O2 and OUT, the inner node of each damping segment, and four
-states for the class-AB control. gm1 and gm2 with their node conductances
-and capacitances, the two-port of classab with gm3, the damping conductance
-and blocking time constant of each load class, and the compensation
-capacitors as drawn set that network. The control pins go through
-ctrl_model (model/ctrl_model.sv), so the synchroniser delay and the reset
-code are those of ctrl. The analog pins are of type real and the logic pins
-of type logic, as in the table below.
+own simulations in Icarus (iverilog -g2012), with the top cell's pins. It
+has no analog solver. Every STEP picoseconds (a count, 1000 by default) it
+advances the small-signal network of the amplifier by one backward-Euler
+step: the feedback network with INN as a node, gm1, gm2, the two-port of
+classab with gm3 (with GP read from the same fit), the damping at O2 and at
+GP per class, Cc1 and the switched CCX, and the output stage's limits and
+nonlinearity as a table solved each step. The control pins go through
+ctrl_model (model/ctrl_model.sv), so the synchroniser delay, the reset code
+and MIL are those of ctrl. The analog pins are of type real and the logic
+pins of type logic, as in the table below.
 
 | port | type | function |
 |---|---|---|
@@ -239,97 +238,28 @@ of type logic, as in the table below.
 | VREF | real | mid-rail reference, the non-inverting input |
 | IN | real | signal input, through Rin |
 | OUT | real | output voltage |
-| CLK, RST_N, LC0, LC1, LINE | logic | as the pins of section 3 |
+| CLK, RST_N, LC0, LC1, LINE | logic | as the pins of section 2 |
 
-### 5.1 Output stage
-
-The class-AB control passes O2 to GP and the sensed output current back
-through a loop of its own, so the output stage is not one transconductance
-with fixed capacitances. Each entry of its two-port from O2 to OUT is taken
-as a direct part G + sC (the NMOS array at O2 and the overlap capacitances)
-plus a part through the control, (R0 + s R1) / D(s), where
-D(s) = 1 + s / (w0 Q) + s^2 / w0^2 is shared by the four entries. The fit
-covers 10 kHz to 10 MHz, five points a decade. Fitted at one frequency
-alone, the control's response reads as a negative capacitance at O2
-(-1.2 pF at ff_cold), which made the model's loop unstable. The model bench
-refuses a fit that misses any entry by more than 15%, a capacitance at O2
-or OUT that is not positive, a DC conductance at O2 or OUT that is not
-positive, and a direct or controlled transconductance that does not invert.
-The fits at the four sign-off corners are given below.
-
-| corner | range | f0 (MHz) | Q | worst miss (%) | capacitance at O2 (pF) |
-|---|---|---|---|---|---|
-| tt | headphone | 4.15 | 0.46 | 0.5 | 1.01 |
-| tt | line-out | 1.37 | 0.44 | 4.2 | 0.99 |
-| ss_hot | headphone | 3.69 | 0.48 | 3.2 | 0.95 |
-| ss_hot | line-out | 1.13 | 0.45 | 3.6 | 0.97 |
-| ss_cold | headphone | 4.70 | 0.57 | 12.2 | 0.54 |
-| ss_cold | line-out | 1.59 | 0.63 | 6.8 | 0.96 |
-| ff_cold | headphone | 4.15 | 0.36 | 0.3 | 1.02 |
-| ff_cold | line-out | 1.35 | 0.36 | 6.2 | 1.02 |
-
-### 5.2 Parameters
-
-The main parameters are listed below. The load is a parameter, because a
-real port carries no current. The stage and damping parameters, one set a
-range (suffix HEADPHONE or LINE), belong to piccolo_amp, and the feedback
-network's to piccolo_rfb. The defaults are the fit at tt, rounded.
-
-| parameter | default | meaning |
-|---|---|---|
-| STEP | 1000 | time step in ps |
-| RLOAD, CLOAD | 32 ohm, 100 pF | load on OUT, returned to mid-rail |
-| RIN, RF, CIN | 10 kohm, 10 kohm, 0.23 pF | feedback network and gm1's input capacitance |
-| CC1, CCX, CD2, CO1 | 4.4 pF, 3.2 pF, 55 fF, 0 | compensation as connected in netlist/core.spice |
-| GM1_\*, GM2_\* | 110 uS, 1.83 mS (headphone) | transconductance of gm1 and gm2 |
-| GO1_\*, CO1N_\*, GO2_\*, CO2_\*, CF2_\* | | node conductance and capacitance at O1 and O2, gm2's coupling |
-| AB_F0_\*, AB_Q_\* | 4.15 MHz, 0.46 (headphone) | pole pair of the class-AB control |
-| Y3IN_\*, Y3REV_\*, Y3FWD_\*, Y3OUT_\* | | direct part of the output stage's two-port, G and C |
-| AB_IN_\*, AB_REV_\*, AB_FWD_\*, AB_OUT_\* | | part through the class-AB control, R0 and R1 |
-| GD0_\* to GD3_\*, TD0_\* to TD3_\* | | damping conductance and blocking time constant per class |
-| IOUT_MAX, HEADROOM | 15.6 mA, 0.31 V | output current and swing limits |
-| IQ_HEADPHONE, IQ_LINE | 0.883 mA, 0.294 mA | quiescent current, read with quiescent_current() |
-| OFFSET, NOISE_DENSITY, SEED | 0 V, 0 V/sqrt(Hz), 1 | input offset and white input noise |
-
-### 5.3 Model bench
+The load is a parameter (RLOAD, CLOAD), because a real port carries no
+current. The fitted values are localparams of piccolo_drive. Compiled with
+`-DPICCOLO_DRIVE_PARAMS` and `-I` a folder, it includes that folder's
+model_params.svh, which the model bench writes for its corner, and
+compiled without, it takes its built-in values, the bench's tt fit.
 
 The model bench (`signoff sim signoff/piccolo.toml model --corner CORNER`)
-characterises the leaf cells at the corner from their schematics, writes
-model_params.svh (defparam lines) in its run folder, drives the model's
-loop, opened at Rf, with sixteen tones from 100 kHz to 19.2 MHz, and prints
-ugb_err_pct against the loop deck on the extracted core. OUT and INN lag
-their inputs by one step, so STEP must stay well below the period of the
-highest frequency of interest. A run (one corner, one range) took 23 to
-31 s of CPU time on the shared 8-core machine, most of it in ngspice, and
-Icarus about 4.5 s of that. The results below come from the CI run of
-section 1.
-
-| corner | headphone UGB, model / transistors (MHz) | error (%) | line-out UGB, model / transistors (MHz) | error (%) |
-|---|---|---|---|---|
-| tt | 1.769 / 1.675 | 5.6 | 0.821 / 0.779 | 5.3 |
-| ss_hot | 1.157 / 1.104 | 4.7 | 0.570 / 0.545 | 4.6 |
-| ss_cold | 1.390 / 1.326 | 4.8 | 0.627 / 0.604 | 3.8 |
-| ff_cold | 2.648 / 2.484 | 6.6 | 1.196 / 1.127 | 6.2 |
-
-The planted fault tests/faults/cc1_to_vss.patch, which CI applies to a copy
-of the tree in the same run, moves the figure to 52.4% and 148.5% at tt,
-209.2% and 146.6% at ss_hot, 90.5% and 145.0% at ss_cold, and 40.9% and
-147.9% at ff_cold (headphone and line-out), so it fails the row by a figure
-at every corner.
-
-### 5.4 Simplifications
-
-A user of the model must allow for the following simplifications.
-
-- The line-out switch (xswn, xswp and the pull-down xpdn) is taken as ideal, so CCX adds to CC1 in the line-out range and is absent in the headphone range, where the drawn 3.2 pF really hangs from OUT to the held CCX node.
-- The feedback network loads OUT with a fixed 1/(Rin + Rf) to mid-rail, which holds with IN at mid-rail; in closed loop INN sits at VREF, so the real load is 1/Rf, twice as much, which matters against 10 kohm and not against 32 ohm.
-- The output limits are the specification's 15.6 mA and 0.31 V applied as hard clamps, not the output array's own limits, and the current limit counts only the load current.
-- Below those limits the model is linear, so it gives no distortion, offset or noise unless OFFSET and NOISE_DENSITY are set.
-- The quiescent-current defaults (0.883 mA headphone, 0.294 mA line-out) are the tt figures of the iq bench on the extracted core before the follower of O2 and the biased legs of every class were added and before the PMOS sense replica became one finger of a unit (0.819 and 0.279 mA in the CI run of section 1); the model bench does not fit them, and they do not follow corner, class or signal.
-- The estimated wiring of INP, INN and O1 is left out of the leaf-cell fixtures, so gm1's input capacitance and the capacitance at O1 lack it; the wiring of O2, GP, OUT and the sense nets is included.
-- The output stage's two-pole fit covers 10 kHz to 10 MHz, and its response above 10 MHz is an extrapolation.
-- The supply sets only the swing limits, so the model has no supply rejection.
-- A damping segment that is switched off has its inner node held at O2 in every time step, as the drawn follower O2F holds its plate, and the switch itself is ideal.
+characterises the core's leaf cells at the corner from their schematics,
+ramps classab with gm3 and gm1 on transistors for the output limits, the
+output stage's transfer and gm1's largest current (slew), writes
+model_params.svh, and runs piccolo_drive itself with its loop closed. It
+prints ugb_err_pct against the loop testbench on the extracted core at
+100 pF (class 1), which the model_ugb row holds to 20 %, model.thd_db at the
+THD row's point, which model_thd holds to -60 dB, and, for the record, the
+unity-gain error at 10 nF with class 3. Any output of iverilog, and any vvp
+line that is not the testbench's own, fails the bench. MODEL_FIGURES
+doc/notes/model-parameters.md gives the fit and the simplifications: gm2's
+current limit is left out, the nonlinearity is tabled with each range's own
+load, and the quiescent current, offset and noise are parameters that the
+bench does not fit.
 
 ## 6 Open items
 

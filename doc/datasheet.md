@@ -347,44 +347,24 @@ to the testbenches that stay on the schematic.
 
 model/piccolo_drive.sv is a real-number SystemVerilog model of the driver
 with the top cell's ports, for the chip's own simulations in Icarus
-(iverilog -g2012). It has no analog solver: every STEP picoseconds (1000 by
-default) it advances the small-signal network of the amplifier by one
-backward-Euler step. The network holds O1, O2 and OUT, the inner node of
-each damping segment and four states of the class-AB control, and is built
-from gm1 and gm2 with their node conductances and capacitances, the
-two-port of classab with gm3 (fitted from 10 kHz to 10 MHz), the damping
-conductance and blocking time constant of each load class, the
-compensation capacitors as connected in netlist/core.spice and the
-feedback network of Rin and Rf. The output swing (0.31 V from each rail)
-and current (15.6 mA) are hard limits, and below them the model is linear.
-The quiescent current of each range, the input offset and the input noise
-density are parameters. The control pins go through model/ctrl_model.sv, so
-the synchroniser delay and the reset code are those of ctrl. An unselected
-damping segment's inner node is held at O2, as the drawn follower holds its
-plate.
+(iverilog -g2012). Every STEP picoseconds (1000 by default) it advances the
+small-signal network of the amplifier by one backward-Euler step. The
+network holds the feedback network, the three stages with the damping at O2
+and at GP of each load class, Cc1 and the switched CCX, and is built from
+fits to the leaf cells at the corner. The output stage's current limits and
+its transfer, and gm1's largest current, which sets the slew into the
+Miller capacitance, come from ramps of the transistors at the same corner.
+The control pins go through model/ctrl_model.sv, so the synchroniser delay,
+the reset code and MIL are those of ctrl. The quiescent current of each
+range, the input offset and the input noise density are parameters.
 
-The ports are those of the top cell: VDD, VSS, VREF, IN and OUT of type real,
-CLK, RST_N, LC0, LC1 and LINE of type logic. The load is a parameter
-(RLOAD, CLOAD), because a real port carries no current. A chip simulation
-instantiates piccolo_drive, sets RLOAD and CLOAD to its load and, for the
-figures of a corner, includes the model_params.svh that the model bench
-writes for that corner (defparam lines); without it the model takes the tt
-fit. The parameters, the fit of the output stage and the model's
-simplifications are listed in the README, section 5.
-
-The model bench (`signoff sim signoff/piccolo.toml model --corner CORNER`)
-characterises the leaf cells at the corner, runs the model's open loop
-with 100 pF in each range and compares its unity-gain bandwidth with the
-loop testbench on the extracted core; the model_ugb row in section 4 holds
-the difference to 20%. Records too long for CI come from the model
-(`make model-records`, doc/model_records.md): THD against output level and
-frequency at 1 kHz into 32 ohm, and the response to a class change. THD
-against level from that record is shown below; the model is linear below
-its limits, so its THD up to 0.9 Vpp is its numerical floor near -300 dB,
-drawn at -120 dB, and the swing limit sets in at 1.0 Vpp (-77.1 dB). The
-transistors' THD is the thd row of section 4.
-
-![THD against level, model](plots/thd_level.png)
+A chip simulation instantiates piccolo_drive, sets RLOAD and CLOAD to its
+load and, for the figures of a corner, compiles it with
+`-DPICCOLO_DRIVE_PARAMS -I FOLDER` to include the model_params.svh that the
+model bench writes for that corner; without it the model takes the tt fit.
+The model bench's figures are in section 4 (model_ugb, model_thd) and the
+README, section 5. Records too long for CI come from the model (`make
+model-records`, doc/model_records.md).
 
 ## 10 Planted faults
 
