@@ -181,6 +181,11 @@ if {[catch {model::renamed_core $core_text leaf_core $core_ports} leaf_core]} {
 set op_deck [file join $folder model_op.sp]
 write_text $op_deck [deck_text "* model: operating point" "$leaf_core\n[deck_body [file join $here model_op.sp]]"]
 set op_names {vref inn_0 o1_0 o2_0 gp_0 out_0 hold_0 inn_1 o1_1 o2_1 gp_1 out_1 hold_1}
+foreach range {0 1} {
+    foreach net {ib_gm1 ib_gm2 ib_damp ib_ab} {
+        lappend op_names ${net}_$range
+    }
+}
 set op [printed [run_ngspice $op_deck [file join $folder model_op.log]] $op_names]
 set vref [dict get $op vref]
 foreach range {0 1} {
@@ -197,27 +202,27 @@ if {[catch {model::mim_units $core_text} units]} {
 }
 set sizes [lsort -unique [lmap unit $units {lrange $unit 3 4}]]
 
-# fixtures of the Miller cell and of the cells at GP, from their instances
-proc fixture {name ports params leaves} {
-    global fixture_nets
-    set mapping $fixture_nets
-    foreach port $ports {
-        dict set mapping $port $port
-    }
+# Fixtures of the Miller cell and of the cells at GP, from their instances.
+# Their bias nets are held at the levels of the operating point, because
+# the miller cell's mirrors take their gate from gm1's MPD and damp_gp's
+# from damp's MREF, which a fixture of the cell alone lacks.
+set held_levels [dict create]
+foreach net {IB_GM1 IB_GM2 IB_DAMP IB_AB} {
+    set name [string tolower $net]
+    dict set held_levels $net "range ? ${name}_1 : ${name}_0"
+}
+proc fixture {name ports params cells} {
+    global fixture_nets held_levels
     set passed {}
     foreach param $params {
         set key [lindex [split $param =] 0]
         lappend passed "$key={$key}"
     }
-    set text [list ".subckt $name VDD [join $ports { }] [join $params { }]" \
+    set header [list \
         "xctl   seg0 seg1 seg2 seg3 segb0 segb1 segb2 segb3 rng rngb mil milb" \
-        "+      held_controls [join $passed { }]" \
-        "xbias  VDD 0 rng rngb ib_gm1 ib_gm2 ib_damp ib_ab  bias"]
-    foreach leaf $leaves {
-        lappend text [model::fixture_card $leaf $mapping]
-    }
-    lappend text ".ends $name"
-    return [join $text "\n"]
+        "+      held_controls [join $passed { }]"]
+    set nets [dict filter $fixture_nets script {net node} {expr {![string match IB_* $net]}}]
+    return [model::fixture_text $name $ports $params $header $cells $nets $held_levels]
 }
 if {[catch {
     set generated [fixture fix_miller {O1 CCX} {range=0 mil=0} $miller_cells]
@@ -231,6 +236,8 @@ if {[catch {
 set cards {}
 set vectors {}
 set params {}
+set gate_runs [dict create]
+set gate_vector [dict create]
 foreach name $op_names {
     lappend params ".param $name = [dict get $op $name]"
 }
@@ -258,16 +265,23 @@ foreach range {0 1} {
     lappend cards "i$name 0 ${name}_gp dc 0 ac 1"
     lappend vectors i(v${name}_1) i(v${name}_2) v(${name}_gp)
 
+    # The cells at GP are simulated once for each state of the controls
+    # that they join, and classes that leave those alike share the run.
     foreach class {0 1 2 3} {
         set name damp${class}_$range
         lappend cards "x$name vdd $name fix_damp range=$range class=$class"
         lappend cards "v$name $name 0 dc {o2_$range} ac 1"
         lappend vectors i(v$name)
         if {[llength $gate_cells]} {
-            set name gate${class}_$range
-            lappend cards "x$name vdd $name fix_gate range=$range class=$class"
-            lappend cards "v$name $name 0 dc {gp_$range} ac 1"
-            lappend vectors i(v$name)
+            set state [model::control_state [concat {*}[lmap leaf $gate_cells {lindex $leaf 2}]] $range $class 0]
+            if {![dict exists $gate_runs $state]} {
+                set name gate${class}_$range
+                lappend cards "x$name vdd $name fix_gate range=$range class=$class"
+                lappend cards "v$name $name 0 dc {gp_$range} ac 1"
+                lappend vectors i(v$name)
+                dict set gate_runs $state i(v$name)
+            }
+            dict set gate_vector ${class}_$range [dict get $gate_runs $state]
         }
     }
 
@@ -442,7 +456,21 @@ if {[catch {
             [expr {100 * max([dict get $ab error_in], [dict get $ab error_rev], [dict get $ab error_fwd], [dict get $ab error_out])}] \
             [expr {$o2 * 1e12}]]
 
-        set gate [model::ab_transfer $gates [dict get $ab f0] [dict get $ab q] {o2 out z ko2 kout}]
+        # GP's level per volt at O2 and OUT goes through the class-AB pair.
+        # OUT's entry is 15 to 100 times smaller than O2's at DC, and in the
+        # headphone range, where the units at GP conduct, OUT moves less
+        # than O2, so its miss is judged against O2's entry. J's entries
+        # (z, ko2, kout) take a pair of their own, because at ss_cold the
+        # class-AB pair misses z by 16%.
+        set levels [lmap row $gates {lrange $row 0 2}]
+        set pushed [lmap row $gates {concat [lindex $row 0] [lrange $row 3 5]}]
+        set gate [model::ab_transfer $levels [dict get $ab f0] [dict get $ab q] {o2 out} {} {out o2}]
+        if {[catch {model::own_transfer $pushed {z ko2 kout} {z} "GP"} kick]} {
+            error "GP, range $range: $kick"
+        }
+        set gate [dict merge $gate $kick]
+        dict set amp GATE_F0_$suffix [dict get $kick f0]
+        dict set amp GATE_Q_$suffix  [dict get $kick q]
         set worst 0.0
         foreach {entry name} {o2 O2 out OUT z Z ko2 KO2 kout KOUT} {
             foreach term {d0 d1 r0 r1} {
@@ -450,8 +478,10 @@ if {[catch {
             }
             set worst [expr {max($worst, [dict get $gate error_$entry])}]
         }
-        puts [format "model: range %s, GP from the class-AB pole pair within %s%%" $range \
-            [join [lmap entry {o2 out z ko2 kout} {format "%s %.1f" $entry [expr {100 * [dict get $gate error_$entry]}]}] {, }]]
+        puts [format "model: range %s, GP from the class-AB pole pair within o2 %.1f, out %.1f%% (of o2), and from its own pair %.3f MHz, q %.3f, within %s%%" \
+            $range [expr {100 * [dict get $gate error_o2]}] [expr {100 * [dict get $gate error_out]}] \
+            [expr {[dict get $kick f0] / 1e6}] [dict get $kick q] \
+            [join [lmap entry {z ko2 kout} {format "%s %.1f" $entry [expr {100 * [dict get $gate error_$entry]}]}] {, }]]
 
         # damping at O2 and at GP
         foreach class {0 1 2 3} {
@@ -459,9 +489,10 @@ if {[catch {
                 if {$node eq "gate" && [llength $gate_cells] == 0} {
                     set damping [dict create gd 0.0 tau 0.0 gp 0.0 cp 0.0]
                 } else {
+                    set vector [expr {$node eq "gate" ? [dict get $gate_vector ${class}_$range] : "i(vdamp${class}_$range)"}]
                     set points {}
                     foreach frequency [list $model::low 1e5 $model::mid $model::high] {
-                        set value [model::at $sweep i(v${node}${class}_$range) $frequency]
+                        set value [model::at $sweep $vector $frequency]
                         lappend points [list $frequency [list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}]]]
                     }
                     if {[catch {model::damping $points [expr {$node eq "gate"}]} damping]} {
@@ -481,7 +512,7 @@ if {[catch {
             puts [format "model: range %s, GP damping per class %s uS" $range \
                 [join [lmap unit $gate_units {format %.1f [expr {1e6 * $unit}]}] {, }]]
             if {$worst > $model::ab_error} {
-                error [format "range %s: GP misses its fit with the class-AB pole pair by %.1f%%, more than %.0f%%" \
+                error [format "range %s: GP misses its fit by %.1f%%, more than %.0f%%" \
                     $range [expr {100 * $worst}] [expr {100 * $model::ab_error}]]
             }
         }

@@ -69,6 +69,15 @@ let o2_1   = v(xline.xcore.o2)
 let gp_1   = v(xline.xcore.gp)
 let out_1  = v(out1)
 let hold_1 = v(xlineh.xcore.ccx)
+let ib_gm1_0  = v(xhead.ib_gm1)
+let ib_gm2_0  = v(xhead.ib_gm2)
+let ib_damp_0 = v(xhead.ib_damp)
+let ib_ab_0   = v(xhead.ib_ab)
+let ib_gm1_1  = v(xline.ib_gm1)
+let ib_gm2_1  = v(xline.ib_gm2)
+let ib_damp_1 = v(xline.ib_damp)
+let ib_ab_1   = v(xline.ib_ab)
 print vref inn_0 o1_0 o2_0 gp_0 out_0 hold_0 inn_1 o1_1 o2_1 gp_1 out_1 hold_1
+print ib_gm1_0 ib_gm2_0 ib_damp_0 ib_ab_0 ib_gm1_1 ib_gm2_1 ib_damp_1 ib_ab_1
 .endc
 .end

@@ -59,6 +59,33 @@ set mapping {VDD VDD VSS 0 GP GP SEG3 seg3 SEG_B3 segb3 RNG rng RNG_B rngb IB_DA
 check fixture_card {model::fixture_card [lindex $leaves 4] $mapping} {xdamp_gp VDD 0 GP seg3 segb3 rng rngb ib_damp damp_gp}
 check_error fixture_open {model::fixture_card [lindex $leaves 4] [dict remove $mapping IB_DAMP]} {*joins the core's net IB_DAMP*}
 set ports {VDD VSS INP INN OUT SEG0 SEG1 SEG2 SEG3 SEG_B0 SEG_B1 SEG_B2 SEG_B3 RNG RNG_B MIL MIL_B IB_GM1 IB_GM2 IB_DAMP IB_AB}
+
+# A generated fixture holds the bias nets at the operating point, because
+# damp_gp takes its mirrors' gate from damp's MREF and the miller cell from
+# gm1's MPD. A port is never held.
+set nets {VDD VDD VSS 0 SEG3 seg3 SEG_B3 segb3 RNG rng RNG_B rngb MIL mil MIL_B milb}
+set levels {IB_DAMP {range ? ib_damp_1 : ib_damp_0} IB_GM1 {range ? ib_gm1_1 : ib_gm1_0} O1 {range ? o1_1 : o1_0}}
+set text [model::fixture_text fix_gate {GP} {range=0 class=1} {{xctl seg3 segb3 held_controls}} [lrange $leaves 4 4] $nets $levels]
+check fixture_gate {split $text "\n"} [list \
+    ".subckt fix_gate VDD GP range=0 class=1" \
+    "xctl seg3 segb3 held_controls" \
+    "vheld_ib_damp held_ib_damp 0 {range ? ib_damp_1 : ib_damp_0}" \
+    "xdamp_gp VDD 0 GP seg3 segb3 rng rngb held_ib_damp damp_gp" \
+    ".ends fix_gate"]
+set text [model::fixture_text fix_miller {O1 CCX} {range=0 mil=0} {} [lrange $leaves 3 3] $nets $levels]
+check fixture_miller {lrange [split $text "\n"] 1 end-1} [list \
+    "vheld_ib_gm1 held_ib_gm1 0 {range ? ib_gm1_1 : ib_gm1_0}" \
+    "xmiller VDD 0 O1 CCX mil milb held_ib_gm1 miller"]
+check_error fixture_unheld {model::fixture_text fix_gate {GP} {} {} [lrange $leaves 4 4] $nets [dict remove $levels IB_DAMP]} {*xdamp_gp (damp_gp) joins the core's net IB_DAMP*}
+
+# damp_gp sees SEG3 and the range alone, so classes 0 to 2 share one run
+set gp_nets {VDD VSS GP SEG3 SEG_B3 RNG RNG_B IB_DAMP}
+check control_class1 {model::control_state $gp_nets 0 1 0} {SEG3 0 SEG_B3 1 RNG 0 RNG_B 1}
+check control_class3 {model::control_state $gp_nets 0 3 0} {SEG3 1 SEG_B3 0 RNG 0 RNG_B 1}
+check control_line   {model::control_state $gp_nets 1 3 0} {SEG3 1 SEG_B3 0 RNG 1 RNG_B 0}
+check control_alike  {expr {[model::control_state $gp_nets 0 0 0] eq [model::control_state $gp_nets 0 2 0]}} 1
+check control_miller {model::control_state {O1 CCX MIL MIL_B SEG1} 1 2 1} {MIL 1 MIL_B 0 SEG1 0}
+
 set order [concat [lrange $ports 1 end] VDD]
 check renamed_ports {lindex [split [model::renamed_core $core leaf_core $order] "\n"] 0} ".subckt leaf_core [join $order { }]"
 check renamed_end   {lindex [split [model::renamed_core $core leaf_core $order] "\n"] end} ".ends leaf_core"
@@ -420,6 +447,43 @@ check_error transfer_count {model::ab_transfer [transfer_rows 4e6 0.4 $entries] 
 check_error transfer_zero  {model::ab_transfer [lreplace [transfer_rows 4e6 0.4 $entries] 2 2 {1e5 {0 0} {1 0}}] 4e6 0.4 {o2 z}} {*o2 is zero*}
 check_error transfer_pair  {model::ab_transfer [transfer_rows 4e6 0.4 $entries] 0 0.4 {o2 z}} {*not positive*}
 
+# GP's impedance at tt in the headphone range as a free fit read it: 76.3
+# ohm at DC, rising to 5.4 kohm near 4 MHz, and an s-term that is negative
+set gp_rows [transfer_rows 3.9e6 0.433 {{1789.2 -1.0539e-5 -1712.9 3.331e-4}}]
+set free [model::ab_transfer $gp_rows 3.9e6 0.433 {z}]
+check gp_free_s_term {dict get $free d1_z} -1.0539e-5 1e-6
+set gp_fit [model::ab_transfer $gp_rows 3.9e6 0.433 {z} {z}]
+check gp_no_s_term  {dict get $gp_fit d1_z} 0.0
+check gp_dc         {expr {[dict get $gp_fit d0_z] + [dict get $gp_fit r0_z]}} 76.3 0.01
+check gp_above      {dict get $gp_fit d0_z} 1192.8 0.01
+check gp_miss       {expr {[dict get $gp_fit error_z] < 0.15}} 1
+# an impedance that the fit can hold is read exactly
+set fit [model::ab_transfer [transfer_rows 4e6 0.4 {{2e3 0.0 -1.8e3 3e-4}}] 4e6 0.4 {z} {z}]
+check gp_exact_d0 {dict get $fit d0_z} 2e3     1e-6
+check gp_exact_r0 {dict get $fit r0_z} -1.8e3  1e-6
+check gp_exact_r1 {dict get $fit r1_z} 3e-4    1e-6
+check_error gp_negative {model::ab_transfer [transfer_rows 4e6 0.4 {{-2e3 0.0 2.2e3 3e-4}}] 4e6 0.4 {z} {z}} {*impedance z comes out at -2000 ohm*not positive*}
+check_error gp_unknown  {model::ab_transfer $gp_rows 3.9e6 0.433 {z} {y}} {*entry y is not among*}
+
+# J's entries with a pair of their own, 2.5 MHz and q 0.6, found again
+set pushed [transfer_rows 2.5e6 0.6 {{600.0 0.0 -520.0 4e-4} {-0.5 -1e-10 -0.5 -2e-8} {11.0 -7e-8 -10.5 2e-6}}]
+set own [model::own_transfer $pushed {z ko2 kout} {z} GP]
+check own_f0      {dict get $own f0}      2.5e6  1e-3
+check own_q       {dict get $own q}       0.6    1e-3
+check own_z_dc    {expr {[dict get $own d0_z] + [dict get $own r0_z]}} 80.0 1e-3
+check own_kout_r0 {dict get $own r0_kout} -10.5  1e-3
+check own_fits    {expr {[dict get $own error_z] < 1e-3 && [dict get $own error_kout] < 1e-3}} 1
+
+# an entry a hundredth of another, 2e-3 off at one point, misses by 10% of
+# itself and 0.2% of the other
+set rows [transfer_rows 4e6 0.4 {{0.7 0.0 0.75 4e-8} {-0.006 0.0 -0.008 1e-10}}]
+lset rows 3 2 0 [expr {[lindex $rows 3 2 0] + 2e-3}]
+set fit [model::ab_transfer $rows 4e6 0.4 {o2 out}]
+check against_own   {expr {[dict get $fit error_out] > 0.05}} 1
+set fit [model::ab_transfer $rows 4e6 0.4 {o2 out} {} {out o2}]
+check against_other {expr {[dict get $fit error_out] < 0.003}} 1
+check against_same  {expr {[dict get $fit error_o2] < 1e-6}} 1
+
 # ----------------------------------------------------------------------------
 # The model's branch at GP, against a known answer
 # ----------------------------------------------------------------------------
@@ -441,7 +505,8 @@ proc gate_params {overrides} {
             GM1_$suffix 1e-4 GO1_$suffix 1e-5 CO1N_$suffix 1e-15 CIN_$suffix 1e-15 \
             GM2_$suffix 1e-3 GO2_$suffix 1e-3 CO2_$suffix 1e-15 \
             Y3FWD_G_$suffix 1e-2 Y3OUT_G_$suffix 1e-3 Y3IN_C_$suffix 1e-15 Y3OUT_C_$suffix 1e-15 \
-            AB_F0_$suffix 1e6 AB_Q_$suffix 0.5 MILLER0_G22_$suffix 1e-3 MILLER1_G22_$suffix 1e-3 \
+            AB_F0_$suffix 1e6 AB_Q_$suffix 0.5 GATE_F0_$suffix 1e6 GATE_Q_$suffix 0.5 \
+            MILLER0_G22_$suffix 1e-3 MILLER1_G22_$suffix 1e-3 \
             IOUT_SOURCE_$suffix 1.0 IOUT_SINK_$suffix 1.0 I1_UP_$suffix 1.0 I1_DOWN_$suffix 1.0]]
         foreach k {0 1 2 3} {
             dict set values GD${k}_$suffix 1e-9
@@ -457,7 +522,7 @@ proc gate_params {overrides} {
     return [dict merge $values $overrides]
 }
 
-proc gate_gain {name class overrides} {
+proc gate_gain {name class overrides {step 10000}} {
     global root cases
     set folder [file join $root build tests model_gate $name]
     file mkdir $folder
@@ -465,7 +530,7 @@ proc gate_gain {name class overrides} {
     puts $channel [model::params_text [gate_params $overrides]]
     close $channel
     set binary [file join $folder tb.vvp]
-    if {[catch {exec iverilog -g2012 -DPICCOLO_DRIVE_PARAMS -I $folder -s model_gate_tb -P model_gate_tb.CLASS=$class \
+    if {[catch {exec iverilog -g2012 -DPICCOLO_DRIVE_PARAMS -I $folder -s model_gate_tb -P model_gate_tb.CLASS=$class -P model_gate_tb.STEP=$step \
             -o $binary [file join $root model piccolo_drive.sv] [file join $cases model_gate_tb.sv] \
             [file join $root model ctrl_model.sv] 2>@1} message] || $message ne ""} {
         error "iverilog: $message"
@@ -494,6 +559,15 @@ check gate_pair      {gate_gain pair 3 [dict merge $via_pair {GATE_GP3_HEADPHONE
 check gate_series    {gate_gain series 3 [dict merge $gate {GATE_GD3_HEADPHONE 1e-3 GATE_TD3_HEADPHONE 1.0}]} [gate_expected 5e-3] 1e-4
 # class 1 leaves class 3's unit unselected
 check gate_unselected {gate_gain unselected 1 [dict merge $gate {GATE_GD3_HEADPHONE 1e-3 GATE_TD3_HEADPHONE 1.0}]} [gate_expected 1e-2] 1e-6
+
+# GP's fitted impedance with the 0.28 pF that damp_gp leaves at GP, at the
+# 2 ns step of the model bench. With the free fit's s-term the loop through
+# J has a pole at +6.8e8 1/s, which backward Euler at 2 ns does not damp, so
+# OUT reads NaN. The gain is that of the stage with z at DC, 76.3 ohm.
+set gp_overrides [dict merge $gate [dict create GATE_F0_HEADPHONE 3.9e6 GATE_Q_HEADPHONE 0.433 \
+    GATE_Z_D0_HEADPHONE [dict get $gp_fit d0_z] GATE_Z_R0_HEADPHONE [dict get $gp_fit r0_z] \
+    GATE_Z_R1_HEADPHONE [dict get $gp_fit r1_z] GATE_GP3_HEADPHONE 3e-4 GATE_CP3_HEADPHONE 0.28e-12]]
+check gate_fitted_z {gate_gain fitted_z 3 $gp_overrides 2000} [gate_expected [expr {1e-2 - 20.0 * 3e-4 * 0.5 / (1 + 3e-4 * 76.3)}]] 1e-6
 
 # the built-in values compile and run without the bench's file
 check builtin_runs {

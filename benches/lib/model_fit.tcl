@@ -192,6 +192,51 @@ proc model::fixture_card {cell mapping} {
     return "$instance [join $mapped { }] $name"
 }
 
+# A fixture subcircuit for the cells, whose ports are the core's nets named
+# in ports. nets maps the core's supply and control nets to the fixture's,
+# and each other net that levels names is held at that level, on a node of
+# its own. params are the fixture's parameters (name=default), and header
+# the cards that set its controls.
+proc model::fixture_text {name ports params header cells nets levels} {
+    set mapping $nets
+    foreach port $ports {
+        dict set mapping $port $port
+    }
+    set text [list ".subckt $name VDD [join $ports { }] [join $params { }]" {*}$header]
+    foreach cell $cells {
+        foreach net [lindex $cell 2] {
+            if {[dict exists $mapping $net] || ![dict exists $levels $net]} continue
+            set node held_[string tolower $net]
+            dict set mapping $net $node
+            lappend text "v$node $node 0 {[dict get $levels $net]}"
+        }
+    }
+    foreach cell $cells {
+        lappend text [model::fixture_card $cell $mapping]
+    }
+    lappend text ".ends $name"
+    return [join $text "\n"]
+}
+
+# The levels (0 or 1) of the control nets among nets, as held_controls
+# sets them for a range, class and Miller state: {net level ...} in the
+# order of nets, each net once.
+proc model::control_state {nets range class mil} {
+    set state [dict create]
+    foreach net $nets {
+        if {[regexp {^SEG([0-3])$} $net -> k]} {
+            dict set state $net [expr {$class == $k}]
+        } elseif {[regexp {^SEG_B([0-3])$} $net -> k]} {
+            dict set state $net [expr {$class != $k}]
+        } elseif {$net in {RNG MIL}} {
+            dict set state $net [expr {$net eq "RNG" ? $range : $mil}]
+        } elseif {$net in {RNG_B MIL_B}} {
+            dict set state $net [expr {$net eq "RNG_B" ? !$range : !$mil}]
+        }
+    }
+    return $state
+}
+
 # The core subcircuit under another name, its ports put in the order given.
 # The core must have exactly those ports.
 proc model::renamed_core {text name order} {
@@ -558,9 +603,9 @@ proc model::ab_basis {x f0 q} {
     return [list [list 1.0 0.0] [list 0.0 $x] [list $ir $ii] [list [expr {-$x * $ii}] [expr {$x * $ir}]]]
 }
 
-# Solves the 4-by-4 system m z = v by Gaussian elimination.
-proc model::solve4 {m v} {
-    set n 4
+# Solves the square system m z = v by Gaussian elimination.
+proc model::solve {m v} {
+    set n [llength $v]
     for {set k 0} {$k < $n} {incr k} {
         set best $k
         for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
@@ -600,36 +645,40 @@ proc model::solve4 {m v} {
 
 # Least squares of one entry for a given pole pair. values is a list of
 # {re im} a frequency and bases the basis at each frequency, as from
-# ab_bases. Returns {cost worst z}, z normalised.
-proc model::ab_entry {values bases} {
-    set m [lrepeat 16 0.0]
-    set v [lrepeat 4 0.0]
+# ab_bases. terms picks the basis functions (0 to 3: 1, s, 1/D, s/D) that
+# the fit may use; the others are zero. The worst miss is relative to the
+# entry itself, or to scales (one magnitude a frequency) where given.
+# Returns {cost worst z}, z normalised, four coefficients.
+proc model::ab_entry {values bases {terms {0 1 2 3}} {scales {}}} {
+    set n [llength $terms]
+    set m [lrepeat $n [lrepeat $n 0.0]]
+    set v [lrepeat $n 0.0]
     foreach value $values basis $bases {
         lassign $value yr yi
         set weight [expr {1.0 / hypot($yr, $yi)}]
         foreach part {0 1} target [list $yr $yi] {
             set row {}
-            foreach term $basis {
-                lappend row [expr {[lindex $term $part] * $weight}]
+            foreach term $terms {
+                lappend row [expr {[lindex $basis $term $part] * $weight}]
             }
             set target [expr {$target * $weight}]
-            set index 0
-            foreach a $row {
-                foreach b $row {
-                    lset m $index [expr {[lindex $m $index] + $a * $b}]
-                    incr index
+            for {set i 0} {$i < $n} {incr i} {
+                set a [lindex $row $i]
+                for {set j 0} {$j < $n} {incr j} {
+                    lset m $i $j [expr {[lindex $m $i $j] + $a * [lindex $row $j]}]
                 }
-            }
-            set index 0
-            foreach a $row {
-                lset v $index [expr {[lindex $v $index] + $a * $target}]
-                incr index
+                lset v $i [expr {[lindex $v $i] + $a * $target}]
             }
         }
     }
-    set z [model::solve4 [list [lrange $m 0 3] [lrange $m 4 7] [lrange $m 8 11] [lrange $m 12 15]] $v]
+    set solved [model::solve $m $v]
+    set z [lrepeat 4 0.0]
+    foreach term $terms coefficient $solved {
+        lset z $term $coefficient
+    }
     set cost 0.0
     set worst 0.0
+    set index 0
     foreach value $values basis $bases {
         lassign $value yr yi
         set fr 0.0
@@ -640,7 +689,11 @@ proc model::ab_entry {values bases} {
         }
         set miss [expr {hypot($fr - $yr, $fi - $yi) / hypot($yr, $yi)}]
         set cost [expr {$cost + $miss * $miss}]
+        if {[llength $scales]} {
+            set miss [expr {hypot($fr - $yr, $fi - $yi) / [lindex $scales $index]}]
+        }
         set worst [expr {max($worst, $miss)}]
+        incr index
     }
     return [list $cost $worst $z]
 }
@@ -649,13 +702,61 @@ proc model::ab_bases {xs f0 q} {
     return [lmap x $xs {model::ab_basis $x $f0 $q}]
 }
 
-proc model::ab_cost {xs entries f0 q} {
+proc model::ab_cost {xs entries f0 q {terms_list {}}} {
     set bases [model::ab_bases $xs $f0 $q]
     set cost 0.0
-    foreach values $entries {
-        set cost [expr {$cost + [lindex [model::ab_entry $values $bases] 0]}]
+    foreach values $entries terms $terms_list {
+        if {$terms eq ""} {
+            set terms {0 1 2 3}
+        }
+        set cost [expr {$cost + [lindex [model::ab_entry $values $bases $terms] 0]}]
     }
     return $cost
+}
+
+# The pole pair that fits entries best, each entry with its terms of
+# terms_list (all four where empty): a grid in log f0 from 100 kHz to
+# 100 MHz and log q from 0.05 to 3.2, then a pattern search. Returns f0
+# normalised to ab_scale, and q.
+proc model::pole_pair {xs entries terms_list label} {
+    variable ab_scale
+    variable pi
+    set best {}
+    for {set i 0} {$i <= 15} {incr i} {
+        set lf [expr {-1.0 + 0.2 * $i}]
+        for {set k 0} {$k <= 6} {incr k} {
+            set lq [expr {-1.3 + 0.3 * $k}]
+            set cost [model::ab_cost $xs $entries [expr {pow(10, $lf)}] [expr {pow(10, $lq)}] $terms_list]
+            if {$best eq "" || $cost < [lindex $best 0]} {
+                set best [list $cost $lf $lq $i $k]
+            }
+        }
+    }
+    lassign $best cost lf lq i k
+    if {$i == 0 || $i == 15 || $k == 0 || $k == 6} {
+        error "the $label pole pair lies at the edge of its search (f0 [format %.3g [expr {pow(10, $lf) * $ab_scale / (2 * $pi)}]] Hz, q [format %.3g [expr {pow(10, $lq)}]])"
+    }
+
+    set step_f 0.1
+    set step_q 0.15
+    for {set round 0} {$round < 9} {incr round} {
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach {df dq} [list $step_f 0 -$step_f 0 0 $step_q 0 -$step_q] {
+                set trial [model::ab_cost $xs $entries [expr {pow(10, $lf + $df)}] [expr {pow(10, $lq + $dq)}] $terms_list]
+                if {$trial < $cost} {
+                    set cost $trial
+                    set lf [expr {$lf + $df}]
+                    set lq [expr {$lq + $dq}]
+                    set moved 1
+                }
+            }
+        }
+        set step_f [expr {$step_f / 2}]
+        set step_q [expr {$step_q / 2}]
+    }
+    return [list [expr {pow(10, $lf)}] [expr {pow(10, $lq)}]]
 }
 
 # rows: one {frequency y11 y12 y21 y22} a frequency, y as from two_port.
@@ -682,46 +783,7 @@ proc model::class_ab {rows} {
         lappend entries $values
     }
 
-    # grid: f0 from 100 kHz to 100 MHz, q from 0.05 to 3.2
-    set best {}
-    for {set i 0} {$i <= 15} {incr i} {
-        set lf [expr {-1.0 + 0.2 * $i}]
-        for {set k 0} {$k <= 6} {incr k} {
-            set lq [expr {-1.3 + 0.3 * $k}]
-            set cost [model::ab_cost $xs $entries [expr {pow(10, $lf)}] [expr {pow(10, $lq)}]]
-            if {$best eq "" || $cost < [lindex $best 0]} {
-                set best [list $cost $lf $lq $i $k]
-            }
-        }
-    }
-    lassign $best cost lf lq i k
-    if {$i == 0 || $i == 15 || $k == 0 || $k == 6} {
-        error "the class-AB pole pair lies at the edge of its search (f0 [format %.3g [expr {pow(10, $lf) * $ab_scale / (2 * $pi)}]] Hz, q [format %.3g [expr {pow(10, $lq)}]])"
-    }
-
-    # pattern search from the grid's best point
-    set step_f 0.1
-    set step_q 0.15
-    for {set round 0} {$round < 9} {incr round} {
-        set moved 1
-        while {$moved} {
-            set moved 0
-            foreach {df dq} [list $step_f 0 -$step_f 0 0 $step_q 0 -$step_q] {
-                set trial [model::ab_cost $xs $entries [expr {pow(10, $lf + $df)}] [expr {pow(10, $lq + $dq)}]]
-                if {$trial < $cost} {
-                    set cost $trial
-                    set lf [expr {$lf + $df}]
-                    set lq [expr {$lq + $dq}]
-                    set moved 1
-                }
-            }
-        }
-        set step_f [expr {$step_f / 2}]
-        set step_q [expr {$step_q / 2}]
-    }
-
-    set f0 [expr {pow(10, $lf)}]
-    set q  [expr {pow(10, $lq)}]
+    lassign [model::pole_pair $xs $entries {} class-AB] f0 q
     set result [dict create f0 [expr {$f0 * $ab_scale / (2 * $pi)}] q $q]
     set bases [model::ab_bases $xs $f0 $q]
     foreach name $ab_entries values $entries {
@@ -772,7 +834,18 @@ proc model::class_ab_check {fit} {
 # Each entry is fitted as d0 + d1 s + (r0 + r1 s) / D(s), the form of the
 # two-port's entries, and the result holds d0_N d1_N r0_N r1_N and error_N
 # for each name N in names.
-proc model::ab_transfer {rows f0 q names} {
+#
+# The names in impedances are fitted without d1 and refused when d0, their
+# value above the pole pair, is negative. GP's impedance turns capacitive
+# above 4 MHz, and a free fit reads that turn as a negative d1, so that the
+# impedance grows without bound beyond the fit. With the capacitance of the
+# cells at GP this puts a real pole near +7e8 1/s, which backward Euler
+# at a step of 1 or 2 ns does not damp, and the model's network runs away.
+#
+# against maps a name to another entry, against whose magnitude its miss
+# is judged (error_N). It suits an entry that is small beside the other in
+# the same sum.
+proc model::ab_transfer {rows f0 q names {impedances {}} {against {}}} {
     variable ab_scale
     variable pi
     if {[llength $rows] < 6} {
@@ -781,12 +854,17 @@ proc model::ab_transfer {rows f0 q names} {
     if {$f0 <= 0 || $q <= 0} {
         error "the pole pair ($f0 Hz, q $q) is not positive"
     }
+    foreach name [concat $impedances [dict keys $against] [dict values $against]] {
+        if {$name ni $names} {
+            error "the entry $name is not among {$names}"
+        }
+    }
     set xs [lmap row $rows {expr {2 * $pi * [lindex $row 0] / $ab_scale}}]
     set bases [model::ab_bases $xs [expr {2 * $pi * $f0 / $ab_scale}] $q]
-    set result [dict create]
+    set entries [dict create]
+    set magnitudes [dict create]
     set index 1
     foreach name $names {
-        set values {}
         foreach row $rows {
             if {[llength $row] != [llength $names] + 1} {
                 error "transfer row at [lindex $row 0] Hz has [expr {[llength $row] - 1}] entries, not [llength $names]"
@@ -795,18 +873,59 @@ proc model::ab_transfer {rows f0 q names} {
             if {![model::finite $re] || ![model::finite $im] || hypot($re, $im) == 0} {
                 error "the transfer $name is zero or not a number at [lindex $row 0] Hz"
             }
-            lappend values [list $re $im]
+            dict lappend entries $name [list $re $im]
+            dict lappend magnitudes $name [expr {hypot($re, $im)}]
         }
-        lassign [model::ab_entry $values $bases] cost worst z
+        incr index
+    }
+    set result [dict create]
+    foreach name $names {
+        set values [dict get $entries $name]
+        set scales [expr {[dict exists $against $name] ? [dict get $magnitudes [dict get $against $name]] : {}}]
+        set terms [expr {$name in $impedances ? {0 2 3} : {0 1 2 3}}]
+        lassign [model::ab_entry $values $bases $terms $scales] cost worst z
         lassign $z d0 d1 r0 r1
+        if {$name in $impedances && $d0 < 0} {
+            error [format "the impedance %s comes out at %.4g ohm above the pole pair, not positive" $name $d0]
+        }
         dict set result d0_$name $d0
         dict set result d1_$name [expr {$d1 / $ab_scale}]
         dict set result r0_$name $r0
         dict set result r1_$name [expr {$r1 / $ab_scale}]
         dict set result error_$name $worst
-        incr index
     }
     return $result
+}
+
+# The entries of rows (as for ab_transfer) with a pole pair of their own,
+# found as the class-AB pair is. Returns the dict of ab_transfer with f0
+# (Hz) and q.
+proc model::own_transfer {rows names impedances label} {
+    variable ab_scale
+    variable pi
+    if {[llength $rows] < 6} {
+        error "the transfer fit takes six frequencies or more, not [llength $rows]"
+    }
+    set xs [lmap row $rows {expr {2 * $pi * [lindex $row 0] / $ab_scale}}]
+    set entries {}
+    set terms_list {}
+    set index 1
+    foreach name $names {
+        set values {}
+        foreach row $rows {
+            lassign [lindex $row $index] re im
+            if {![model::finite $re] || ![model::finite $im] || hypot($re, $im) == 0} {
+                error "the transfer $name is zero or not a number at [lindex $row 0] Hz"
+            }
+            lappend values [list $re $im]
+        }
+        lappend entries $values
+        lappend terms_list [expr {$name in $impedances ? {0 2 3} : {0 1 2 3}}]
+        incr index
+    }
+    lassign [model::pole_pair $xs $entries $terms_list $label] f0 q
+    set f0 [expr {$f0 * $ab_scale / (2 * $pi)}]
+    return [dict merge [model::ab_transfer $rows $f0 $q $names $impedances] [dict create f0 $f0 q $q]]
 }
 
 # ----------------------------------------------------------------------------

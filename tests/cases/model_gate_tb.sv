@@ -5,12 +5,13 @@
 `timescale 1ps / 1ps
 
 module model_gate_tb #(
-    parameter int CLASS = 3
+    parameter int CLASS = 3,
+    parameter int STEP  = 10000
 );
     real vin, out;
     logic clk, rst_n;
 
-    piccolo_drive #(.STEP(10000), .RLOAD(1.0e3), .CLOAD(1.0e-12)) dut (
+    piccolo_drive #(.STEP(STEP), .RLOAD(1.0e3), .CLOAD(1.0e-12)) dut (
         .VDD (1.8), .VSS (0.0), .VREF (0.9), .IN (vin), .OUT (out),
         .CLK (clk), .RST_N (rst_n), .LC0 (CLASS[0]), .LC1 (CLASS[1]), .LINE (1'b0)
     );
