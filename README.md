@@ -121,15 +121,13 @@ the same testbench on the same tree).
 The same run ends `signoff run signoff/core.toml`, the drawn core alone, in
 SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, and the pm
 row at 1 pF and 10 nF in both ranges on the extraction at tt, ss_hot and
-ff_cold. `signoff run signoff/piccolo.toml` ends in SIGNOFF OPEN, only for
-the two gain-margin rows, which signoff/pending holds with three recorded
-attempts. The four planted faults are caught in the same run. gmd_reversed,
-which wires the damping settings in reverse order in the schematic and the
-layout, fails pm_decade_tops (4.0 degrees at ff_cold, 10 nF, line-out).
-open_output_unit, which leaves one PMOS output unit's drain fingers without
-their vias in the layout, fails the core configuration's lvs. cc1_to_vss,
-which returns the outer Miller capacitor to VSS in the core's netlist and
-layout script, fails model_ugb (-69.3 % at ff_cold in the headphone range).
+ff_cold. `signoff run signoff/piccolo.toml` ends in PICCOLO_VERDICT. The four
+planted faults are caught in the same run. gmd_reversed, which wires damp's
+settings in reverse order in the schematic and the layout, fails
+gm_aim_decade_ends (GMD_FIGURE). open_output_unit, which leaves one PMOS
+output unit's drain fingers without their vias in the layout, fails the
+core configuration's lvs. cc1_to_vss, which returns Cc1 to VSS in the
+core's netlist and layout script, fails model_ugb (CC1_FIGURE).
 class2_to_seg1, which maps load class 2 to segment 1 in rtl/ctrl.sv, fails
 logic_bench with 98 mismatches.
 
@@ -255,7 +253,26 @@ prints ugb_err_pct against the loop testbench on the extracted core at
 100 pF (class 1), which the model_ugb row holds to 20 %, model.thd_db at the
 THD row's point, which model_thd holds to -60 dB, and, for the record, the
 unity-gain error at 10 nF with class 3. Any output of iverilog, and any vvp
-line that is not the testbench's own, fails the bench. MODEL_FIGURES
+line that is not the testbench's own, fails the bench. The figures below
+come from the model against the loop testbench on the extracted core
+(`signoff sim signoff/piccolo.toml model --corner tt,ss_hot,ss_cold,ff_cold`,
+2026-12-22); the CI run of section 1 gives model_ugb and model_thd again.
+
+| corner | range | UGB error, 100 pF (%) | UGB error, 10 nF, class 3 (%) | model THD (dB) |
+|---|---|---|---|---|
+| tt | headphone | 10.2 | 5.9 | -99.2 |
+| tt | line-out | 4.6 | 3.6 | |
+| ss_hot | headphone | 8.7 | 6.2 | -93.1 |
+| ss_hot | line-out | 4.0 | 4.2 | |
+| ss_cold | headphone | 8.0 | 5.2 | -99.5 |
+| ss_cold | line-out | 4.1 | 3.5 | |
+| ff_cold | headphone | 12.2 | 6.1 | -102.1 |
+| ff_cold | line-out | 5.3 | 4.7 | |
+
+The headphone figures are larger because the leaf-cell fixtures carry the
+estimated wiring of netlist/wires.spice rather than the extraction's; on
+the schematic core the same model misses by 3.3 % at tt. One run of the
+bench takes about 51 s of CPU time on the extracted core.
 doc/notes/model-parameters.md gives the fit and the simplifications: gm2's
 current limit is left out, the nonlinearity is tabled with each range's own
 load, and the quiescent current, offset and noise are parameters that the

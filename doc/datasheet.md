@@ -143,12 +143,10 @@ at that corner.
 | flow_slack_fast (ns) | 0 min | routed, fast Liberty | 0.218 |  |  |  | met |
 | flow_violations: detailed-route DRC and antenna (count) | 0 max | routed | 0 |  |  |  | met |
 
-The CI run (2026-12-22) took 20.6 minutes on 8 cores and ended `signoff run
-signoff/piccolo.toml` in SIGNOFF OPEN for the two gain-margin rows alone.
-They miss 10 dB at 10 nF, and with RL open at 4.7 nF, and stay open with
-three recorded attempts. psrr_1m is a stretch row, reported and not judged. The logic and
-flow rows sit at tt, because no corner bears on an Icarus run and the flow
-times its own slow and fast Liberty corners.
+The CI run (2026-12-22) took CI_TIME on 8 cores and ended `signoff run
+signoff/piccolo.toml` in PICCOLO_VERDICT. psrr_1m is a stretch row, reported
+and not judged. The logic and flow rows sit at tt, because no corner bears
+on an Icarus run and the flow times its own slow and fast Liberty corners.
 
 ## 5 Damping settings and load classes
 
@@ -373,20 +371,19 @@ and requires the named check to fail.
 
 | fault | patch | caught by |
 |---|---|---|
-| damping settings wired in reverse order, schematic and layout | tests/faults/gmd_reversed.patch | pm_decade_tops |
+| damp's settings wired in reverse order, schematic and layout | tests/faults/gmd_reversed.patch | gm_aim_decade_ends |
 | one PMOS output unit's drain fingers left without vias in the layout | tests/faults/open_output_unit.patch | lvs of the core |
 | outer Miller capacitor Cc1 returned to VSS instead of OUT, in the core's netlist and layout script | tests/faults/cc1_to_vss.patch | model_ugb |
 | load class 2 mapped to segment 1 in rtl/ctrl.sv | tests/faults/class2_to_seg1.patch | logic_bench |
 
 Each patch names itself a deliberate test bug in its first lines and is
-applied only to a copy. cc1_to_vss carries the slip into the extraction
-that the transistors simulate as well as into the netlist that the model
-reads. The transistors' headphone loop then crosses at 3.7 to 11.0 MHz with
--1.9 to 32.7 degrees, while the model keeps its fitted loop at 2.2 to
-3.8 MHz, so model_ugb fails by a figure: -67.3 % at tt, -60.2 % at ss_cold
-and -68.9 % at ff_cold in the headphone range (signoff sim of the model
-bench on a patched copy of the redrawn core). At ss_hot the two agree within 1.2 %, and in the line-out
-range, where the switched Miller capacitor remains, within 7.5 %. The loop
-rows cannot judge this fault, because without Cc1 the line-out loop's phase
-never reaches -180 degrees, so its gain margin has no value. class2_to_seg1 makes ctrl's testbench count mismatches against
-the model for every case that selects class 2.
+applied only to a copy. With damp's settings reversed, class 0 with RL open
+gets class 3's small GmD at O2, and the gain margin at 1 pF falls to 10.9
+dB at ss_cold, under the 12 dB of gm_aim_decade_ends; the phase margin rows
+do not see it, because CCX and damp_gp now set the margins at 10 nF.
+cc1_to_vss carries the slip into the extraction that the transistors
+simulate as well as into the netlist that the model reads. The headphone
+classes 0 and 1 then have no outer Miller path, so the transistors' loop
+crosses far above the model's, which keeps its fitted loop: CC1_DETAIL.
+class2_to_seg1 makes ctrl's testbench count mismatches against the model
+for every case that selects class 2.

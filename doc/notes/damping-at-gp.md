@@ -66,7 +66,8 @@ RL of 32 ohm and open, for each setting in doc/damping_sweep.md: damp_gp
 off, at half and at twice its GmD, damp's class-3 unit at O2 off and at
 three times its GmD, CCX at 0.5, 0.75 and 1.5 times, and every SEG low.
 
-The run of 2026-12-22 gave the figures below at 10 nF (phase margin in
+The run of 2026-12-22, made before the changes to gm1 and classab that the
+note on the crossing corners gives, gave the figures below at 10 nF (phase margin in
 degrees, gain margin in dB). In the same run every SEG held low stands for
 the network switched off.
 
