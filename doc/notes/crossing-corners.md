@@ -155,3 +155,18 @@ classab_XMCT2, classab_XMRD and classab_XMRM (lengths). Each changed row
 gets shorter, the rows place and route themselves, and the core keeps its
 153.5 by 564.8 um. `signoff extract signoff/core.toml core` matches
 uniquely, and `signoff run signoff/core.toml --only drc` passes.
+
+## 6 On the core with damping at GP
+
+The figures above were made on the core before damp_gp, the large Miller
+capacitor and the removal of damp's headphone legs. With the changes merged
+into that core, `signoff sim signoff/piccolo.toml loop --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0` on the extraction gives a worst gain
+margin of 13.7 dB (tt, 10 nF, line-out) and 15.9 dB with RL open (ss_cold,
+1 nF), and a worst phase margin of 66.5 degrees, so the cost above leaves
+every gain-margin row met. `make crossings` on that tree (doc/crossings.md)
+meets the saturation row at every crossing corner (54.8 mV or more, fs_low)
+and classab_pm (68.8 degrees or more, with a crossover at every vshift), so
+the three crossing rows were removed from signoff/pending. The same run
+found the gain margin at ss_cold_lowrc with 1 pF and RL open at 9.79 dB,
+which signoff/pending now lists.
