@@ -695,7 +695,7 @@ proc draw_classab {y} {
     mos classab_XMCD   nfet_01v8     8   2    2  {CTLN CTLN VSS VSS}
     mos classab_XMCM   nfet_01v8     8   2    2  {VABP CTLN VSS VSS}
     mos classab_XMNR   nfet_01v8     20  2    4  {NB NB VSS VSS}
-    mos classab_XMSK   nfet_01v8     110 2    11 {GP NB VSS VSS}
+    mos classab_XMSK   nfet_01v8     160 2    16 {GP NB VSS VSS}
     row_gap 1.0
     mos classab_XMABN  nfet_01v8_lvt 10  0.5  1  {GY VABN O2 VSS}
     parallel classab_XMRN1 nfet_01v8 12 0.15 2 {NV NV VSS VSS}
@@ -718,7 +718,7 @@ proc draw_classab {y} {
 
     row_begin 2.0 $y
     mos classab_XMPD   pfet_01v8_lvt 16  1    2  {IB_AB IB_AB VDD VDD}
-    mos classab_XMPT   pfet_01v8_lvt 208 1    13 {GY IB_AB VDD VDD}
+    mos classab_XMPT   pfet_01v8_lvt 256 1    16 {GY IB_AB VDD VDD}
     mos classab_XMBC   pfet_01v8_lvt 16  1    2  {CASN IB_AB VDD VDD}
     mos classab_XMPR   pfet_01v8_lvt 16  1    2  {NB IB_AB VDD VDD}
     mos classab_XMCT1  pfet_01v8_lvt 96  1    12 {VABN VCTL VDD VDD}

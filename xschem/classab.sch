@@ -26,7 +26,7 @@ C {lab_pin.sym} -20 -1000 0 0 {name=l2 lab=IB_AB}
 C {lab_pin.sym} 20 -1000 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -970 0 1 {name=l4 lab=IB_AB}
 T {MPD: reference diode, low density for 0.1 V of Vdsat} -20 -1075 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPT W=208 L=1 nf=13 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPT W=256 L=1 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 420 -1030 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 380 -1000 0 0 {name=l6 lab=IB_AB}
 C {lab_pin.sym} 420 -1000 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 420 -970 0 1 {name=l8 lab=GY}
-T {MPT: 13 units: 37.5 uA pair, 27.5 uA level shift; cut by 3 units with MSK, so the pair current and the headroom of MCT1 hold} 380 -1075 0 0 0.2 0.2 {}
+T {MPT: 16 units: 40 uA pair, 40 uA level shift} 380 -1075 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -1000 0 0 {name=MBC W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ C {lab_pin.sym} -20 -700 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 20 -700 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 -670 0 1 {name=l20 lab=VSS}
 T {MNR: diode, L of 2 so that the copies hold their ratio from 0.3 to 1.5 V} -20 -775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MSK W=110 L=2 nf=22 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MSK W=160 L=2 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 420 -730 0 1 {name=l21 lab=GP}
 C {lab_pin.sym} 380 -700 0 0 {name=l22 lab=NB}
 C {lab_pin.sym} 420 -700 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 -670 0 1 {name=l24 lab=VSS}
-T {MSK: 5.5 units: level shift current, GP at 0.32 V at full drive; below 8 units MD's Vsg lets GP rise far enough to hold the PMOS array at its minimum current at ff, 85 C} 380 -775 0 0 0.2 0.2 {}
+T {MSK: 8 units: level shift current, GP at 0.33 V at full drive} 380 -775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -700 0 0 {name=MBP W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
