@@ -170,3 +170,19 @@ and classab_pm (68.8 degrees or more, with a crossover at every vshift), so
 the three crossing rows were removed from signoff/pending. The same run
 found the gain margin at ss_cold_lowrc with 1 pF and RL open at 9.79 dB,
 which signoff/pending now lists.
+
+## 7 The class-AB change withdrawn
+
+With the class-AB change of section 2 in place (MSK at 5.5 units, MPT at
+13), the model bench's fit of classab with gm3 at ss_cold in the headphone
+range missed its two-pole form by 22.9 %, against the 15 % that the bench
+accepts, so model_ugb and model_thd gave no value there in the CI run. With
+MSK and MPT back at 8 and 16 units the same run (`signoff sim
+signoff/piccolo.toml model --corner ss_cold`) gives 5.9 % and -98.2 dB. The
+change was withdrawn and the gm1 and XMCT1 changes kept. At ff_hot_low the
+class-AB loop then again has no crossover with OUT 0.5 V below mid-rail in
+both ranges (`signoff sim crossings/crossings.toml classab --corner
+ff_hot_low --samples 0`), and classab's XMRM keeps 47.7 mV in line-out
+(saturation testbench, both schematic), while ss_cold_lowrc keeps 57.2 mV.
+signoff/pending lists the corner again; doc/crossings.md was made with the
+change in place.
