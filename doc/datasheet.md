@@ -106,35 +106,35 @@ at that corner.
 |---|---|---|---|---|---|---|---|
 | function_tt: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 |  |  |  | met |
 | function: gain after power-up (V/V) | -1.01 to -0.99 | extracted | -0.99998 | -0.99996 | -0.99998 | -0.99998 | met |
-| pm: loop phase margin, 1 pF to 10 nF, RL of the range (deg) | 45 min | extracted | 65.7 | 63.7 | 74.3 | 62.4 | met |
-| pm_headphone_unloaded: RL open and 10 kohm (deg) | 45 min | extracted | 71.2 | 70.0 | 76.2 | 69.0 | met |
-| pm_decade_tops: top of each decade (deg) | 45 min | extracted | 65.7 | 63.7 | 74.3 | 62.4 | met |
-| gm: gain margin, loads of pm (dB) | 10 min | extracted | 15.7 | 17.0 | 14.7 | 14.9 | met |
-| gm_headphone_unloaded (dB) | 10 min | extracted | 22.7 | 24.5 | 17.3 | 19.9 | met |
-| pm_aim: phase margin, loads of pm (deg) | 55 min | extracted | 65.7 | 63.7 | 74.3 | 62.4 | met |
-| pm_aim_headphone_unloaded (deg) | 55 min | extracted | 71.2 | 70.0 | 76.2 | 69.0 | met |
-| gm_aim: gain margin, loads of pm (dB) | 12 min | extracted | 15.7 | 17.0 | 14.7 | 14.9 | met |
-| gm_aim_headphone_unloaded (dB) | 12 min | extracted | 22.7 | 24.5 | 17.3 | 19.9 | met |
-| gm_aim_decade_ends: RL open, ends of the decades (dB) | 12 min | extracted | 22.7 | 24.5 | 17.3 | 20.1 | met |
-| classab_pm: class-AB loop margin (deg) | 45 min | schematic | 72.2 | 74.7 | 74.5 | 59.0 | met |
+| pm: loop phase margin, 1 pF to 10 nF, RL of the range (deg) | 45 min | extracted | 67.7 | 65.3 | 74.5 | 65.7 | met |
+| pm_headphone_unloaded: RL open and 10 kohm (deg) | 45 min | extracted | 71.2 | 71.6 | 76.1 | 67.6 | met |
+| pm_decade_tops: top of each decade (deg) | 45 min | extracted | 67.7 | 65.3 | 74.5 | 65.7 | met |
+| gm: gain margin, loads of pm (dB) | 10 min | extracted | 16.1 | 17.3 | 14.4 | 15.3 | met |
+| gm_headphone_unloaded (dB) | 10 min | extracted | 23.1 | 22.7 | 16.9 | 20.5 | met |
+| pm_aim: phase margin, loads of pm (deg) | 55 min | extracted | 67.7 | 65.3 | 74.5 | 65.7 | met |
+| pm_aim_headphone_unloaded (deg) | 55 min | extracted | 71.2 | 71.6 | 76.1 | 67.6 | met |
+| gm_aim: gain margin, loads of pm (dB) | 12 min | extracted | 16.1 | 17.3 | 14.4 | 15.3 | met |
+| gm_aim_headphone_unloaded (dB) | 12 min | extracted | 23.1 | 22.7 | 16.9 | 20.5 | met |
+| gm_aim_decade_ends: RL open, ends of the decades (dB) | 12 min | extracted | 23.3 | 22.7 | 16.9 | 21.2 | met |
+| classab_pm: class-AB loop margin (deg) | 45 min | schematic | 70.9 | 73.6 | 73.5 | 57.7 | met |
 | startup: settling after the ramp (us) | 0 to 50 | schematic | 3.3 | 4.4 | 4.4 | 3.6 | met |
-| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -103.3 | -97.2 | -105.2 | -104.8 | met |
-| thd_stretch (dB), stretch | -75 max | extracted | -103.3 |  |  |  | met |
-| psrr_1k (dB) | 60 min | extracted | 69.4 | 66.9 | 67.7 | 70.8 | met |
-| psrr_20k (dB) | 35 min | extracted | 43.6 | 40.9 | 41.7 | 46.4 | met |
-| psrr_20k_aim (dB) | 38 min | extracted | 43.6 | 40.9 | 41.7 | 46.4 | met |
-| psrr_1m (dB), stretch | 20 min | extracted | 9.7 | 7.3 | 8.0 | 12.4 | missed |
-| noise, 20 Hz to 20 kHz (uVrms) | 20 max | schematic | 12.3 | 13.8 | 12.3 | 11.2 | met |
-| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -5.38, 7.45 | -5.43, 7.58 | -5.66, 7.63 | -5.27, 7.36 | met |
-| saturation: smallest Vds - Vdsat (mV) | 50 min | schematic | 122.2 | 88.5 | 78.4 | 95.3 | met |
-| iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.822 |  |  |  | met |
-| iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.284 |  |  |  | met |
-| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 0.975 |  |  |  | met |
-| change_step: OUT step of class and range changes, 1 kHz tone (mV) | 10 max | extracted | 4.9 | 6.2 | 5.6 | 5.8 | met |
-| thd_outpath: THD with 2 ohm in VDD, VSS and OUT (dB) | -60 max | extracted |  | -94.7 | -96.4 |  | met |
+| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -103.0 | -96.9 | -104.5 | -105.7 | met |
+| thd_stretch (dB), stretch | -75 max | extracted | -103.0 |  |  |  | met |
+| psrr_1k (dB) | 60 min | extracted | 68.4 | 66.1 | 65.0 | 70.3 | met |
+| psrr_20k (dB) | 35 min | extracted | 43.1 | 40.4 | 41.3 | 45.8 | met |
+| psrr_20k_aim (dB) | 38 min | extracted | 43.1 | 40.4 | 41.3 | 45.8 | met |
+| psrr_1m (dB), stretch | 20 min | extracted | 9.2 | 6.9 | 7.7 | 11.7 | missed |
+| noise, 20 Hz to 20 kHz (uVrms) | 20 max | schematic | 12.0 | 13.5 | 12.0 | 10.9 | met |
+| offset, mean -/+ 3 sigma of 30 samples (mV) | -15 to 15 | schematic | -5.53, 7.28 | -5.60, 7.42 | -5.82, 7.44 | -5.41, 7.17 | met |
+| saturation: smallest Vds - Vdsat (mV) | 50 min | schematic | 76.2 | 69.7 | 64.1 | 83.4 | met |
+| iq_headphone, 10 pF, class 0 (mA) | 1.2 max | extracted | 0.818 |  |  |  | met |
+| iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.283 |  |  |  | met |
+| iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.051 |  |  |  | met |
+| change_step: OUT step of class and range changes, 1 kHz tone (mV) | 10 max | extracted | 5.2 | 6.5 | 5.6 | 6.3 | met |
+| thd_outpath: THD with 2 ohm in VDD, VSS and OUT (dB) | -60 max | extracted |  | -94.6 | -94.8 |  | met |
 | outpath: largest pin-to-unit resistance, 15.6 mA (ohm) | 2 max | extracted, with resistance | 1.07 |  |  |  | met |
-| model_ugb: model against extracted UGB, 100 pF (%) | -20 to 20 | model | 6.5 | 6.2 | 5.6 | 7.3 | met |
-| model_thd: the model's THD at the thd row's point (dB) | -60 max | model | | | | | met |
+| model_ugb: model against extracted UGB, 100 pF (%) | -20 to 20 | model | 9.6 | 8.3 | 7.9 | 12.2 | met |
+| model_thd: the model's THD at the thd row's point (dB) | -60 max | model | -98.3 | -92.1 | -98.2 | -101.8 | met |
 | gp_follower: damp_gp's held plate less GP, 0.3 to 1.55 V (mV) | 20 max | schematic | 6.1 | 11.6 | 11.3 | 7.0 | met |
 | gp_return: damp_gp's net current into GP (uA) | 1 max | schematic | 0.28 | 0.28 | 0.23 | 0.32 | met |
 | logic_bench: mismatches against the model (count) | 0 max | RTL, Icarus | 0 |  |  |  | met |
