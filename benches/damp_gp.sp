@@ -9,18 +9,8 @@
 * array (MPS, pfet_01v8 8/0.15 um) at 3.5 uA, which gives GP at rest within
 * 20 mV of the core's operating point at the four sign-off corners.
 *
-* Figures, each printed once:
-*   gp_track_mv  largest |CPL - GP| with the unit off, GP 0.3 to 1.55 V,
-*                both codes that turn it off (SEG3 low; RNG high)
-*   gp_inet_ua   largest |net DC current into GP| from the cell, GP 0.8 to
-*                1.2 V, with the unit on and with both codes off
-*   gmd_us       Re of the cell's admittance at GP at 10 MHz, unit on, GP
-*                at rest (the unit's conductance, 1/(GmD + 1/RD) seen
-*                through the coupling)
-*   cgp_ff       Im / w of the same at 10 MHz with the unit off
-* and, for the record: gmd_rd (CD (1 + GmD RD) at 10 kHz over CD, less
-* one), ceq_pf, gp_rest_v, icell_on_ua, icell_off_ua and sat_mv (smallest
-* Vds - Vdsat of the biased devices with the unit on and GP at rest).
+* gmd_us is the real part of the cell's admittance at GP at 10 MHz with the
+* unit on, and cgp_ff its imaginary part over w with the unit off.
 
 .include ../build/xschem/damp_gp.spice
 

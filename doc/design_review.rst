@@ -304,7 +304,8 @@ run that covers it.
      - Fixed. A Miller capacitor of 10.1 pF (CCX, the miller cell) joins
        Cc1 for classes 2 and 3 and the line-out range, and damp_gp damps
        GP for class 3 in the headphone range. On the extraction the worst
-       figures are GM_PM_FIGURES. make sweep shows the network now setting
+       figures are a gain margin of 14.4 dB (16.9 dB with RL open) and a phase
+       margin of 65.3 degrees. make sweep shows the network now setting
        the gain margin at 10 nF: every SEG low costs 8.3 dB at ss_cold and
        1.1 to 1.7 dB at the fast corners.
      - gm, gm_headphone_unloaded, gm_aim and pm_aim rows; make sweep

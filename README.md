@@ -99,24 +99,24 @@ gives the worst value at that corner.
 The logic and flow rows sit at tt because no corner bears on them or
 because the flow times its own corners. doc/ctrl.md describes ctrl, its
 flow settings and its testbenches. Where a row has two ranges, the cell
-gives the worse of the two. The phase margin is least in line-out at 10 nF
-and the gain margin in line-out at 4.7 nF (ff_cold), where the large Miller
-capacitor CCX serves with the line-out range's halved currents. Damping at
+gives the worse of the two. The phase margin is least in line-out at 10 nF,
+where the large Miller capacitor CCX serves with the line-out range's halved
+currents. Damping at
 GP and CCX, switched in for classes 2 and 3 and the line-out range, raised
-the worst gain margin from 9.0 to 14.7 dB and the unloaded case from 7.6 to
-17.3 dB, and the worst phase margin from 45.4 to 62.4 degrees, while Cc1 of
-2.4 pF for the headphone classes 0 and 1 raised psrr_20k from 35.8 to 40.9
-dB at ss_hot. doc/notes/damping-at-gp.md and doc/damping_sweep.md (`make
+the worst gain margin from 9.0 to 14.4 dB and the unloaded case from 7.6 to
+16.9 dB, and the worst phase margin from 45.4 to 65.3 degrees, while Cc1 of
+2.4 pF for the headphone classes 0 and 1 raised psrr_20k from 35.8 to 40.4
+dB at ss_hot. The gain margin is least at ss_cold with 10 nF in line-out. doc/notes/damping-at-gp.md and doc/damping_sweep.md (`make
 sweep`) give the sizes and what each part is worth. The supply current at
-rest spreads 1.42 times across the corners in the headphone range and 1.47
+rest spreads 1.42 times across the corners in the headphone range and 1.48
 times in line-out, as the table below gives (iq testbench, 10 pF, class 0,
 extracted core; tt from the CI run, the other corners from signoff sim of
 the same testbench on the same tree).
 
 | range | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| headphone (mA) | 0.822 | 0.696 | 0.694 | 0.984 |
-| line-out (mA) | 0.284 | 0.237 | 0.237 | 0.348 |
+| headphone (mA) | 0.818 | 0.692 | 0.691 | 0.981 |
+| line-out (mA) | 0.283 | 0.236 | 0.236 | 0.349 |
 
 The same run ends `signoff run signoff/core.toml`, the drawn core alone, in
 SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, and the pm

@@ -173,7 +173,7 @@ CCX at O1's level while MIL is low. The bias legs of the range change over
 about 20 us. The change testbench takes class 1 to 3 where GP is lowest,
 back to class 1, and then LINE to the line-out range and back, during a
 1 kHz tone of 1.0 Vpp into 32 ohm and 1 nF with ctrl clocked on transistors;
-OUT leaves the tone by CHANGE_STEP, against the 10 mV of the project's
+OUT leaves the tone by 5.2 to 6.5 mV at the four corners, against the 10 mV of the project's
 change_step row (extracted core, the CI run of section 4). The notes on the
 class change and on the range change give the switches that came before and
 why they stepped OUT by up to 38 and 151 mV. The damping sweep
@@ -189,8 +189,8 @@ least at 10 nF.
 
 The loop gain and phase at 1 pF (class 0) and 10 nF (class 3) in the
 headphone range at tt are shown below (same run). The gain margin at 10 nF
-is 4.9 to 8.5 dB at the four corners in the CI run, below the 10 dB that
-the project's own gm rows ask, and stays open with its attempts recorded.
+is 16.0 dB or more at the four corners in the CI run, against the 10 dB of
+the project's own gm rows and the 12 dB of its gm_aim rows.
 
 ![loop gain](plots/loop_gain.png)
 
@@ -209,18 +209,18 @@ damp_gp's leg draw a few uA in every class.
 
 | range | class 0 | class 1 | class 2 | class 3 |
 |---|---|---|---|---|
-| headphone (mA) | 0.822 | 0.821 | 0.820 | 0.826 |
-| line-out (mA) | 0.284 | 0.283 | 0.282 | 0.282 |
+| headphone (mA) | 0.818 | 0.816 | 0.816 | 0.821 |
+| line-out (mA) | 0.283 | 0.281 | 0.281 | 0.281 |
 
 Across the corners the class-0 current spreads 1.42 times in the headphone
-range and 1.47 times in line-out, as the table below gives (iq testbench,
+range and 1.48 times in line-out, as the table below gives (iq testbench,
 extracted core; tt from the CI run, the other corners from `signoff sim` of
 the same testbench).
 
 | range | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| headphone (mA) | 0.822 | 0.696 | 0.694 | 0.984 |
-| line-out (mA) | 0.284 | 0.237 | 0.237 | 0.348 |
+| headphone (mA) | 0.818 | 0.692 | 0.691 | 0.981 |
+| line-out (mA) | 0.283 | 0.236 | 0.236 | 0.349 |
 
 ## 7 Supply rejection and noise
 

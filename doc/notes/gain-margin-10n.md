@@ -128,9 +128,9 @@ run signoff/piccolo.toml`, extracted core).
 
 | corner | pm, RL of the range (deg) | pm, headphone unloaded (deg) | gm, RL of the range (dB) | gm, headphone unloaded (dB) |
 |---|---|---|---|---|
-| tt | 65.7 | 71.2 | 15.7 | 22.7 |
-| ss_hot | 63.7 | 70.0 | 17.0 | 24.5 |
-| ss_cold | 74.3 | 76.2 | 14.7 | 17.3 |
-| ff_cold | 62.4 | 69.0 | 14.9 | 19.9 |
+| tt | 67.7 | 71.2 | 16.1 | 23.1 |
+| ss_hot | 65.3 | 71.6 | 17.3 | 22.7 |
+| ss_cold | 74.5 | 76.1 | 14.4 | 16.9 |
+| ff_cold | 65.7 | 67.6 | 15.3 | 20.5 |
 
 Both gain-margin rows are met, and their pending rows were removed.
