@@ -4,13 +4,14 @@
 
 ctrl turns the host's load class and range into the switch selects of the
 damping network and the range-switched bias and compensation. LC[1:0] and
-LINE each pass two synchronising flops. SEG and RNG load a new code only when
+LINE each pass two synchronising flops. SEG, RNG and MIL load a new code only when
 two successive synchronised samples agree, so bits that change on different
 CLK edges never select an intermediate code. SEG is one-hot, with SEG[k]
-selecting the setting of load class k, and SEG_B and RNG_B are the
-complements. RST_N asserted clears the flops at once to class 3 in the
-headphone range (SEG = 1000, RNG = 0), the setting that keeps the highest
-phase margin over the whole load range.
+selecting the setting of load class k. MIL joins the large Miller capacitor
+to O1 in the line-out range and for classes 2 and 3. SEG_B, RNG_B and MIL_B
+are the complements. RST_N asserted clears the flops at once to class 3 in
+the headphone range (SEG = 1000, RNG = 0, MIL = 1), the setting that keeps
+the highest phase margin over the whole load range.
 
 The ports are given in the table below.
 
@@ -22,6 +23,7 @@ The ports are given in the table below.
 | LINE | input | 0 headphone, 1 line-out, asynchronous to CLK |
 | SEG[3:0], SEG_B[3:0] | output | damping setting, one-hot, and its complement |
 | RNG, RNG_B | output | range, and its complement |
+| MIL, MIL_B | output | large Miller capacitor joined, and its complement |
 
 ## 2 Timing
 
@@ -52,8 +54,9 @@ from the platform's defaults are given in the table below.
 The routed netlist (6_final.v, without filler, tap and decap cells) becomes
 build/ctrl/ctrl.spice through Yosys's write_spice and syn/spice_fix.tcl, which
 puts each cell's pins in the order of the kit's SPICE and ties its supply
-pins. It has 56 cells and 631 transistors, against 546 in the plain Yosys
-netlist that it replaces. Every clocked settle of benches/held.tcl simulates
+pins. It has 62 cells and 684 transistors with MIL; before MIL it had 56
+cells and 631 transistors, against 546 in the plain Yosys netlist that it
+replaces. Every clocked settle of benches/held.tcl simulates
 these transistors, and ngspice's set-up time grows with the square of their
 count. With the flow's port buffers, speed mapping and clkbuf_8 clock tree
 the netlist held 787 transistors and the settle of the iq testbench took
@@ -69,8 +72,8 @@ tt. The figures were taken with `signoff sim` at tt.
 |---|---|---|---|
 | logic | logic_bench | tb/ctrl_tb.sv, RTL against model/ctrl_model.sv | 0 failures |
 | logic | logic_reset | tb/ctrl_reset_tb.sv, routed netlist on the kit's functional cell models | 0 unknown outputs |
-| flow | flow_slack_slow | worst setup or hold slack, slow corner | 0.687 ns |
-| flow | flow_slack_fast | worst setup or hold slack, fast corner | 0.215 ns |
+| flow | flow_slack_slow | worst setup or hold slack, slow corner | 0.695 ns |
+| flow | flow_slack_fast | worst setup or hold slack, fast corner | 0.218 ns |
 | flow | flow_violations | detailed-route DRC and antenna nets | 0 |
 
 The testbench compares ctrl with its model after every rising edge, checks
