@@ -30,19 +30,24 @@ proc scale_params {card names factor} {
     return $card
 }
 
-# width (and junction areas) of the MOS cards that match pattern
-proc scale_mos {cells pattern factor} {
+# the given parameters of the cards that match pattern, times factor
+proc scale_cards {cells pattern names factor} {
     set count 0
     set out {}
     foreach card [split $cells "\n"] {
         if {[regexp $pattern $card]} {
-            set card [scale_params $card {w ad as} $factor]
+            set card [scale_params $card $names $factor]
             incr count
         }
         lappend out $card
     }
     if {$count == 0} { error "no card matches '$pattern'" }
     return [join $out "\n"]
+}
+
+# width (and junction areas) of the MOS cards that match pattern
+proc scale_mos {cells pattern factor} {
+    return [scale_cards $cells $pattern {w ad as} $factor]
 }
 
 proc drop_cards {cells pattern} {
@@ -94,22 +99,7 @@ proc scale_chain {cells from to factor} {
 }
 
 proc scale_mim {cells net factor} {
-    set side [expr {sqrt($factor)}]
-    return [scale_mos_like $cells "^X\\S+ $net \\S+ sky130_fd_pr__cap_mim" {w l} $side]
-}
-
-proc scale_mos_like {cells pattern names factor} {
-    set count 0
-    set out {}
-    foreach card [split $cells "\n"] {
-        if {[regexp $pattern $card]} {
-            set card [scale_params $card $names $factor]
-            incr count
-        }
-        lappend out $card
-    }
-    if {$count == 0} { error "no card matches '$pattern'" }
-    return [join $out "\n"]
+    return [scale_cards $cells "^X\\S+ $net \\S+ sky130_fd_pr__cap_mim" {w l} [expr {sqrt($factor)}]]
 }
 
 # damp_gp's unit: MD's fingers, the return's fingers and their resistors
