@@ -106,7 +106,7 @@ GP and CCX, switched in for classes 2 and 3 and the line-out range, raised
 the worst gain margin from 9.0 to 14.4 dB and the unloaded case from 7.6 to
 16.9 dB, and the worst phase margin from 45.4 to 65.3 degrees, while Cc1 of
 2.4 pF for the headphone classes 0 and 1 raised psrr_20k from 35.8 to 40.4
-dB at ss_hot. The gain margin is least at ss_cold with 10 nF in line-out. doc/notes/damping-at-gp.md and doc/damping_sweep.md (`make
+dB at ss_hot. The gain margin is least at ss_cold in line-out with 470 pF. doc/notes/damping-at-gp.md and doc/damping_sweep.md (`make
 sweep`) give the sizes and what each part is worth. The supply current at
 rest spreads 1.42 times across the corners in the headphone range and 1.48
 times in line-out, as the table below gives (iq testbench, 10 pF, class 0,
