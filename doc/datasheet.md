@@ -182,9 +182,11 @@ why they stepped OUT by up to 38 and 151 mV. The damping sweep
 sizes and what each part is worth.
 
 The phase margin against load is shown below for both ranges at tt and at
-ff_cold, where it is least (loop testbench, extracted core, `make plots`).
-Within each decade the margin falls toward the decade's top, and it is
-least at 10 nF.
+ff_cold, where it is least (loop testbench, extracted core, `make plots` of
+2026-12-22 on the final core). In the headphone range the margin is 67 to 71
+degrees up to 100 pF, where Cc1 alone compensates, and rises to about 87
+degrees where CCX joins at class 2. It then falls toward 10 nF, where it is
+least in line-out.
 
 ![phase margin against load](plots/pm_vs_load.png)
 
