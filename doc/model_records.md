@@ -30,21 +30,21 @@ target is `make model-records`, and the data are in doc/model_thd_level.txt
 
 | level (Vpp) | fundamental at OUT (Vpp) | THD (dB) | against -60 dB |
 |---|---|---|---|
-| 0.1 | 0.100 | -94.6 | met |
-| 0.2 | 0.200 | -95.5 | met |
-| 0.3 | 0.300 | -96.5 | met |
-| 0.4 | 0.400 | -97.4 | met |
-| 0.5 | 0.500 | -98.1 | met |
-| 0.6 | 0.600 | -98.8 | met |
-| 0.7 | 0.700 | -99.3 | met |
-| 0.8 | 0.800 | -99.8 | met |
-| 0.9 | 0.900 | -100.1 | met |
-| 1.0 | 1.000 | -100.1 | met |
-| 1.1 | 1.100 | -99.8 | met |
-| 1.2 | 1.200 | -99.4 | met |
-| 1.3 | 1.300 | -99.0 | met |
-| 1.4 | 1.400 | -98.7 | met |
-| 1.5 | 1.500 | -98.4 | met |
+| 0.1 | 0.100 | -92.9 | met |
+| 0.2 | 0.200 | -93.8 | met |
+| 0.3 | 0.300 | -94.8 | met |
+| 0.4 | 0.400 | -95.6 | met |
+| 0.5 | 0.500 | -96.4 | met |
+| 0.6 | 0.600 | -97.0 | met |
+| 0.7 | 0.700 | -97.5 | met |
+| 0.8 | 0.800 | -98.0 | met |
+| 0.9 | 0.900 | -98.4 | met |
+| 1.0 | 1.000 | -98.3 | met |
+| 1.1 | 1.100 | -98.0 | met |
+| 1.2 | 1.200 | -97.6 | met |
+| 1.3 | 1.300 | -97.3 | met |
+| 1.4 | 1.400 | -97.0 | met |
+| 1.5 | 1.500 | -96.7 | met |
 | 1.6 | 1.587 | -35.4 | missed |
 
 ## 3 THD against frequency
@@ -56,14 +56,14 @@ doc/model_thd_frequency.txt (frequency in Hz, THD in dB).
 
 | frequency (Hz) | fundamental at OUT (Vpp) | THD (dB) | against -60 dB |
 |---|---|---|---|
-| 100 | 1.000 | -102.4 | met |
-| 200 | 1.000 | -102.3 | met |
-| 500 | 1.000 | -101.7 | met |
-| 1000 | 1.000 | -100.1 | met |
-| 2000 | 1.000 | -96.5 | met |
-| 5000 | 1.000 | -89.6 | met |
-| 10000 | 1.000 | -83.7 | met |
-| 20000 | 1.000 | -77.7 | met |
+| 100 | 1.000 | -100.7 | met |
+| 200 | 1.000 | -100.6 | met |
+| 500 | 1.000 | -100.0 | met |
+| 1000 | 1.000 | -98.3 | met |
+| 2000 | 1.000 | -94.7 | met |
+| 5000 | 1.000 | -87.8 | met |
+| 10000 | 1.000 | -82.0 | met |
+| 20000 | 1.000 | -75.9 | met |
 
 ## 4 Class change
 
@@ -85,5 +85,5 @@ bench's (change_step row).
 
 | LC | largest step at OUT (mV) | settled within 1 mV after (us) |
 |---|---|---|
-| 1 to 2 | 0.34 | within 1 mV throughout |
+| 1 to 2 | 0.35 | within 1 mV throughout |
 | 2 to 1 | 0.00 | within 1 mV throughout |
