@@ -365,7 +365,11 @@ load and, for the figures of a corner, compiles it with
 model bench writes for that corner; without it the model takes the tt fit.
 The model bench's figures are in section 4 (model_ugb, model_thd) and the
 README, section 5. Records too long for CI come from the model (`make
-model-records`, doc/model_records.md).
+model-records`, doc/model_records.md). THD against level from that record
+(model at tt, final tree) is shown below; the transistors' THD is the thd
+row of section 4.
+
+![THD against level, model](plots/thd_level.png)
 
 ## 10 Planted faults
 
