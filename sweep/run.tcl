@@ -9,6 +9,7 @@
 # ngspice start-up file from the same run.
 
 source [file join [file dirname [info script]] .. benches lib margins.tcl]
+source [file join [file dirname [info script]] .. benches lib settle.tcl]
 
 set config  crossings/crossings.toml
 set cores   [expr {$argc ? [lindex $argv 0] : 4}]
@@ -165,13 +166,6 @@ set settings {
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -188,8 +182,8 @@ proc split_core {text} {
 }
 
 proc variant {run spice folder script} {
-    lassign [split_core [read_file [file join $run cells.spice]]] head cells tail
-    set held [read_file [file join $run held.sp]]
+    lassign [split_core [settle::read_text [file join $run cells.spice] netlist]] head cells tail
+    set held [settle::read_text [file join $run held.sp] deck]
     eval $script
     file mkdir $folder
     write_file [file join $folder cells.spice] "$head$cells$tail"
