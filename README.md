@@ -206,12 +206,13 @@ model-records` runs the model bench at MODEL_CORNER (tt unless set) and
 then the model's THD and class-change records, also outside CI, into
 doc/model_records.md with the data beside it. .ci/run installs the
 Debian packages that the build uses and calls `make test`. The whole CI run
-of section 1, on a clean clone with an empty HOME on 2026-12-22, took 19.6
-minutes (`time`: real 19m35s) on 8 cores and 124.1 core-minutes of user time
-(user 124m03s, and 6.2 more of system time), within the aim of 30 minutes
-and 150 core-minutes. An earlier run of the same circuit on the same
-machine, which stopped on the cc1_to_vss fault before that fault ran
-model_ugb_headphone, took 22.2 minutes and 132.0 core-minutes. Most of it
+of section 1, on a clean clone with an empty HOME on 2026-12-22, took 19.7
+minutes (`time`: real 19m40s) on 8 cores and 124.0 core-minutes of user time
+(user 124m02s, and 6.3 more of system time), within the aim of 30 minutes
+and 150 core-minutes. The run before it, on the same circuit, took 19.6
+minutes and 124.1 core-minutes with equal figures, and one that stopped on
+the cc1_to_vss fault before that fault ran model_ugb_headphone took 22.2
+minutes and 132.0 core-minutes. Most of it
 goes to the 256 loop runs on the extracted
 core and the 240 offset samples. `make outpath` and `make wiring` print the
 output path's resistance and the wiring of O1, O2 and GP from the drawn
