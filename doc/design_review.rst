@@ -433,3 +433,9 @@ run that covers it.
      - Open and listed. The power-up bench does not print the excursion
        yet.
      - signoff/pending, row enable_sequence.
+   * - R41
+     - The datasheet gave THD without its load, the range change without
+       its instant in the tone, and model_ugb without its crossing.
+     - low
+     - Fixed. The rows and sections 3, 5 and 9 name them.
+     - Reading of the datasheet.

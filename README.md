@@ -71,8 +71,8 @@ gives the worst value at that corner.
 | gm_aim_decade_ends: RL open, ends of the decades (dB) | 12 min | extracted | 23.3 | 22.7 | 16.9 | 21.2 | met |
 | classab_pm: class-AB loop margin (deg) | 45 min | schematic | 70.9 | 73.6 | 73.5 | 57.7 | met |
 | startup: settling after the ramp (us) | 0 to 50 | schematic | 3.3 | 4.4 | 4.4 | 3.6 | met |
-| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -103.0 | -96.9 | -104.5 | -105.7 | met |
-| thd_stretch (dB), stretch | -75 max | extracted | -103.0 |  |  |  | met |
+| thd at 1 kHz, 1.0 Vpp, 32 ohm with 100 pF (class 1) (dB) | -60 max | extracted | -103.0 | -96.9 | -104.5 | -105.7 | met |
+| thd_stretch: thd's point, 32 ohm with 100 pF (class 1) (dB), stretch | -75 max | extracted | -103.0 |  |  |  | met |
 | psrr_1k (dB) | 60 min | extracted | 68.4 | 66.1 | 65.0 | 70.3 | met |
 | psrr_20k (dB) | 35 min | extracted | 43.1 | 40.4 | 41.3 | 45.8 | met |
 | psrr_20k_aim (dB) | 38 min | extracted | 43.1 | 40.4 | 41.3 | 45.8 | met |
@@ -84,10 +84,10 @@ gives the worst value at that corner.
 | iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.283 |  |  |  | met |
 | iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.051 |  |  |  | met |
 | change_step: OUT step of class and range changes, 1 kHz tone (mV) | 10 max | extracted | 5.2 | 6.5 | 5.6 | 6.3 | met |
-| thd_outpath: THD with 2 ohm in VDD, VSS and OUT (dB) | -60 max | extracted |  | -94.6 | -94.8 |  | met |
+| thd_outpath: THD with 2 ohm in VDD, VSS and OUT, 32 ohm with 100 pF (class 1) (dB) | -60 max | extracted |  | -94.6 | -94.8 |  | met |
 | outpath: largest pin-to-unit resistance, 15.6 mA (ohm) | 2 max | extracted, with resistance | 1.07 |  |  |  | met |
-| model_ugb: model against extracted UGB, 100 pF (%) | -20 to 20 | model | 9.6 | 8.3 | 7.9 | 12.2 | met |
-| model_ugb_headphone: model_ugb in the headphone range (%) | -20 to 20 | model | 9.6 | 8.3 | 7.9 | 12.2 | met |
+| model_ugb: unity crossing of the driver's loop gain, model against extracted, 100 pF (%) | -20 to 20 | model | 9.6 | 8.3 | 7.9 | 12.2 | met |
+| model_ugb_headphone: unity crossing of the driver's loop gain, model against extracted, headphone range (%) | -20 to 20 | model | 9.6 | 8.3 | 7.9 | 12.2 | met |
 | model_thd: the model's THD at the thd row's point (dB) | -60 max | model | -98.3 | -92.1 | -98.2 | -101.8 | met |
 | gp_follower: damp_gp's held plate less GP, 0.3 to 1.55 V (mV) | 20 max | schematic | 6.1 | 11.6 | 11.3 | 7.0 | met |
 | gp_return: damp_gp's net current into GP (uA) | 1 max | schematic | 0.28 | 0.28 | 0.23 | 0.32 | met |

@@ -87,7 +87,7 @@ The driver is specified over the conditions below.
 | temperature | -20 to 85 C |
 | load, headphone range | 32 ohm to mid-rail, 1 pF to 10 nF to VSS |
 | load, line-out range | 10 kohm to mid-rail, 1 pF to 10 nF to VSS |
-| output | 1.0 Vpp at 1 kHz into 32 ohm for the THD figure |
+| output | 1.0 Vpp at 1 kHz into 32 ohm with 100 pF (class 1) for the THD figure |
 | load class | k for a load above 10^k pF and up to 10^(k+1) pF, class 0 from 1 pF |
 
 ## 4 Electrical characteristics
@@ -118,8 +118,8 @@ at that corner.
 | gm_aim_decade_ends: RL open, ends of the decades (dB) | 12 min | extracted | 23.3 | 22.7 | 16.9 | 21.2 | met |
 | classab_pm: class-AB loop margin (deg) | 45 min | schematic | 70.9 | 73.6 | 73.5 | 57.7 | met |
 | startup: settling after the ramp (us) | 0 to 50 | schematic | 3.3 | 4.4 | 4.4 | 3.6 | met |
-| thd at 1 kHz, 1.0 Vpp, 32 ohm (dB) | -60 max | extracted | -103.0 | -96.9 | -104.5 | -105.7 | met |
-| thd_stretch (dB), stretch | -75 max | extracted | -103.0 |  |  |  | met |
+| thd at 1 kHz, 1.0 Vpp, 32 ohm with 100 pF (class 1) (dB) | -60 max | extracted | -103.0 | -96.9 | -104.5 | -105.7 | met |
+| thd_stretch: thd's point, 32 ohm with 100 pF (class 1) (dB), stretch | -75 max | extracted | -103.0 |  |  |  | met |
 | psrr_1k (dB) | 60 min | extracted | 68.4 | 66.1 | 65.0 | 70.3 | met |
 | psrr_20k (dB) | 35 min | extracted | 43.1 | 40.4 | 41.3 | 45.8 | met |
 | psrr_20k_aim (dB) | 38 min | extracted | 43.1 | 40.4 | 41.3 | 45.8 | met |
@@ -131,10 +131,10 @@ at that corner.
 | iq_line, 10 pF, class 0 (mA) | 0.4 max | extracted | 0.283 |  |  |  | met |
 | iq_headphone_mismatch, mean + 3 sigma of 30 samples (mA) | 1.2 max | extracted | 1.051 |  |  |  | met |
 | change_step: OUT step of class and range changes, 1 kHz tone (mV) | 10 max | extracted | 5.2 | 6.5 | 5.6 | 6.3 | met |
-| thd_outpath: THD with 2 ohm in VDD, VSS and OUT (dB) | -60 max | extracted |  | -94.6 | -94.8 |  | met |
+| thd_outpath: THD with 2 ohm in VDD, VSS and OUT, 32 ohm with 100 pF (class 1) (dB) | -60 max | extracted |  | -94.6 | -94.8 |  | met |
 | outpath: largest pin-to-unit resistance, 15.6 mA (ohm) | 2 max | extracted, with resistance | 1.07 |  |  |  | met |
-| model_ugb: model against extracted UGB, 100 pF (%) | -20 to 20 | model | 9.6 | 8.3 | 7.9 | 12.2 | met |
-| model_ugb_headphone: model_ugb in the headphone range (%) | -20 to 20 | model | 9.6 | 8.3 | 7.9 | 12.2 | met |
+| model_ugb: unity crossing of the driver's loop gain, model against extracted, 100 pF (%) | -20 to 20 | model | 9.6 | 8.3 | 7.9 | 12.2 | met |
+| model_ugb_headphone: unity crossing of the driver's loop gain, model against extracted, headphone range (%) | -20 to 20 | model | 9.6 | 8.3 | 7.9 | 12.2 | met |
 | model_thd: the model's THD at the thd row's point (dB) | -60 max | model | -98.3 | -92.1 | -98.2 | -101.8 | met |
 | gp_follower: damp_gp's held plate less GP, 0.3 to 1.55 V (mV) | 20 max | schematic | 6.1 | 11.6 | 11.3 | 7.0 | met |
 | gp_return: damp_gp's net current into GP (uA) | 1 max | schematic | 0.28 | 0.28 | 0.23 | 0.32 | met |
@@ -171,13 +171,16 @@ switch, so that CD keeps the charge that it has when selected. damp_gp is
 built the same way at GP, with a follower that has both an NMOS and a PMOS
 input pair, because GP swings from 0.3 to 1.55 V, and the miller cell holds
 CCX at O1's level while MIL is low. The bias legs of the range change over
-about 20 us. The change testbench takes class 1 to 3 where GP is lowest,
-back to class 1, and then LINE to the line-out range and back, during a
-1 kHz tone of 1.0 Vpp into 32 ohm and 1 nF with ctrl clocked on transistors;
-OUT leaves the tone by 5.2 to 6.5 mV at the four corners, against the 10 mV of the project's
-change_step row (extracted core, the CI run of section 4). The notes on the
-class change and on the range change give the switches that came before and
-why they stepped OUT by up to 38 and 151 mV. The damping sweep
+about 20 us. The change testbench plays a 1 kHz tone of 1.0 Vpp into
+32 ohm and 1 nF with ctrl clocked on transistors. It takes class 1 to 3
+where GP is lowest and back to class 1 on the other crest. LINE then moves
+to the line-out range at a zero crossing of the tone and returns to the
+headphone range where GP is lowest. OUT leaves the tone by 5.2 to 6.5 mV at
+the four corners, against the 10 mV of the project's change_step row
+(extracted core, the CI run of section 4). A change to line-out at the
+crest of the tone steps OUT by more, and the testbench does not run it. The
+notes on the class change and on the range change give the switches that
+came before and why they stepped OUT by up to 38 and 151 mV. The damping sweep
 (doc/damping_sweep.md, `make sweep`) and the note on damping at GP give the
 sizes and what each part is worth.
 
@@ -364,10 +367,14 @@ load and, for the figures of a corner, compiles it with
 `-DPICCOLO_DRIVE_PARAMS -I FOLDER` to include the model_params.svh that the
 model bench writes for that corner; without it the model takes the tt fit.
 The model bench's figures are in section 4 (model_ugb, model_thd) and the
-README, section 5. Records too long for CI come from the model (`make
-model-records`, doc/model_records.md). THD against level from that record
-(model at tt, final tree) is shown below; the transistors' THD is the thd
-row of section 4.
+README, section 5. model_ugb compares the unity crossing of the driver's
+loop gain, with its own feedback network at gain -1, in the model and in
+the loop testbench on the extracted core. The frequency where the
+amplifier's open-loop gain at INN falls to 1 is a different figure, which
+the bench does not compare and no row holds. Records too long for CI come
+from the model (`make model-records`, doc/model_records.md). THD against
+level from that record (model at tt, final tree) is shown below; the
+transistors' THD is the thd row of section 4.
 
 ![THD against level, model](plots/thd_level.png)
 
