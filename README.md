@@ -206,15 +206,17 @@ model-records` runs the model bench at MODEL_CORNER (tt unless set) and
 then the model's THD and class-change records, also outside CI, into
 doc/model_records.md with the data beside it. .ci/run installs the
 Debian packages that the build uses and calls `make test`. The whole CI run
-of section 1, on a clean clone with an empty HOME on 2026-12-22, took 19.7
-minutes (`time`: real 19m40s) on 8 cores and 124.0 core-minutes of user time
-(user 124m02s, and 6.3 more of system time), within the aim of 30 minutes
-and 150 core-minutes. The run before it, on the same circuit, took 19.6
-minutes and 124.1 core-minutes with equal figures, and one that stopped on
-the cc1_to_vss fault before that fault ran model_ugb_headphone took 22.2
-minutes and 132.0 core-minutes. Most of it
-goes to the 256 loop runs on the extracted
-core and the 240 offset samples. `make outpath` and `make wiring` print the
+of section 1, on a clean clone with an empty HOME on 2026-12-23, took 62.1
+minutes (`time`: real 62m07s) on 8 cores and 412.5 core-minutes of user
+time (user 412m29s, and 9.7 more of system time). That misses the aim of
+30 minutes and 150 core-minutes. The same circuits took 19.7 minutes and
+124.0 core-minutes on 2026-12-22, with the same worst figure on every row.
+The work did not grow, but it cost about three times the CPU time, and the
+model bench alone at tt, on the otherwise idle machine, took 139 s of CPU
+time a run against the 51 s of section 5. This points to a slower machine, and no
+other cause was found. signoff/pending lists the miss. Most of the run
+goes to the 256 loop runs on the extracted core and the 240 offset
+samples. `make outpath` and `make wiring` print the
 output path's resistance and the wiring of O1, O2 and GP from the drawn
 core. The testbenches that need
 ctrl's code but not its switching settle ctrl alone and then hold its
@@ -277,7 +279,8 @@ come from the model against the loop testbench on the extracted core
 The headphone figures are larger because the leaf-cell fixtures carry the
 estimated wiring of netlist/wires.spice rather than the extraction's; on
 the schematic core the same model misses by 3.3 % at tt. One run of the
-bench takes about 51 s of CPU time on the extracted core.
+bench took about 51 s of CPU time on the extracted core when these figures
+were made, and 139 s on 2026-12-23 (section 4).
 doc/notes/model-parameters.md gives the fit and the simplifications: gm2's
 current limit is left out, the nonlinearity is tabled with each range's own
 load, and the quiescent current, offset and noise are parameters that the

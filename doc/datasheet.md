@@ -144,7 +144,7 @@ at that corner.
 | flow_slack_fast (ns) | 0 min | routed, fast Liberty | 0.218 |  |  |  | met |
 | flow_violations: detailed-route DRC and antenna (count) | 0 max | routed | 0 |  |  |  | met |
 
-The CI run (2026-12-22) took 19.7 minutes on 8 cores and ended `signoff run
+The CI run (2026-12-23) took 62.1 minutes on 8 cores and ended `signoff run
 signoff/piccolo.toml` in SIGNOFF PASS. psrr_1m is a stretch row, reported
 and not judged. The logic and flow rows sit at tt, because no corner bears
 on an Icarus run and the flow times its own slow and fast Liberty corners.
